@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt_1v80_27
 SEED ?= 1
 
-.PHONY: all netlists logic adc-typ trim test signoff check clean
+.PHONY: all netlists logic check-corner adc-typ trim test signoff check clean
 
 all: netlists logic
 
@@ -29,6 +29,38 @@ build/logic/ht_sar_logic.v: rtl/ht_sar_logic.sv flow/synth.tcl
 
 build/logic/ht_sar_logic.spice: build/logic/ht_sar_logic.v flow/verilog_to_spice.py
 	$(PYTHON) flow/verilog_to_spice.py $< $@
+
+# check a corner name against the locked list
+check-corner:
+	@$(PYTHON) -c 'import sys, tomllib; names = [c["name"] for c in tomllib.load(open("signoff/hydrotrim.limits.toml", "rb"))["corner"]]; \
+	  sys.exit(0) if "$(CORNER)" in names else sys.exit("error: unknown corner $(CORNER); the corners are " + ", ".join(names))'
+
+# convert the 32 DC inputs at typical
+adc-typ: all
+	signoff sim signoff/hydrotrim.toml adc --corner tt_1v80_27 | tee build/adc-typ.log
+	@log=build/signoff/hydrotrim.sim.adc/spec/adc/tt_1v80_27/command.log; \
+	  test -f $$log || { echo "error: the adc bench left no log"; exit 1; }; \
+	  cat $$log; grep -q '^dc_error_lsb = ' $$log || { echo "error: the adc bench failed"; exit 1; }
+
+# trim one comparator seed at one corner
+trim: all check-corner
+	@case "$(SEED)" in ''|*[!0-9]*|0) echo "error: SEED must be a whole number from 1"; exit 2;; esac
+	signoff sim signoff/hydrotrim.toml trim --corner $(CORNER) --samples $(SEED) >build/trim.log
+	@log=build/signoff/hydrotrim.sim.trim/spec/trim/$(CORNER)_sample_$(SEED)/command.log; \
+	  test -f $$log || { cat build/trim.log; echo "error: no trim run for seed $(SEED)"; exit 1; }; \
+	  grep -E '^(offset_before_mv|offset_after_mv|code|trim_step_mv|trim_range_mv|drift_m40_mv|drift_85_mv) = ' $$log || \
+	  { cat $$log; echo "error: the trim run failed"; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# run every configuration and print what is still open
+signoff: all
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	  echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+# Whole-converter DC conversions
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from hydrotrim import converter, measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parents[1] / "tests/cases/dc_codes.txt"
+
+
+def read_decks():
+    decks = []
+    for line in CASES.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            decks.append([int(field) for field in line.split()])
+    if sum(len(deck) for deck in decks) != 32:
+        raise measure.MeasurementError(f"{CASES} does not hold 32 codes")
+    return decks
+
+
+def analyse(corner, name, codes):
+    # Read each code just before the next sampling edge.
+    table = measure.read_table(corner.folder / f"{name}.txt", converter.vector_names())
+    currents = converter.read_supply_currents(corner.folder / f"{name}.log")
+    time = table["time"]
+    rises = measure.crossings(time, table["clk_comp"], corner.vdd / 2)
+    eoc_rises = measure.crossings(time, table["eoc"], corner.vdd / 2)
+    changes = []
+    for name in converter.DATA:
+        for rising in (True, False):
+            changes.extend(measure.crossings(time, table[name], corner.vdd / 2, rising))
+    changes = sorted(changes)
+    results = []
+    for index, target in enumerate(codes, start=1):
+        start, stop = converter.sample_time(index), converter.sample_time(index + 1)
+        code = measure.read_code(table, stop - 20e-9, corner.vdd)
+        cycles = int(((rises > start) & (rises < stop)).sum())
+
+        # Time from the last data change to the eoc rising edge
+        setup = None
+        eoc = eoc_rises[(eoc_rises > start) & (eoc_rises < stop)]
+        moved = [edge for edge in changes if start < edge and (not len(eoc) or edge <= eoc[0])]
+        if len(eoc) and moved:
+            setup = eoc[0] - moved[-1]
+        results.append((target, code, cycles, setup))
+    power = {
+        "vdd": measure.supply_power(currents["vdd"], corner.vdd),
+        "vref": measure.supply_power(currents["vref"], corner.vref),
+    }
+    return results, power
+
+
+def main():
+    corner = converter.Corner()
+    decks = read_decks()
+    texts = {}
+    for number, codes in enumerate(decks):
+        levels = [measure.code_centre(code, corner.vref) for code in [codes[0]] + codes]
+        stop = converter.sample_time(len(codes) + 1)
+        texts[f"adc{number}"] = converter.converter_deck(
+            corner, f"hydrotrim dc conversions, deck {number}", levels, stop,
+            output=f"adc{number}.txt",
+            power_window=(converter.sample_time(1), stop))
+    converter.run_decks(corner.folder, texts)
+
+    # Collect codes, errors and power
+    codes, ideals, cycles, setups, vdd_power, vref_power = [], [], [], [], [], []
+    print(f"{'input V':>10} {'code':>5} {'ideal':>5} {'error':>5} {'cycles':>6}")
+    for number, targets in enumerate(decks):
+        results, power = analyse(corner, f"adc{number}", targets)
+        vdd_power.append(power["vdd"])
+        vref_power.append(power["vref"])
+        for target, code, count, setup in results:
+            level = measure.code_centre(target, corner.vref)
+            ideal = measure.ideal_code(level, corner.vref)
+            codes.append(code)
+            ideals.append(ideal)
+            cycles.append(count)
+            if setup is not None:
+                setups.append(setup)
+            print(f"{level:10.5f} {code:5d} {ideal:5d} {code - ideal:5d} {count:6d}")
+    worst = measure.worst_code_error(codes, ideals)
+    print(f"dc_error_lsb = {abs(worst)}")
+    print(f"signed_worst_error_lsb = {worst}")
+    print(f"vdd_power_uw = {sum(vdd_power) / len(vdd_power) * 1e6:.3f}")
+    print(f"vref_power_uw = {sum(vref_power) / len(vref_power) * 1e6:.3f}")
+    print(f"power_uw = {(sum(vdd_power) + sum(vref_power)) / len(vdd_power) * 1e6:.3f}")
+    print(f"cycles_min = {min(cycles)}")
+    print(f"cycles_max = {max(cycles)}")
+    if setups:
+        print(f"data_to_eoc_ns = {min(setups) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    converter.main_guard(main)

@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+# Near-metastable LSB decision
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from hydrotrim import converter, measure  # noqa: E402
+
+TARGET_CODE = 600
+LIMIT_UV = 20.0
+MAX_RUNS = 5
+SAVES = ("v(xdut.top_p)", "v(xdut.top_n)", "v(xdut.outp)", "v(xdut.outn)", "v(xdut.ready)")
+
+
+def trip_deck(corner):
+    # Bisect the comparator's trip point with the DAC as its load, in one ngspice session.
+    return f"""hydrotrim comparator trip point
+{converter.includes(corner)}
+.param vdiff=0
+vvdd vdd 0 {corner.vdd}
+vvref vref 0 {corner.vref}
+vinp inp_source 0 {{{corner.vcm}+vdiff/2}}
+vinn inn_source 0 {{{corner.vcm}-vdiff/2}}
+rinp inp_source inp 100
+rinn inn_source inn 100
+vclk clk_comp 0 pulse(0 {corner.vdd} 5n 0.2n 0.2n 40n 100n)
+{converter.trim_sources(corner, 16)}
+xdac inp inn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref vdd 0 ht_cdac
+xcomparator inp inn clk_comp {" ".join(converter.TRIM)} outp outn ready vdd 0 ht_comparator
+cload_outp outp 0 10f
+cload_outn outn 0 10f
+.tran 0.05n 40n
+.control
+set num_threads=1
+let low = -0.02
+let high = 0.02
+let step = 0
+while step < 16
+  let middle = (low + high) / 2
+  alterparam vdiff = $&middle
+  reset
+  tran 0.05n 40n
+  meas tran decision find v(outp) at=40n
+  if decision > {corner.vdd / 2}
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let trip = (low + high) / 2
+echo trip_point $&trip
+.endc
+.end
+"""
+
+
+def read_trip(log_path):
+    for line in Path(log_path).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "trip_point":
+            try:
+                return float(fields[1])
+            except ValueError:
+                break
+    raise measure.MeasurementError(f"{log_path}: no trip point was printed")
+
+
+def lsb_decision(corner, name):
+    # Find the tenth decision of the first conversion and its surroundings.
+    table = measure.read_table(corner.folder / f"{name}.txt", converter.vector_names(SAVES))
+    time = table["time"]
+    sample, next_sample = converter.sample_time(0), converter.sample_time(1)
+    rises = measure.crossings(time, table["clk_comp"], corner.vdd / 2)
+    rises = rises[(rises > sample) & (rises < next_sample)]
+    if len(rises) < 10:
+        raise measure.MeasurementError(f"{name}: only {len(rises)} decisions before the next sample")
+    lsb = rises[9]
+    residue = measure.value_at(time, table["top_p"] - table["top_n"], lsb - 0.5e-9)
+
+    # Check that the LSB settled to a rail and the conversion ended in time
+    after = (time > lsb) & (time < next_sample)
+    settled = max(table["outp"][after].max(), table["outn"][after].max()) > 0.9 * corner.vdd
+    eoc_rises = measure.crossings(time, table["eoc"], corner.vdd / 2)
+    ended = bool(((eoc_rises > lsb) & (eoc_rises < next_sample)).any())
+    track_rises = measure.crossings(time, table["track"], corner.vdd / 2)
+    track_rises = track_rises[(track_rises > lsb) & (track_rises < next_sample)]
+    track_ns = (next_sample - track_rises[0]) * 1e9 if len(track_rises) else 0.0
+
+    # Lead of outp over ready, and how long outp holds after it
+    ready_rises = measure.crossings(time, table["ready"], corner.vdd / 2)
+    outp_rises = measure.crossings(time, table["outp"], corner.vdd / 2)
+    outp_falls = measure.crossings(time, table["outp"], corner.vdd / 2, rising=False)
+    leads, holds = [], []
+    for edge in ready_rises[(ready_rises > sample) & (ready_rises < next_sample)]:
+        before = outp_rises[outp_rises < edge]
+        if len(before) and edge - before[-1] < 20e-9:
+            leads.append(edge - before[-1])
+            later = outp_falls[outp_falls > edge]
+            if len(later):
+                holds.append(later[0] - edge)
+    return residue, bool(settled and ended), track_ns, leads, holds
+
+
+def main():
+    corner = converter.Corner()
+    converter.run_decks(corner.folder, {"trip": trip_deck(corner)})
+    trip = read_trip(corner.folder / "trip.log")
+    print(f"comparator trip point {trip * 1e6:.1f} uV at trim code 16")
+
+    # Secant search on the input until the LSB decision sits on the trip point
+    level = (TARGET_CODE + 1) * measure.lsb_volts(corner.vref) - corner.vref
+    history = []
+    for run in range(MAX_RUNS):
+        name = f"metastable{run}"
+        deck = converter.converter_deck(
+            corner, f"hydrotrim near-metastable LSB, run {run}", [level],
+            converter.sample_time(1) + 20e-9, saves=SAVES, output=f"{name}.txt")
+        converter.run_decks(corner.folder, {name: deck})
+        residue, resolved, track_ns, leads, holds = lsb_decision(corner, name)
+        error = residue - trip
+        history.append((level, error))
+        print(f"run {run}: input {level * 1e3:.6f} mV, LSB residue from trip {error * 1e6:+.2f} uV, "
+              f"resolved {resolved}, track {track_ns:.1f} ns")
+        if abs(error) * 1e6 < LIMIT_UV:
+            break
+        if len(history) == 1:
+            level = level - error
+        else:
+            (level_a, error_a), (level_b, error_b) = history[-2], history[-1]
+            slope = (error_b - error_a) / (level_b - level_a) if level_b != level_a else 1.0
+            level = level_b - error_b / (slope if abs(slope) > 0.1 else 1.0)
+
+    print(f"runs = {len(history)}")
+    print(f"overdrive_uv = {abs(error) * 1e6:.2f}")
+    print(f"resolved = {int(resolved)}")
+    print(f"track_ns = {track_ns:.2f}")
+    if leads:
+        print(f"lead_ns = {min(leads) * 1e9:.3f}")
+    if holds:
+        print(f"hold_ns = {min(holds) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    converter.main_guard(main)

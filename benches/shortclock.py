@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+# One short clock period
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from hydrotrim import converter, measure  # noqa: E402
+
+LEVELS = [0.3, -0.45, 0.75]
+EXTRA_FALL = 100e-9
+
+
+def clock_source(corner):
+    # Add one early falling edge, 100 ns after the second sampling edge, while that conversion runs.
+    points = [(0.0, 0.0)]
+    for index in range(len(LEVELS)):
+        rise = converter.sample_time(index) - converter.PERIOD / 2
+        fall = converter.sample_time(index)
+        points += [(rise, 0.0), (rise + 1e-9, corner.vdd), (fall, corner.vdd), (fall + 1e-9, 0.0)]
+        if index == 1:
+            points += [(fall + EXTRA_FALL / 2, 0.0), (fall + EXTRA_FALL / 2 + 1e-9, corner.vdd),
+                       (fall + EXTRA_FALL, corner.vdd), (fall + EXTRA_FALL + 1e-9, 0.0)]
+    text = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+    return f"vclk clk_source 0 pwl({text})"
+
+
+def main():
+    corner = converter.Corner()
+    stop = converter.sample_time(len(LEVELS))
+    deck = converter.converter_deck(corner, "hydrotrim short clock period", LEVELS, stop,
+                                    clock=clock_source(corner), output="shortclock.txt")
+    converter.run_decks(corner.folder, {"shortclock": deck})
+
+    # Read both conversions after the short period and count eoc edges
+    table = measure.read_table(corner.folder / "shortclock.txt", converter.vector_names())
+    errors = []
+    for index in (1, 2):
+        code = measure.read_code(table, converter.sample_time(index + 1) - 20e-9, corner.vdd)
+        ideal = measure.ideal_code(LEVELS[index], corner.vref)
+        errors.append(code - ideal)
+        print(f"conversion {index}: input {LEVELS[index]:+.3f} V, code {code}, ideal {ideal}")
+    eoc_rises = measure.crossings(table["time"], table["eoc"], corner.vdd / 2)
+    late = eoc_rises[eoc_rises > converter.sample_time(1)]
+    print(f"eoc_edges = {len(late)}")
+    print(f"error_lsb = {max(abs(error) for error in errors)}")
+
+
+if __name__ == "__main__":
+    converter.main_guard(main)

@@ -1,0 +1,98 @@
+# Converter measurements
+
+import math
+
+import numpy as np
+
+BITS = 10
+CODES = 1 << BITS
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def lsb_volts(vref=1.2):
+    return 2.0 * vref / CODES
+
+
+def ideal_code(differential, vref=1.2):
+    code = math.floor(CODES * (differential + vref) / (2.0 * vref))
+    return min(max(code, 0), CODES - 1)
+
+
+def code_centre(code, vref=1.2):
+    return (code + 0.5) * lsb_volts(vref) - vref
+
+
+def worst_code_error(codes, ideal_codes):
+    if len(codes) != len(ideal_codes) or not codes:
+        raise MeasurementError(f"{len(codes)} codes against {len(ideal_codes)} ideal codes")
+    worst = 0
+    for code, ideal in zip(codes, ideal_codes):
+        error = code - ideal
+        if abs(error) > abs(worst):
+            worst = error
+    return worst
+
+
+def read_table(path, names):
+    # Read a wrdata file: each vector is written as a time column and a value column.
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"no simulation output {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, expected {2 * len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: {len(rows)} rows")
+    table = np.array(rows)
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    result = {"time": time}
+    for index, name in enumerate(names):
+        result[name] = table[:, 2 * index + 1]
+    return result
+
+
+def value_at(time, values, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasurementError(f"{when:.4g} s lies outside the record {time[0]:.4g} to {time[-1]:.4g} s")
+    return float(np.interp(when, time, values))
+
+
+def read_code(table, when, vdd, prefix="data"):
+    code = 0
+    for bit in range(BITS - 1, -1, -1):
+        level = value_at(table["time"], table[f"{prefix}{bit}"], when)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise MeasurementError(f"{prefix}{bit} is {level:.3f} V at {when * 1e9:.1f} ns, neither 0 nor 1")
+        code = 2 * code + (1 if level >= 0.8 * vdd else 0)
+    return code
+
+
+def crossings(time, values, level, rising=True):
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, stop = values[index], values[index + 1]
+    fraction = (level - start) / (stop - start)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def supply_power(mean_current, volts):
+    # ngspice reports a source's current flowing into its positive node, so delivered power is -v*i.
+    return -volts * mean_current

@@ -1,0 +1,105 @@
+# Converter measurement tests
+
+import numpy as np
+import pytest
+
+from hydrotrim import converter, measure
+
+
+def test_ideal_code_known_points():
+    assert measure.ideal_code(0.0) == 512
+    assert measure.ideal_code(0.6) == 768
+    assert measure.ideal_code(-0.6) == 256
+    assert measure.ideal_code(-1.2) == 0
+    assert measure.ideal_code(1.2) == 1023
+    assert measure.ideal_code(-5.0) == 0
+
+
+def test_code_centre_round_trip():
+    assert measure.lsb_volts() == pytest.approx(2.34375e-3)
+    assert measure.code_centre(512) == pytest.approx(1.171875e-3)
+    for code in (0, 1, 255, 511, 512, 1000, 1023):
+        assert measure.ideal_code(measure.code_centre(code)) == code
+
+
+def test_worst_error_in_both_orders():
+    assert measure.worst_code_error([515, 510], [512, 512]) == 3
+    assert measure.worst_code_error([510, 515], [512, 512]) == 3
+    assert measure.worst_code_error([100, 96, 99], [100, 100, 100]) == -4
+    assert measure.worst_code_error([96, 100, 99], [100, 100, 100]) == -4
+
+
+def test_worst_error_needs_matching_lists():
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_code_error([1, 2], [1])
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_code_error([], [])
+
+
+def test_supply_power_sign_and_scale():
+    assert measure.supply_power(-10e-6, 1.8) == pytest.approx(18e-6)
+    assert measure.supply_power(-10e-6, 1.2) == pytest.approx(12e-6)
+    assert measure.supply_power(4e-6, 1.8) == pytest.approx(-7.2e-6)
+
+
+def write_table(path, names, rows):
+    lines = []
+    for time, values in rows:
+        lines.append(" ".join(f"{time:.6e} {value:.6e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_code_from_bits(tmp_path):
+    names = [f"data{bit}" for bit in range(9, -1, -1)]
+    code = 0b1000000101
+    levels = [1.8 if code >> bit & 1 else 0.0 for bit in range(9, -1, -1)]
+    write_table(tmp_path / "wave.txt", names, [(0.0, levels), (1e-6, levels)])
+    table = measure.read_table(tmp_path / "wave.txt", names)
+    assert measure.read_code(table, 0.5e-6, 1.8) == code
+
+
+def test_read_code_rejects_a_middle_level(tmp_path):
+    names = [f"data{bit}" for bit in range(9, -1, -1)]
+    levels = [0.9] + [0.0] * 9
+    write_table(tmp_path / "wave.txt", names, [(0.0, levels), (1e-6, levels)])
+    table = measure.read_table(tmp_path / "wave.txt", names)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_code(table, 0.5e-6, 1.8)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_code(table, 2e-6, 1.8)
+
+
+def test_missing_and_garbled_output(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "absent.txt", ["a"])
+    (tmp_path / "short.txt").write_text("0 1 0 2\n1e-9 1\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "short.txt", ["a", "b"])
+    (tmp_path / "text.txt").write_text("0 1\n1e-9 nan(x)\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "text.txt", ["a"])
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "empty.txt", ["a"])
+
+
+def test_rising_and_falling_crossings():
+    time = np.linspace(0, 3.9e-9, 391)
+    wave = np.where((time % 2e-9) < 1e-9, 0.0, 1.8)
+    rises = measure.crossings(time, wave, 0.9, rising=True)
+    falls = measure.crossings(time, wave, 0.9, rising=False)
+    assert len(rises) == 2 and len(falls) == 1
+    assert rises[0] == pytest.approx(1e-9, abs=2e-11)
+    assert falls[0] == pytest.approx(2e-9, abs=2e-11)
+
+
+def test_supply_currents_from_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("supply_current vdd -2.5e-05\nsupply_current vref -1.0e-05\n")
+    assert converter.read_supply_currents(log) == {"vdd": -2.5e-05, "vref": -1.0e-05}
+    log.write_text("supply_current vdd -2.5e-05\n")
+    with pytest.raises(measure.MeasurementError):
+        converter.read_supply_currents(log)
+    log.write_text("supply_current vdd -2.5e-05\nsupply_current vref garbage\n")
+    with pytest.raises(measure.MeasurementError):
+        converter.read_supply_currents(log)
