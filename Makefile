@@ -45,7 +45,7 @@ adc-typ: all
 # trim one comparator seed at one corner
 trim: all check-corner
 	@case "$(SEED)" in ''|*[!0-9]*|0) echo "error: SEED must be a whole number from 1"; exit 2;; esac
-	signoff sim signoff/hydrotrim.toml trim --corner $(CORNER) --samples $(SEED) >build/trim.log
+	signoff sim signoff/hydrotrim.toml trim --corner $(CORNER) --samples $$(( $(SEED) < 2 ? 2 : $(SEED) )) >build/trim.log
 	@log=build/signoff/hydrotrim.sim.trim/spec/trim/$(CORNER)_sample_$(SEED)/command.log; \
 	  test -f $$log || { cat build/trim.log; echo "error: no trim run for seed $(SEED)"; exit 1; }; \
 	  grep -E '^(offset_before_mv|offset_after_mv|code|trim_step_mv|trim_range_mv|drift_m40_mv|drift_85_mv) = ' $$log || \

@@ -102,8 +102,8 @@ Second reading of the plan
        that captures them, and the hold time against the same edge is
        unchecked.
      - medium
-     - outp and outn are timed against the capturing ready edge with the lead
-       and hold measured on transistors.
+     - outp and outn are timed against the capturing ready edge, with their
+       setup and hold margins measured on transistors.
      - metastable bench ``lead_ns`` and ``hold_ns``; flow constraints
        (*later*).
    * - data changed as eoc rose, so a user who clocks data with eoc could take

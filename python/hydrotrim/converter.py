@@ -113,7 +113,8 @@ xdut vinp vinn clk rst_n {" ".join(TRIM)} {" ".join(DATA)} eoc vref vdd 0 hydrot
 {chr(10).join(f"cload_{name} {name} 0 10f" for name in DATA + ["eoc"])}
 
 .options {options}
-.tran 0.2n {stop_time:.12g}{" uic" if start_uic else ""}
+* Let the step grow to 2 ns while the converter idles, because ngspice otherwise caps it at the print step.
+.tran 0.1n {stop_time:.12g} 0 2n{" uic" if start_uic else ""}
 .save {" ".join(vectors)}
 .control
 set num_threads=1
@@ -121,7 +122,6 @@ set wr_singlescale=false
 set wr_vecnames=false
 run
 {power_measures(power_window)}
-linearize {" ".join(vectors)}
 wrdata {output} {" ".join(vectors)}
 .endc
 .end
@@ -129,7 +129,7 @@ wrdata {output} {" ".join(vectors)}
 
 
 def power_measures(window):
-    # Average the supply currents on the raw time points, before the record is resampled.
+    # Average the supply currents over whole clock periods.
     if window is None:
         return ""
     start, stop = window

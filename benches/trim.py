@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+# Comparator trim tester bench
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from hydrotrim.trim import MIDDLE, TrimError, bisect_threshold, parse_value, search_code, trim_span
+
+BRACKET = 0.064
+BISECTION_STEPS = 13
+DONE = "@@done"
+
+CIRCUIT = """\
+* inputs shorted through the DAC top plates
+vinp srcp vss dc {{vc + vd/2}}
+vinn srcn vss dc {{vc - vd/2}}
+rinp srcp inp 100
+rinn srcn inn 100
+xload inp inn vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vref vdd vss ht_cdac
+vreference vref vss dc {{vref}}
+
+* supply and clock
+vsupply vdd vss dc {{vdd}}
+vground vss 0 dc 0
+vclock clksrc vss pulse(0 {{vdd}} 1n 1n 1n 60n 100n)
+rclock clksrc clk_comp 50
+
+* trim code
+vt4 trim4 vss dc {{vdd*(floor(code/16) - 2*floor(code/32))}}
+vt3 trim3 vss dc {{vdd*(floor(code/8) - 2*floor(code/16))}}
+vt2 trim2 vss dc {{vdd*(floor(code/4) - 2*floor(code/8))}}
+vt1 trim1 vss dc {{vdd*(floor(code/2) - 2*floor(code/4))}}
+vt0 trim0 vss dc {{vdd*(code - 2*floor(code/2))}}
+
+xdut inp inn clk_comp trim4 trim3 trim2 trim1 trim0 outp outn ready vdd vss ht_comparator
+cop outp vss 10f
+con outn vss 10f
+crd ready vss 10f
+"""
+
+
+def write_deck(path, header, netlist, vcm):
+    text = ["ht_comparator trim tester",
+            f".include {header}",
+            f".include {netlist}",
+            ".param vd = 0",
+            f".param vc = {vcm}",
+            f".param code = {MIDDLE}",
+            "",
+            CIRCUIT.format(),
+            ".end",
+            ""]
+    path.write_text("\n".join(text))
+
+
+class Session:
+    def __init__(self, deck, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=deck.parent,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.runs = 0
+        self.command(["set num_threads=1", "save v(xdut.xp) v(xdut.xn)"])
+
+    def command(self, lines):
+        self.process.stdin.write("\n".join(lines + [f"echo {DONE}"]) + "\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == DONE:
+                return "".join(output)
+            output.append(line)
+        raise TrimError("ngspice ended before answering")
+
+    def decide(self, code, differential, temperature):
+        # Run one clocked decision; outp = 1 leaves xn above xp.
+        text = self.command([
+            f"alterparam code={code}",
+            f"alterparam vd={differential:.9g}",
+            "reset",
+            f"option temp={temperature}",
+            "tran 0.05n 30n",
+            "let last = length(time) - 1",
+            "let sign = v(xdut.xn)[last] - v(xdut.xp)[last]",
+            "print sign",
+            "destroy all",
+        ])
+        self.runs += 1
+        for line in text.splitlines():
+            if line.lstrip().lower().startswith("error"):
+                raise TrimError(f"ngspice: {line.strip()}")
+        return parse_value(text, "sign") > 0
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        code = self.process.wait(timeout=60)
+        self.log.close()
+        return code
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    deck = directory / "trim.sp"
+    write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vcm)
+    print(f"trim bench at {corner}, seed {os.environ.get('SIGNOFF_SEED', '-')}", flush=True)
+
+    session = Session(deck, directory / "trim.log")
+    try:
+        def probes(at):
+            def decide(code):
+                msb = session.decide(code, 0.0, at)
+                print(f"  {at:g} C, code {code:2d}: msb {int(msb)}", flush=True)
+                return msb
+
+            def trip(code):
+                offset = 1e3 * bisect_threshold(lambda v: session.decide(code, v, at), -BRACKET, BRACKET,
+                                                BISECTION_STEPS)
+                print(f"  {at:g} C, code {code:2d}: offset {offset:+.3f} mV", flush=True)
+                return offset
+            return decide, trip
+
+        # Trim at the corner temperature
+        decide, trip = probes(temperature)
+        before = trip(MIDDLE)
+        code = search_code(decide)
+        after = trip(code)
+        span = trim_span(lambda c: before if c == MIDDLE else (after if c == code else trip(c)))
+
+        # Trim at 27 C, then move the temperature with that code
+        if temperature == 27:
+            code_room, offset_room = code, after
+        else:
+            decide_room, trip_room = probes(27)
+            code_room = search_code(decide_room)
+            offset_room = trip_room(code_room)
+        cold = probes(-40)[1](code_room)
+        hot = probes(85)[1](code_room)
+    except TrimError as error:
+        print(f"error: {error}", flush=True)
+        session.close()
+        return 1
+    if session.close() != 0:
+        print("error: ngspice did not quit cleanly")
+        return 1
+
+    print(f"{session.runs} decisions simulated")
+    print(f"offset_before_mv = {before:.4f}")
+    print(f"offset_after_mv = {abs(after):.4f}")
+    print(f"code = {code}")
+    print(f"code_27c = {code_room}")
+    print(f"drift_m40_mv = {cold - offset_room:.4f}")
+    print(f"drift_85_mv = {hot - offset_room:.4f}")
+    print(f"trim_step_mv = {span['step']:.4f}")
+    print(f"trim_range_mv = {span['range']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
