@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt_1v80_27
 SEED ?= 1
 
-.PHONY: all netlists logic check-corner adc-typ trim test signoff check clean
+.PHONY: all netlists logic check-corner adc-typ trim dac-sigma cputime test signoff check clean
 
 all: netlists logic
 
@@ -50,6 +50,16 @@ trim: all check-corner
 	  test -f $$log || { cat build/trim.log; echo "error: no trim run for seed $(SEED)"; exit 1; }; \
 	  grep -E '^(offset_before_mv|offset_after_mv|code|trim_step_mv|trim_range_mv|drift_m40_mv|drift_85_mv) = ' $$log || \
 	  { cat $$log; echo "error: the trim run failed"; exit 1; }
+
+# spread of every DAC bit over 20 mismatch seeds
+dac-sigma: all
+	signoff sim signoff/hydrotrim.toml dac_caps --corner tt_1v80_27 --samples 20 --out build/dac-sigma >build/dac-sigma.log
+	$(PYTHON) benches/dac_sigma.py build/dac-sigma/spec/dac_caps
+
+# time two conversions at typical and slow
+cputime: all
+	signoff sim signoff/hydrotrim.toml cputime --corner tt_1v80_27,ss_1v71_m40 -j 2 --out build/cputime
+	@for corner in tt_1v80_27 ss_1v71_m40; do echo "== $$corner"; cat build/cputime/spec/cputime/$$corner/command.log; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -26,8 +26,13 @@ def main():
     deck = converter.converter_deck(
         corner, "hydrotrim start-up", LEVELS, stop, supply=supply, reset=reset,
         output="startup.txt", start_uic=True, clock_rise=CLOCK_RISE)
+    # Drive vref through 1 ohm so that its 100 nF settles to 0.05 % before the first sample. Through
+    # the adc bench's 10 ohm it would still be 16 % low at the first sampling edge.
     deck = deck.replace(f"vvref vref_source 0 {corner.vref}",
                         f"vvref vref_source 0 pwl(0 0 {RAMP:.12g} {corner.vref})")
+    deck = deck.replace("rvref vref_source vref 10\n", "rvref vref_source vref 1\n")
+    if "rvref vref_source vref 1\n" not in deck:
+        raise measure.MeasurementError("the reference source of the converter deck has changed")
     converter.run_decks(corner.folder, {"startup": deck})
 
     # Count conversions more than 2 LSB from the ideal code

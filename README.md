@@ -1,0 +1,95 @@
+# hydrotrim
+
+hydrotrim is a 10-bit, 1 MS/s asynchronous SAR ADC hard macro for the sky130A 1.8 V devices. Two bootstrapped switches sample a differential input on the top plates of a split binary capacitor DAC, a two-stage dynamic comparator makes ten decisions timed by its own loop clock, and a self-timed track-clock generator starts tracking only after the conversion has ended. The only clock is the 1 MHz clk input, whose falling edge samples. A slow, near-metastable LSB decision therefore borrows time from the next track phase instead of losing the bit. The comparator offset is trimmed once on the production tester through five trim pins.
+
+This release is the first whole circuit at transistor level. Every analog block is an xschem schematic, and the conversion logic is synthesized to sky130_fd_sc_hd cells that run at transistor level in every whole-converter transient. Nothing is drawn yet.
+
+## Block diagram
+
+```
+                        vref          trim[4:0]
+                         |                |
+ vinp -->[ht_sample_switch]-- top_p -->+---------+    +---------------+  outp
+                                       | ht_cdac |--->| ht_comparator |--------------+
+ vinn -->[ht_sample_switch]-- top_n -->+---------+    +---------------+  ready       |
+            ^ track                        ^ dp, dn           ^ clk_comp            v
+            |                              |                  |             +--------------+
+   +----------------+                      +------------------|-------------| ht_sar_logic |--> data[9:0]
+   | ht_track_clock |<-- clk, rst_n                           |             +--------------+--> eoc
+   +----------------+<-- done, ready, clk_comp        +---------------+            |
+            | track, stop --------------------------->| ht_loop_clock |<-- ready   | done
+                                                      +---------------+
+```
+
+| Block | Cell | Source |
+|---|---|---|
+| Sampling switch, one per input | ht_sample_switch | xschem/ht_sample_switch.sch |
+| Capacitor DAC | ht_cdac | xschem/ht_cdac.sch, typed out by xschem/gen_cdac.py |
+| Comparator with trim bank | ht_comparator | xschem/ht_comparator.sch, typed out by xschem/ht_comparator_sch.py |
+| Loop clock | ht_loop_clock | xschem/ht_loop_clock.sch |
+| Track-clock generator | ht_track_clock | xschem/ht_track_clock.sch |
+| Conversion logic | ht_sar_logic | rtl/ht_sar_logic.sv, synthesized by flow/synth.tcl |
+| Top level | hydrotrim | spice/hydrotrim.spice |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.71 V to 1.89 V core supply and ground |
+| vref | supply | 1.2 V reference, used by the DAC only |
+| vinp, vinn | analog input | 0.6 V common mode (within 50 mV), each pin 0 V to 1.2 V, full scale ±1.2 V differential |
+| clk | input | 1 MHz, the falling edge samples |
+| rst_n | input | active low, stops the loop, opens the switches and clears data and eoc |
+| trim[4:0] | input | static comparator trim code, 16 at mid-range |
+| data[9:0] | output | offset binary code, held until the next conversion's code is loaded |
+| eoc | output | rises when data[9:0] holds a new code, falls at the next sampling edge |
+
+The ideal code is floor(1024 (V(vinp) - V(vinn) + 1.2 V) / 2.4 V), clipped to 0 and 1023, so 1 LSB is 2.344 mV. Every DC figure below is held against this ideal code, so gain and offset errors count.
+
+## Operation
+
+While track is high, both switches follow the inputs and the SAR state is held in reset. The clk falling edge drops track, and the loop clock then raises clk_comp for the first decision, which compares the sampled inputs with no DAC step. Each ready pulse of the comparator clocks the SAR registers, which lower the higher side and raise the lower side of the DAC by the same step, so the comparator stays at the input common mode. The tenth decision sets the internal done flag and loads data[9:0]. The next comparator cycle is the valid cycle: its ready raises eoc and track, and tracking starts. A conversion at 1 MS/s takes about 200 ns at tt_1v80_27, which leaves about 800 ns of tracking.
+
+A clk falling edge that arrives while track is low is ignored. The conversion in progress finishes and the next falling edge samples, so eoc skips one period and no code is corrupted.
+
+After rst_n rises, track stays low until the first clk rising edge, so the boot capacitors of the switches are charged before the first tracking phase. The first clk falling edge must come at least 200 ns after rst_n rises, and vref must then be within 0.05 % (0.6 mV) of its final value, because the DAC takes its full scale from vref at every decision.
+
+## Trim on the tester
+
+The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the common mode, and set trim[4:0] one bit at a time from the MSB down. A bit is kept when the first decision of a conversion (data[9]) is 1 with that bit set, because a 1 means the comparator still sees a positive input and the code must rise. The offset is V(vinp) - V(vinn) at the comparator's trip point, and trim code 0 gives its most negative value. `make trim CORNER=ss_1v71_m40 SEED=7` runs the search on one mismatch seed and prints the offset before and after the trim and the chosen code.
+
+## Results
+
+RESULTS_TABLE
+
+## CPU time
+
+CPU_TABLE
+
+## Using it
+
+You need ngspice, xschem, Yosys with read_slang, Python 3 with numpy and pytest, the sky130A kit under PDK_ROOT (default /opt/pdk), and the `signoff` command. `signoff` is the project's sign-off tool. It runs the benches at every corner, holds each figure to the specification's limits and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists every schematic into build/xschem, synthesizes the logic and writes its cell netlist |
+| `make adc-typ` | converts the 32 DC inputs at tt_1v80_27 and prints each input, code and error |
+| `make trim CORNER=ss_1v71_m40 SEED=7` | trims one mismatch seed at one corner |
+| `make dac-sigma` | runs the DAC over 20 mismatch seeds and prints each bit's relative sigma |
+| `make cputime` | times the two-conversion run at tt_1v80_27 and ss_1v71_m40 |
+| `make test` | runs the unit tests |
+| `make check` | runs the unit tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+
+Start with `make adc-typ`, then run `make check`, which is also what CI runs (.ci/run).
+
+## Deviations from the architecture
+
+| Item | Architecture | This design | Reason |
+|---|---|---|---|
+| Trim bank | capacitors on the latch nodes | capacitors on the preamplifier outputs | The trim step spread by almost five times over the corners on the latch nodes (doc/notes/comparator-trim-node.md). |
+| eoc | two clock-to-Q delays after the LSB decision | raised by the valid cycle's ready | data[9:0] is then settled well before eoc rises. |
+| Terminating capacitor | the remainder of one LSB | none | The switch junctions, the comparator input and the wiring already supply it. |
+
+## Design notes
+
+doc/design_review.rst holds the review of the plan and the run that covers each finding. doc/notes/ holds one note for each design failure met so far, with its cause and fix.
