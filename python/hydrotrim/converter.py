@@ -112,12 +112,11 @@ rrst rst_source rst_n 100
 xdut vinp vinn clk rst_n {" ".join(TRIM)} {" ".join(DATA)} eoc vref vdd 0 hydrotrim
 {chr(10).join(f"cload_{name} {name} 0 10f" for name in DATA + ["eoc"])}
 
-* Tighten reltol because the floating top plates integrate every current residue; at the default
-* of 1e-3 the code moved by up to 3 LSB with the step limit and the logic's flip-flops glitched.
-.options reltol=1e-4 {options}
-* Cap the step at 1 ns, because at 2 ns a comparator decision on a 1.7 mV residue came out wrong.
-* Without a cap ngspice would hold the step to the print step all through the idle time.
-.tran 0.1n {stop_time:.12g} 0 1n{" uic" if start_uic else ""}
+* Tighten reltol to 1e-5, because the floating top plates integrate every current residue and the
+* latch's first moments decide on a few millivolts; at 1e-4 the latch took the wrong side of a
+* 3.5 mV input. The 2 ns step cap only keeps the idle time cheap.
+.options reltol=1e-5 {options}
+.tran 0.1n {stop_time:.12g} 0 2n{" uic" if start_uic else ""}
 .save {" ".join(vectors)}
 .control
 set num_threads=1

@@ -19,12 +19,16 @@ The top plates float for the whole conversion, so every current residue that New
 
 ## Fix
 
-Every whole-converter deck now sets reltol=1e-4 and caps the step at 1 ns, so the simulator still takes long steps while the converter idles. The same two conversions at reltol 1e-4 gave these results:
+A tighter reltol alone was not enough. At reltol 1e-4 and a 1 ns step cap, the adc bench at tt_1v80_27 still gave a worst error of 2 LSB, at code 513 (511 came out). The differential top-plate voltage at the first decision was 3.51 mV in both conversions of that deck, yet the latch went to outn in the second one, and in the first it started towards outn before it turned. A comparator-only deck with the DAC as its load, run with the same input after eleven decisions of +3 mV or of -3 mV, put the trip point between 0 and 0.6 mV after either history, so the comparator has no memory and the simulator was at fault again.
 
-| Step limit | Codes | Differential top-plate voltage before the last decision (mV) | CPU time (s) |
-|---|---|---|---|
-| 0.2 ns | 725, 298 | 0.664, -0.727 | 395 |
-| 1 ns | 724, 298 | 0.663, -0.727 | 219 |
-| 2 ns | 726, 298 | -4.023, -0.726 | 195 |
+The first two conversions of that deck (a repeated code 513) were then run with these settings:
 
-At 2 ns the comparator took the wrong side on the 1.7 mV residue of the ninth decision, so 2 ns is not enough. The 1 ns run tracks the 0.2 ns run within a few microvolts on the top plates, and its first code differs by one in the last decision, whose 0.66 mV residue lies within about 0.05 mV of the comparator's trip point at trim code 16. These figures come from the schematic. Keep reltol at 1e-4 and the step cap at 1 ns or below in any deck that holds the DAC and the comparator.
+| Step limit | reltol | Codes (ideal 513) | Latch at the first decision | CPU time (s) |
+|---|---|---|---|---|
+| 1 ns | 1e-4 | 512, 511 | contested, then wrong | 208 |
+| 0.2 ns | 1e-4 | 512, 513 | clean | 362 |
+| 1 ns | 3e-5 | 513, 513 | clean | 239 |
+| 1 ns | 1e-5 | 513, 513 | clean | 311 |
+| 2 ns | 1e-5 | 513, 513 | clean | 270 |
+
+Every whole-converter deck now sets reltol=1e-5 and caps the step at 2 ns, so the simulator still takes long steps while the converter idles. These figures come from the schematic. Keep reltol at 1e-5 in any deck whose result hangs on a comparator decision of a few millivolts.
