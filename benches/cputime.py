@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Two-conversion timing run
 
-import resource
 import sys
 from pathlib import Path
 
@@ -17,11 +16,9 @@ def main():
     stop = converter.sample_time(len(LEVELS))
     deck = converter.converter_deck(corner, "hydrotrim two conversions", LEVELS, stop, output="cputime.txt")
     converter.run_decks(corner.folder, {"cputime": deck})
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     table = measure.read_table(corner.folder / "cputime.txt", converter.vector_names())
     code = measure.read_code(table, stop - 20e-9, corner.vdd)
     print(f"second conversion: input {LEVELS[1]:+.3f} V, code {code}, ideal {measure.ideal_code(LEVELS[1], corner.vref)}")
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

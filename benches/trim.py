@@ -2,6 +2,7 @@
 # Comparator trim tester bench
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -164,6 +165,8 @@ def main():
     print(f"drift_85_mv = {hot - offset_room:.4f}")
     print(f"trim_step_mv = {span['step']:.4f}")
     print(f"trim_range_mv = {span['range']:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0
 
 

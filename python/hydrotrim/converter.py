@@ -1,6 +1,7 @@
 # Whole-converter runs
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -192,3 +193,7 @@ def main_guard(main):
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+    # report the simulators' CPU time for the CPU table
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
