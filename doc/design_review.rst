@@ -45,7 +45,8 @@ Plan review
      - A two-conversion run was timed first, the adc bench runs four decks of
        eight conversions in parallel, and each bench's minutes come from the
        measured time.
-     - CPU table in the README.
+     - CPU table in the README; every whole-converter and trim run prints
+       ``cpu_s`` in CI.
    * - R5. Bisecting the metastable input to 20 uV costs about nine
        whole-converter runs per corner.
      - medium
@@ -95,9 +96,13 @@ Second reading of the plan
    * - A full-scale input step between samples puts more than 1.95 V across
        the switch from gate to top plate for a few ns at each track start.
      - high
-     - The booted gate and the p-well rise no faster than the top plate can
-       follow.
-     - switch settling bench, largest terminal-pair voltage.
+     - Open. The boot capacitor's bottom plate is now released only after the
+       gate has charged, which removed the undershoot at the rising edge of
+       track. The falling edge still pushes the release node (trackd) about
+       0.4 V below vss, so 2.09 V to 2.14 V remains across one pair at the
+       three corners.
+     - switch settling bench, ``vmax_pair`` in the project's own row
+       switch_stress, which stands unmet in ``signoff/pending``.
    * - The flow times outp and outn against the next ready edge, not the one
        that captures them, and the hold time against the same edge is
        unchecked.
