@@ -10,4 +10,4 @@ Two budgets of the comparator are missed at once. The offset sigma over the 20 s
 
 ## Fix
 
-Not fixed yet, and the trim_offset row stands in signoff/pending with this figure. The offset sigma must come down to the 5 mV budget, most likely through a larger latch input pair, and the trim step must stay at or above 1.0 mV at ss_1v71_m40 without passing 1.4 mV at ff_1v89_85.
+Not fixed yet, and the trim_offset row stands in signoff/pending with this figure. The offset sigma must come down to the 5 mV budget, which first needs the shares of the preamplifier pair and the latch input pair measured, and the trim step must stay at or above 1.0 mV at ss_1v71_m40 without passing 1.4 mV at ff_1v89_85.
