@@ -60,11 +60,62 @@ The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the commo
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the five xschem blocks and the logic's kit cells at transistor level, with the estimated wire loads of the top level. The whole-converter and trim figures are from the benches that `signoff run signoff/hydrotrim.toml` runs, here run one bench and one corner at a time with `signoff sim signoff/hydrotrim.toml BENCH --corner CORNER` (20 seeds for the trim). The DAC spread is from `make dac-sigma`.
+
+| Row | Limit | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | Bench | Status |
+|---|---|---|---|---|---|---|
+| DC error, 32 inputs, typical | at most 1 LSB | 0 | | | adc | met |
+| DC error, 32 inputs, every corner | at most 2 LSB | 0 | 0 | 1 | adc | met |
+| Power, vdd and vref | at most 100 µW | 35.4 (17.8 + 17.6) | 35.5 | 40.2 | adc | met |
+| Comparator cycles per conversion | exactly 11 | 11 | 11 | 11 | adc | met |
+| data settled before eoc rises | at least 2 ns | 17.4 | 27.2 | 12.3 | adc | met |
+| LSB decision input from the trip point | at most 20 µV | 0.29 | 0.33 | 0.23 | metastable | met |
+| That decision resolves | 1 | 1 | 1 | 1 | metastable | met |
+| Track phase after it | at least 150 ns | 812 | 710 | 865 | metastable | met |
+| Bad conversions after start-up | 0 | 0 | 0 | 0 | startup | met |
+| Tracking before the first clk rise | 0 ns | 0 | 0 | 0 | startup | met |
+| Offset after trim, worst of 20 seeds | at most 1.5 mV | 1.26 | 4.20 | 1.46 | trim | unmet at ss_1v71_m40 |
+| Offset drift of a 27 C trim at -40 C | reported | -1.44 to 1.50 | -2.11 to 2.67 | -1.22 to 1.13 | trim | stretch |
+| Offset drift of a 27 C trim at 85 C | reported | -1.20 to 1.33 | -1.83 to 1.52 | -1.50 to 1.56 | trim | stretch |
+| Comparator noise, estimate from .noise | at most 500 µV rms | 275 | 200 | 344 | noise | met (stretch) |
+| Switch settling, 1.2 V step, 150 ns | at most 0.25 LSB | 0.002 | 0.002 | 0.002 | switch_settle | met |
+| Largest pair voltage of a switch device | at most 1.95 V | 2.14 | 2.12 | 2.09 | switch_settle | unmet |
+| Relative sigma of the 1-unit bit half | at most 0.26 % | 0.171 % | | | dac_caps, 20 seeds | met |
+| Relative sigma of the 256-unit bit half | at most 0.016 % | 0.0119 % | | | dac_caps, 20 seeds | met |
+| Error after one short clock period | at most 2 LSB | 1 | | | shortclock | met |
+| Model rows (agreement, SNDR, DNL, missing codes) | | | | | | not built |
+| Logic bench, reset test and flow | | | | | | not built |
+
+The comparator's trip point at trim code 16 without mismatch is +0.63 mV at tt_1v80_27, and the trim step is 1.27 mV at tt_1v80_27, 0.86 mV at ss_1v71_m40 and up to 1.75 mV at ff_1v89_85. Over 20 seeds the offset before trim has a sigma of 7.1 mV at tt_1v80_27. `make dac-sigma` printed these relative sigmas for the bit halves (percent), against the kit's matching law for the unit's area:
+
+| Bit | Units | Sigma (%) | Area law (%) |
+|---|---|---|---|
+| 8 | 256 | 0.0119 | 0.0107 |
+| 7 | 128 | 0.0136 | 0.0151 |
+| 6 | 64 | 0.0210 | 0.0214 |
+| 5 | 32 | 0.0244 | 0.0302 |
+| 4 | 16 | 0.0411 | 0.0427 |
+| 3 | 8 | 0.0634 | 0.0604 |
+| 2 | 4 | 0.0768 | 0.0855 |
+| 1 | 2 | 0.1183 | 0.1209 |
+| 0 | 1 | 0.1484 | 0.1709 |
+
+Every row that is not met stands in signoff/pending with its figure and reason, and `make check` prints that list.
 
 ## CPU time
 
-CPU_TABLE
+Most transistors of the whole-converter transient are in the logic's kit cells. The transient runs at reltol 1e-5 with a 2 ns step cap (see the note on transient tolerance in doc/notes). The two-conversion run of `make cputime` (2.8 µs simulated, one ngspice thread) took 321.7 CPU s at tt_1v80_27 and 329.0 CPU s at ss_1v71_m40, about 115 CPU s for each simulated microsecond. The benches were sized from it:
+
+| Bench | Simulated per corner | Corners | Estimate per corner (CPU min) | Measured per corner (CPU min) |
+|---|---|---|---|---|
+| adc | 4 parallel decks of 9.8 µs | 3 | 4 × 19 | 4 × 25 at tt_1v80_27 |
+| metastable | trip deck, then 2 to 5 runs of 1.82 µs | 3 | 7 to 18 | 8.5 (2 runs) at ss_1v71_m40 |
+| startup | 5.8 µs | 3 | 11 | 11 at ss_1v71_m40 |
+| shortclock | 3.8 µs | 1 | 7 | 7.3 at tt_1v80_27 |
+| cputime | 2.8 µs | 3 | 5.5 | 5.4 at tt_1v80_27 |
+| trim | 20 seeds of about 100 comparator decisions | 3 | 20 × 2 | 20 × 1.8 to 2.3 at ss_1v71_m40 |
+
+The sum is about 450 CPU minutes, so `make check` takes about an hour on 8 cores. That is inside the 100-minute bound of CI but twice its 30-minute aim; the tighter reltol that the converter needs costs about 1.5 times. Each run prints its own `cpu_s`.
 
 ## Using it
 
