@@ -52,7 +52,7 @@ While track is high, both switches follow the inputs and the SAR state is held i
 
 A clk falling edge that arrives while track is low is ignored. The conversion in progress finishes and the next falling edge samples, so eoc skips one period and no code is corrupted.
 
-After rst_n rises, track stays low until the first clk rising edge, so the boot capacitors of the switches are charged before the first tracking phase. The first clk falling edge must come at least 200 ns after rst_n rises, and vref must then be within 0.05 % (0.6 mV) of its final value, because the DAC takes its full scale from vref at every decision.
+After rst_n rises, track stays low until the first clk rising edge, so the boot capacitors of the switches are charged before the first tracking phase. The first sampling edge must come at least 200 ns after that rising edge, which a 1 MHz clock with a duty cycle of 20 % or more gives, and vref must then be within 0.05 % (0.6 mV) of its final value, because the DAC takes its full scale from vref at every decision.
 
 ## Trim on the tester
 
