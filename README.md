@@ -38,11 +38,11 @@ This release is the first whole circuit at transistor level. Every analog block 
 | vdd, vss | supply | 1.71 V to 1.89 V core supply and ground |
 | vref | supply | 1.2 V reference, used by the DAC only |
 | vinp, vinn | analog input | 0.6 V common mode (within 50 mV), each pin 0 V to 1.2 V, full scale ±1.2 V differential |
-| clk | input | 1 MHz, the falling edge samples |
+| clk | input | 1 MHz, the falling edge samples, high for at least 200 ns before it |
 | rst_n | input | active low, stops the loop, opens the switches and clears data and eoc |
-| trim[4:0] | input | static comparator trim code, 16 at mid-range |
+| trim[4:0] | input | static comparator trim code, 16 at mid-range; the offset, V(vinp) - V(vinn) at the 511/512 transition, rises with the code |
 | data[9:0] | output | offset binary code, held until the next conversion's code is loaded |
-| eoc | output | rises when data[9:0] holds a new code, falls at the next sampling edge |
+| eoc | output | rises when data[9:0] holds a new code, at least 12 ns after data settles (12.3 ns at ff_1v89_85, adc bench, schematic), falls at the next sampling edge |
 
 The ideal code is floor(1024 (V(vinp) - V(vinn) + 1.2 V) / 2.4 V), clipped to 0 and 1023, so 1 LSB is 2.344 mV. Every DC figure below is held against this ideal code, so gain and offset errors count.
 
