@@ -60,7 +60,7 @@ The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the commo
 
 ## Results
 
-Every figure below comes from the schematic: the five xschem blocks and the logic's kit cells at transistor level, with the estimated wire loads of the top level. The whole-converter and trim figures are from the benches that `signoff run signoff/hydrotrim.toml` runs, here run one bench and one corner at a time with `signoff sim signoff/hydrotrim.toml BENCH --corner CORNER` (20 seeds for the trim). The DAC spread is from `make dac-sigma`.
+Every figure below comes from the schematic: the five xschem blocks and the logic's kit cells at transistor level, with the estimated wire loads of the top level. The whole-converter, trim and block figures are those of `signoff run signoff/hydrotrim.toml` as .ci/run ran it on a clean clone on 2026-12-25 (verdict SIGNOFF OPEN, every failed row on the pending list). The same figures came out of the single-corner runs of `signoff sim`. The DAC bit spread is from `make dac-sigma`.
 
 | Row | Limit | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -106,16 +106,16 @@ Every row that is not met stands in signoff/pending with its figure and reason, 
 
 Most transistors of the whole-converter transient are in the logic's kit cells. The transient runs at reltol 1e-5 with a 2 ns step cap (see the note on transient tolerance in doc/notes). The two-conversion run of `make cputime` (2.8 µs simulated, one ngspice thread) took 321.7 CPU s at tt_1v80_27 and 329.0 CPU s at ss_1v71_m40, about 115 CPU s for each simulated microsecond. The benches were sized from it:
 
-| Bench | Simulated per corner | Corners | Estimate per corner (CPU min) | Measured per corner (CPU min) |
+| Bench | Simulated per corner | Corners in CI | Estimate per corner (CPU min) | CI run, tt / ss / ff (CPU min) |
 |---|---|---|---|---|
-| adc | 4 parallel decks of 9.8 µs | 3 | 4 × 19 | 4 × 25 at tt_1v80_27 |
-| metastable | trip deck, then 2 to 5 runs of 1.82 µs | 3 | 7 to 18 | 8.5 (2 runs) at ss_1v71_m40 |
-| startup | 5.8 µs | 3 | 11 | 11 at ss_1v71_m40 |
-| shortclock | 3.8 µs | 1 | 7 | 7.3 at tt_1v80_27 |
-| cputime | 2.8 µs | 3 | 5.5 | 5.4 at tt_1v80_27 |
-| trim | 20 seeds of about 100 comparator decisions | 3 | 20 × 2 | 20 × 1.8 to 2.3 at ss_1v71_m40 |
+| adc | 4 parallel decks of 9.8 µs | 3 | 4 × 19 | 115 / 122 / 108 |
+| metastable | trip deck, then 2 to 5 runs of 1.82 µs | 3 | 7 to 18 | 8.4 / 8.9 / 8.2 (2 runs each) |
+| startup | 5.8 µs | 3 | 11 | 10.7 / 11.9 / 9.4 |
+| shortclock | 3.8 µs | 1 | 7 | 8.0 |
+| trim | 20 seeds of about 100 comparator decisions | 3 | 20 × 2 | 119 for all 60 seeds |
+| cputime (`make cputime`, not in CI) | 2.8 µs | 0 | 5.5 | not run; its own run gave 5.4 at tt and 5.5 at ss |
 
-The sum is about 450 CPU minutes, so `make check` takes about an hour on 8 cores. That is inside the 100-minute bound of CI but twice its 30-minute aim; the tighter reltol that the converter needs costs about 1.5 times. Each run prints its own `cpu_s`.
+The whole CI run took about 530 CPU minutes, and its specification check ran for 73 minutes on 8 cores. That is inside the 100-minute bound of CI but more than twice its 30-minute aim. The tighter reltol that the converter needs costs about 1.5 times, and the adc decks take 25 to 30 CPU minutes each with every core busy, against the 19 minutes that the two-conversion run predicted. Each run prints its own `cpu_s`.
 
 ## Using it
 
