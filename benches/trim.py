@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from hydrotrim.trim import MIDDLE, TrimError, bisect_threshold, parse_value, search_code, trim_span
+from hydrotrim.trim import MIDDLE, TrimError, bisect_threshold, parse_value, search_code, trim, trim_span
 
 BRACKET = 0.064
 BISECTION_STEPS = 13
@@ -134,9 +134,8 @@ def main():
 
         # Trim at the corner temperature
         decide, trip = probes(temperature)
-        before = trip(MIDDLE)
-        code = search_code(decide)
-        after = trip(code)
+        result = trim(decide, trip)
+        before, code, after = result["offset_before"], result["code"], result["offset_after"]
         span = trim_span(lambda c: before if c == MIDDLE else (after if c == code else trip(c)))
 
         # Trim at 27 C, then move the temperature with that code
