@@ -100,7 +100,8 @@ Second reading of the plan
        gate has charged, which removed the undershoot at the rising edge of
        track. The falling edge still pushes the release node (trackd) about
        0.4 V below vss, so 2.09 V to 2.14 V remains across one pair at the
-       three corners.
+       three corners (switch_settle bench in the CI run of 2026-12-25, on the
+       schematic).
      - switch settling bench, ``vmax_pair`` in the project's own row
        switch_stress, which stands unmet in ``signoff/pending``.
    * - The flow times outp and outn against the next ready edge, not the one
