@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt_1v80_27
 SEED ?= 1
 
-.PHONY: all netlists logic check-corner adc-typ trim dac-sigma cputime test signoff check clean
+.PHONY: all netlists logic check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep test signoff check clean
 
 all: netlists logic
 
@@ -60,6 +60,19 @@ dac-sigma: all
 cputime: all
 	signoff sim signoff/hydrotrim.toml cputime --corner tt_1v80_27,ss_1v71_m40 -j 2 --out build/cputime
 	@for corner in tt_1v80_27 ss_1v71_m40; do echo "== $$corner"; cat build/cputime/spec/cputime/$$corner/command.log; done
+
+# repeat the code 513 that a loose reltol got wrong
+tolerance-case: all
+	signoff sim signoff/hydrotrim.toml tolerance --corner tt_1v80_27 --out build/tolerance >build/tolerance.log
+	@cat build/tolerance/spec/tolerance/tt_1v80_27/command.log
+
+# sweep the early clk falling edge across a slow conversion
+EARLY_FALLS := 10 65 120 175 230
+shortclock-sweep: all
+	signoff sim signoff/hydrotrim.toml shortclock --corner ss_1v71_m40 -j 5 --out build/shortclock-sweep \
+	  --at early_fall_ns=$(shell echo $(EARLY_FALLS) | tr ' ' ',') >build/shortclock-sweep.log
+	@for log in build/shortclock-sweep/spec/shortclock/*/command.log; do echo "== $$log"; \
+	  grep -E '^(early clk|conversion|eoc_edges|track_ns|error_lsb|cpu_s)' $$log; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from hydrotrim import converter, measure  # noqa: E402
@@ -80,6 +82,11 @@ def lsb_decision(corner, name):
     lsb = rises[9]
     residue = measure.value_at(time, table["top_p"] - table["top_n"], lsb - 0.5e-9)
 
+    # Time each of the ten decisions from its clock edge to ready
+    ready_rises = measure.crossings(time, table["ready"], corner.vdd / 2)
+    decisions = measure.decision_times(rises[:10], ready_rises)
+    lsb_bit = measure.read_code(table, next_sample - 20e-9, corner.vdd) & 1
+
     # Check that the LSB settled to a rail and the conversion ended in time
     after = (time > lsb) & (time < next_sample)
     settled = max(table["outp"][after].max(), table["outn"][after].max()) > 0.9 * corner.vdd
@@ -90,7 +97,6 @@ def lsb_decision(corner, name):
     track_ns = (next_sample - track_rises[0]) * 1e9 if len(track_rises) else 0.0
 
     # Lead of outp over ready, and how long outp holds after it
-    ready_rises = measure.crossings(time, table["ready"], corner.vdd / 2)
     outp_rises = measure.crossings(time, table["outp"], corner.vdd / 2)
     outp_falls = measure.crossings(time, table["outp"], corner.vdd / 2, rising=False)
     leads, holds = [], []
@@ -101,7 +107,7 @@ def lsb_decision(corner, name):
             later = outp_falls[outp_falls > edge]
             if len(later):
                 holds.append(later[0] - edge)
-    return residue, bool(settled and ended), track_ns, leads, holds
+    return residue, bool(settled and ended), track_ns, leads, holds, decisions, lsb_bit
 
 
 def main():
@@ -119,11 +125,12 @@ def main():
             corner, f"hydrotrim near-metastable LSB, run {run}", [level],
             converter.sample_time(1) + 20e-9, saves=SAVES, output=f"{name}.txt")
         converter.run_decks(corner.folder, {name: deck})
-        residue, resolved, track_ns, leads, holds = lsb_decision(corner, name)
+        residue, resolved, track_ns, leads, holds, decisions, lsb_bit = lsb_decision(corner, name)
         error = residue - trip
         history.append((level, error))
         print(f"run {run}: input {level * 1e3:.6f} mV, LSB residue from trip {error * 1e6:+.2f} uV, "
-              f"resolved {resolved}, track {track_ns:.1f} ns")
+              f"LSB bit {lsb_bit}, LSB decision {decisions[-1] * 1e9:.2f} ns, resolved {resolved}, "
+              f"track {track_ns:.1f} ns")
         if abs(error) * 1e6 < LIMIT_UV:
             break
         if len(history) == 1:
@@ -137,6 +144,12 @@ def main():
     print(f"overdrive_uv = {abs(error) * 1e6:.2f}")
     print(f"resolved = {int(resolved)}")
     print(f"track_ns = {track_ns:.2f}")
+
+    # Show that the LSB decision was the slow one, and that its bit follows the residue's sign
+    print(f"lsb_decision_ns = {decisions[-1] * 1e9:.3f}")
+    print(f"other_decisions_median_ns = {float(np.median(decisions[:-1])) * 1e9:.3f}")
+    print(f"lsb_bit = {lsb_bit}")
+    print(f"residue_sign_agrees = {int((error > 0) == (lsb_bit == 1))}")
     if leads:
         print(f"lead_ns = {min(leads) * 1e9:.3f}")
     if holds:

@@ -103,3 +103,16 @@ def test_supply_currents_from_log(tmp_path):
     log.write_text("supply_current vdd -2.5e-05\nsupply_current vref garbage\n")
     with pytest.raises(measure.MeasurementError):
         converter.read_supply_currents(log)
+
+
+def test_decision_times_pair_each_clock_edge():
+    clock = np.array([10e-9, 30e-9, 50e-9])
+    ready = np.array([2e-9, 12e-9, 35e-9, 58e-9])
+    assert measure.decision_times(clock, ready) == pytest.approx([2e-9, 5e-9, 8e-9])
+
+
+def test_decision_times_need_an_answer():
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_times(np.array([10e-9, 30e-9]), np.array([12e-9, 25e-9]))
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_times(np.array([10e-9]), np.array([]))

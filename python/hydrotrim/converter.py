@@ -115,8 +115,9 @@ xdut vinp vinn clk rst_n {" ".join(TRIM)} {" ".join(DATA)} eoc vref vdd 0 hydrot
 
 * Tighten reltol to 1e-5, because the floating top plates integrate every current residue and the
 * latch's first moments decide on a few millivolts; at 1e-4 the latch took the wrong side of a
-* 3.5 mV input. The 2 ns step cap only keeps the idle time cheap.
-.options reltol=1e-5 {options}
+* 3.5 mV input. The 2 ns step cap only keeps the idle time cheap. KLU and bypass gave the same
+* codes, power and time points about twice as fast.
+.options reltol=1e-5 klu bypass=1 {options}
 .tran 0.1n {stop_time:.12g} 0 2n{" uic" if start_uic else ""}
 .save {" ".join(vectors)}
 .control

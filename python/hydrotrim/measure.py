@@ -96,3 +96,15 @@ def crossings(time, values, level, rising=True):
 def supply_power(mean_current, volts):
     # ngspice reports a source's current flowing into its positive node, so delivered power is -v*i.
     return -volts * mean_current
+
+
+def decision_times(clock_rises, ready_rises):
+    # Pair each comparator clock edge with the first ready edge after it and before the next clock edge.
+    times = []
+    for index, edge in enumerate(clock_rises):
+        limit = clock_rises[index + 1] if index + 1 < len(clock_rises) else math.inf
+        answers = ready_rises[(ready_rises > edge) & (ready_rises < limit)]
+        if not len(answers):
+            raise MeasurementError(f"no ready edge after the comparator clock edge at {edge * 1e9:.2f} ns")
+        times.append(float(answers[0] - edge))
+    return times

@@ -32,3 +32,7 @@ The first two conversions of that deck (a repeated code 513) were then run with 
 | 2 ns | 1e-5 | 513, 513 | clean | 270 |
 
 Every whole-converter deck now sets reltol=1e-5 and caps the step at 2 ns, so the simulator still takes long steps while the converter idles. These figures come from the schematic. Keep reltol at 1e-5 in any deck whose result hangs on a comparator decision of a few millivolts.
+
+## KLU and bypass
+
+The decks also set `.options klu bypass=1`. Bypass skips the model evaluation of devices whose terminals did not move, which suits the logic's kit cells that idle for most of a conversion. `make tolerance-case` repeats the two conversions of code 513 above with these options, at reltol 1e-5 and a 2 ns step cap: both came out 513, in 168.7 CPU seconds against 270 without them (tolerance bench at tt_1v80_27, schematic).
