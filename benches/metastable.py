@@ -11,8 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from hydrotrim import converter, measure  # noqa: E402
 
 TARGET_CODE = 600
-LIMIT_UV = 20.0
-MAX_RUNS = 5
+LIMIT = 20e-6
+BRACKET = 16e-6
+STEP = 50e-6
+SECANT_RUNS = 2
+MAX_RUNS = 10
 SAVES = ("v(xdut.top_p)", "v(xdut.top_n)", "v(xdut.outp)", "v(xdut.outn)", "v(xdut.ready)")
 
 
@@ -110,50 +113,79 @@ def lsb_decision(corner, name):
     return residue, bool(settled and ended), track_ns, leads, holds, decisions, lsb_bit
 
 
+def run_level(corner, run, level):
+    name = f"metastable{run}"
+    deck = converter.converter_deck(
+        corner, f"hydrotrim near-metastable LSB, run {run}", [level],
+        converter.sample_time(1) + 20e-9, saves=SAVES, output=f"{name}.txt")
+    converter.run_decks(corner.folder, {name: deck})
+    residue, resolved, track_ns, leads, holds, decisions, lsb_bit = lsb_decision(corner, name)
+    print(f"run {run}: input {level * 1e3:.6f} mV, LSB residue {residue * 1e6:+.2f} uV, LSB bit {lsb_bit}, "
+          f"LSB decision {decisions[-1] * 1e9:.3f} ns, resolved {resolved}, track {track_ns:.1f} ns", flush=True)
+    return {"level": level, "residue": residue, "resolved": resolved, "track_ns": track_ns, "leads": leads,
+            "holds": holds, "decisions": decisions, "bit": lsb_bit}
+
+
 def main():
     corner = converter.Corner()
     converter.run_decks(corner.folder, {"trip": trip_deck(corner)})
     trip = read_trip(corner.folder / "trip.log")
     print(f"comparator trip point {trip * 1e6:.1f} uV at trim code 16")
 
-    # Secant search on the input until the LSB decision sits on the trip point
+    # Secant search on the input until the LSB residue sits on the comparator deck's trip point
     level = (TARGET_CODE + 1) * measure.lsb_volts(corner.vref) - corner.vref
-    history = []
-    for run in range(MAX_RUNS):
-        name = f"metastable{run}"
-        deck = converter.converter_deck(
-            corner, f"hydrotrim near-metastable LSB, run {run}", [level],
-            converter.sample_time(1) + 20e-9, saves=SAVES, output=f"{name}.txt")
-        converter.run_decks(corner.folder, {name: deck})
-        residue, resolved, track_ns, leads, holds, decisions, lsb_bit = lsb_decision(corner, name)
-        error = residue - trip
-        history.append((level, error))
-        print(f"run {run}: input {level * 1e3:.6f} mV, LSB residue from trip {error * 1e6:+.2f} uV, "
-              f"LSB bit {lsb_bit}, LSB decision {decisions[-1] * 1e9:.2f} ns, resolved {resolved}, "
-              f"track {track_ns:.1f} ns")
-        if abs(error) * 1e6 < LIMIT_UV:
+    runs = []
+    slope = 1.0
+    while len(runs) < SECANT_RUNS:
+        runs.append(run_level(corner, len(runs), level))
+        error = runs[-1]["residue"] - trip
+        if abs(error) < LIMIT / 2:
             break
-        if len(history) == 1:
-            level = level - error
+        if len(runs) > 1:
+            previous = runs[-2]
+            measured = (runs[-1]["residue"] - previous["residue"]) / (runs[-1]["level"] - previous["level"])
+            slope = measured if abs(measured) > 0.1 else 1.0
+        level = level - error / slope
+
+    # Bisect on the LSB bit itself, because the trip point after nine decisions differs from the
+    # comparator deck's by up to a few hundred microvolts
+    step = STEP
+    while True:
+        zeros = [run for run in runs if run["bit"] == 0]
+        ones = [run for run in runs if run["bit"] == 1]
+        if zeros and ones:
+            below = max(zeros, key=lambda run: run["level"])
+            above = min(ones, key=lambda run: run["level"])
+            if below["level"] > above["level"]:
+                raise measure.MeasurementError("the LSB bit does not rise with the input")
+            if above["residue"] - below["residue"] < BRACKET:
+                break
+            level = 0.5 * (below["level"] + above["level"])
         else:
-            (level_a, error_a), (level_b, error_b) = history[-2], history[-1]
-            slope = (error_b - error_a) / (level_b - level_a) if level_b != level_a else 1.0
-            level = level_b - error_b / (slope if abs(slope) > 0.1 else 1.0)
+            level = runs[-1]["level"] + (-step if runs[-1]["bit"] else step) / slope
+            step *= 2
+        if len(runs) == MAX_RUNS:
+            raise measure.MeasurementError(f"the trip point was not bracketed within {BRACKET * 1e6:.0f} uV "
+                                           f"in {MAX_RUNS} runs")
+        runs.append(run_level(corner, len(runs), level))
+    bracket = above["residue"] - below["residue"]
 
-    print(f"runs = {len(history)}")
-    print(f"overdrive_uv = {abs(error) * 1e6:.2f}")
-    print(f"resolved = {int(resolved)}")
-    print(f"track_ns = {track_ns:.2f}")
-
-    # Show that the LSB decision was the slow one, and that its bit follows the residue's sign
+    # Report the slower of the two decisions that bracket the trip point
+    tested = max(below, above, key=lambda run: run["decisions"][-1])
+    decisions = tested["decisions"]
+    print(f"runs = {len(runs)}")
+    print(f"trip point inside the converter between {below['residue'] * 1e6:+.2f} and "
+          f"{above['residue'] * 1e6:+.2f} uV")
+    print(f"trip_shift_uv = {(0.5 * (below['residue'] + above['residue']) - trip) * 1e6:.2f}")
+    print(f"overdrive_uv = {bracket * 1e6:.2f}")
+    print(f"resolved = {int(tested['resolved'])}")
+    print(f"track_ns = {tested['track_ns']:.2f}")
     print(f"lsb_decision_ns = {decisions[-1] * 1e9:.3f}")
     print(f"other_decisions_median_ns = {float(np.median(decisions[:-1])) * 1e9:.3f}")
-    print(f"lsb_bit = {lsb_bit}")
-    print(f"residue_sign_agrees = {int((error > 0) == (lsb_bit == 1))}")
-    if leads:
-        print(f"lead_ns = {min(leads) * 1e9:.3f}")
-    if holds:
-        print(f"hold_ns = {min(holds) * 1e9:.3f}")
+    if tested["leads"]:
+        print(f"lead_ns = {min(tested['leads']) * 1e9:.3f}")
+    if tested["holds"]:
+        print(f"hold_ns = {min(tested['holds']) * 1e9:.3f}")
 
 
 if __name__ == "__main__":
