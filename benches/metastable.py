@@ -13,7 +13,7 @@ from hydrotrim import converter, measure  # noqa: E402
 TARGET_CODE = 600
 LIMIT = 20e-6
 BRACKET = 16e-6
-STEP = 50e-6
+STEP = 25e-6
 SECANT_RUNS = 2
 MAX_RUNS = 10
 SAVES = ("v(xdut.top_p)", "v(xdut.top_n)", "v(xdut.outp)", "v(xdut.outn)", "v(xdut.ready)")
@@ -148,11 +148,13 @@ def main():
         level = level - error / slope
 
     # Bisect on the LSB bit itself, because the trip point after nine decisions differs from the
-    # comparator deck's by up to a few hundred microvolts
+    # comparator deck's by tens of microvolts. The first run sits a whole LSB away, so
+    # widen the search from the last secant run instead.
     step = STEP
     while True:
-        zeros = [run for run in runs if run["bit"] == 0]
-        ones = [run for run in runs if run["bit"] == 1]
+        near = runs[1:] if len(runs) > 1 else runs
+        zeros = [run for run in near if run["bit"] == 0]
+        ones = [run for run in near if run["bit"] == 1]
         if zeros and ones:
             below = max(zeros, key=lambda run: run["level"])
             above = min(ones, key=lambda run: run["level"])
@@ -162,7 +164,7 @@ def main():
                 break
             level = 0.5 * (below["level"] + above["level"])
         else:
-            level = runs[-1]["level"] + (-step if runs[-1]["bit"] else step) / slope
+            level = near[-1]["level"] + (-step if near[-1]["bit"] else step) / slope
             step *= 2
         if len(runs) == MAX_RUNS:
             raise measure.MeasurementError(f"the trip point was not bracketed within {BRACKET * 1e6:.0f} uV "
