@@ -82,6 +82,8 @@ foreach side p n
   let vmax_pair = max(vmax_pair, vecmax(abs(v(top_{$side}) - v(vin{$side}))))
   let vmax_pair = max(vmax_pair, vecmax(abs(v(track) - v(xsw{$side}.trackb))))
   let vmax_pair = max(vmax_pair, vecmax(abs(v(track) - v(xsw{$side}.trackd))))
+  let vmax_pair = max(vmax_pair, vecmax(abs(v(track) - v(xsw{$side}.trackmid))))
+  let vmax_pair = max(vmax_pair, vecmax(abs(v(track) - v(xsw{$side}.trackslow))))
   let vmax_pair = max(vmax_pair, vecmax(abs(v(track) - v(vdd_sw))))
   let vmax_pair = max(vmax_pair, vecmax(abs(v(track) - 0)))
   let vmax_pair = max(vmax_pair, vecmax(abs(v(track) - v(xsw{$side}.xg))))
@@ -89,6 +91,12 @@ foreach side p n
   let vmax_pair = max(vmax_pair, vecmax(abs(v(xsw{$side}.trackb) - 0)))
   let vmax_pair = max(vmax_pair, vecmax(abs(v(xsw{$side}.trackd) - v(vdd_sw))))
   let vmax_pair = max(vmax_pair, vecmax(abs(v(xsw{$side}.trackd) - 0)))
+  let vmax_pair = max(vmax_pair, vecmax(abs(v(xsw{$side}.trackd) - v(xsw{$side}.trackmid))))
+  let vmax_pair = max(vmax_pair, vecmax(abs(v(xsw{$side}.trackd) - v(xsw{$side}.trackslow))))
+  let vmax_pair = max(vmax_pair, vecmax(abs(v(xsw{$side}.trackmid) - v(xsw{$side}.trackslow))))
+  let vmax_pair = max(vmax_pair, vecmax(abs(v(xsw{$side}.trackmid) - 0)))
+  let vmax_pair = max(vmax_pair, vecmax(abs(v(xsw{$side}.trackslow) - v(vdd_sw))))
+  let vmax_pair = max(vmax_pair, vecmax(abs(v(xsw{$side}.trackslow) - 0)))
   let vmax_pair = max(vmax_pair, vecmax(abs(0 - v(xsw{$side}.xg))))
   let forward = vecmax(v(xsw{$side}.pw) - v(top_{$side}))
   if forward > well_forward

@@ -110,7 +110,7 @@ T {p-well tie to vin while tracking, slow ramp
 limits the well to top-plate forward bias} 440 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=M6
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -126,10 +126,11 @@ C {lab_pin.sym} 420 -80 0 0 {name=l_M6_0 sig_type=std_logic lab=pw}
 C {lab_pin.sym} 380 -50 0 1 {name=l_M6_1 sig_type=std_logic lab=trackb}
 C {lab_pin.sym} 420 -20 0 0 {name=l_M6_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -50 0 0 {name=l_M6_3 sig_type=std_logic lab=vss}
-T {p-well tie to vss while holding, on before M5 opens} 440 -40 0 0 0.2 0.2 {}
+T {p-well tie to vss while holding, on before M5 opens,
+wide so an input step in hold keeps the well on vss} 440 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M7
 L=0.15
-W=0.84
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,7 +147,8 @@ C {lab_pin.sym} 380 100 0 1 {name=l_M7_1 sig_type=std_logic lab=trackd}
 C {lab_pin.sym} 420 130 0 0 {name=l_M7_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 100 0 0 {name=l_M7_3 sig_type=std_logic lab=vss}
 T {boot bottom plate to vss while holding, released late
-so the gate charges from the boot capacitor first} 440 110 0 0 0.2 0.2 {}
+so the gate charges from the boot capacitor first,
+wide to hold the plate on vss while the gate draws on it} 440 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=M8
 L=0.15
 W=0.84
@@ -244,7 +246,7 @@ C {lab_pin.sym} 920 100 0 0 {name=l_M12_3 sig_type=std_logic lab=vss}
 T {starts turn-on} 940 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=M13
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -264,7 +266,7 @@ T {cascode in its own p-well, body on its source
 so no pair sees the booted gate voltage} 1440 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -350 0 0 {name=M14
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -280,7 +282,8 @@ C {lab_pin.sym} 1420 -380 0 0 {name=l_M14_0 sig_type=std_logic lab=gmid}
 C {lab_pin.sym} 1380 -350 0 1 {name=l_M14_1 sig_type=std_logic lab=trackb}
 C {lab_pin.sym} 1420 -320 0 0 {name=l_M14_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 -350 0 0 {name=l_M14_3 sig_type=std_logic lab=vss}
-T {gate pull-down} 1440 -340 0 0 0.2 0.2 {}
+T {gate pull-down, with M13 wide enough that the gate
+falls as fast as the bottom plate at sampling} 1440 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -150 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {lab_pin.sym} 1400 -180 0 0 {name=l_C1_0 sig_type=std_logic lab=ctop}
@@ -309,7 +312,7 @@ T {The deep n-well is tied to vdd. The well diodes take rs_int=0 because the kit
 resistance stalls the ngspice transient, see doc/notes/switch-well-diode.md} 0 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M15
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -325,10 +328,11 @@ C {lab_pin.sym} 20 -230 0 0 {name=l_M15_0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -200 0 1 {name=l_M15_1 sig_type=std_logic lab=track}
 C {lab_pin.sym} 20 -170 0 0 {name=l_M15_2 sig_type=std_logic lab=trackd}
 C {lab_pin.sym} 20 -200 0 0 {name=l_M15_3 sig_type=std_logic lab=vdd}
-T {late release inverter} 40 -190 0 0 0.2 0.2 {}
+T {release NAND, narrow so trackd rises just after trackb
+and the gate starts to fall before the bottom plate} 40 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M16
-L=4
-W=0.42
+L=0.15
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -341,7 +345,61 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -80 0 0 {name=l_M16_0 sig_type=std_logic lab=trackd}
-C {lab_pin.sym} -20 -50 0 1 {name=l_M16_1 sig_type=std_logic lab=track}
-C {lab_pin.sym} 20 -20 0 0 {name=l_M16_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 -50 0 1 {name=l_M16_1 sig_type=std_logic lab=trackslow}
+C {lab_pin.sym} 20 -20 0 0 {name=l_M16_2 sig_type=std_logic lab=trackmid}
 C {lab_pin.sym} 20 -50 0 0 {name=l_M16_3 sig_type=std_logic lab=vss}
-T {long so trackd falls slowly when tracking starts} 40 -40 0 0 0.2 0.2 {}
+T {release NAND, delayed input next to the output
+so trackd shares no charge with trackmid} 40 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -200 0 0 {name=M17
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -480 -230 0 0 {name=l_M17_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -520 -200 0 1 {name=l_M17_1 sig_type=std_logic lab=trackslow}
+C {lab_pin.sym} -480 -170 0 0 {name=l_M17_2 sig_type=std_logic lab=trackd}
+C {lab_pin.sym} -480 -200 0 0 {name=l_M17_3 sig_type=std_logic lab=vdd}
+T {release NAND} -460 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -50 0 0 {name=M18
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -480 -80 0 0 {name=l_M18_0 sig_type=std_logic lab=trackmid}
+C {lab_pin.sym} -520 -50 0 1 {name=l_M18_1 sig_type=std_logic lab=track}
+C {lab_pin.sym} -480 -20 0 0 {name=l_M18_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -480 -50 0 0 {name=l_M18_3 sig_type=std_logic lab=vss}
+T {release NAND} -460 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 100 0 0 {name=R1
+L=50
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -500 70 0 0 {name=l_R1_0 sig_type=std_logic lab=track}
+C {lab_pin.sym} -500 130 0 0 {name=l_R1_1 sig_type=std_logic lab=trackslow}
+C {lab_pin.sym} -520 100 0 1 {name=l_R1_2 sig_type=std_logic lab=vss}
+T {release delay with C2, 2.9 to 5.1 ns over the corners,
+about twice what the gate needs to charge} -460 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 250 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
+C {lab_pin.sym} -500 220 0 0 {name=l_C2_0 sig_type=std_logic lab=trackslow}
+C {lab_pin.sym} -500 280 0 0 {name=l_C2_1 sig_type=std_logic lab=vss}
+T {release delay capacitor} -460 260 0 0 0.2 0.2 {}
