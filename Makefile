@@ -68,8 +68,9 @@ tolerance-case: all
 
 # sweep the early clk falling edge across a slow conversion
 EARLY_FALLS := 10 65 120 175 230
+SWEEP_JOBS ?= 5
 shortclock-sweep: all
-	signoff sim signoff/hydrotrim.toml shortclock --corner ss_1v71_m40 -j 5 --out build/shortclock-sweep \
+	signoff sim signoff/hydrotrim.toml shortclock --corner ss_1v71_m40 -j $(SWEEP_JOBS) --out build/shortclock-sweep \
 	  --at early_fall_ns=$(shell echo $(EARLY_FALLS) | tr ' ' ',') >build/shortclock-sweep.log
 	@for log in build/shortclock-sweep/spec/shortclock/*/command.log; do echo "== $$log"; \
 	  grep -E '^(early clk|conversion|eoc_edges|track_ns|error_lsb|cpu_s)' $$log; done
