@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt_1v80_27
 SEED ?= 1
 
-.PHONY: all netlists logic check-corner adc-typ trim dac-sigma cputime test signoff check clean
+.PHONY: all netlists logic layout check-corner adc-typ trim dac-sigma cputime test signoff check clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,17 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no subcircuit $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
+
+layout: build/layout/ht_comparator.gds
+
+# draw the comparator in Magic
+build/layout/ht_comparator.gds: layout/ht_comparator.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/ht_comparator.tcl </dev/null >ht_comparator.log 2>&1
+	@grep '^ht_comparator: ' build/layout/ht_comparator.log
+	@test -f $@ || { echo "error: Magic wrote no layout (see build/layout/ht_comparator.log)"; exit 1; }
 
 # synthesize the conversion logic
 build/logic/ht_sar_logic.v: rtl/ht_sar_logic.sv flow/synth.tcl

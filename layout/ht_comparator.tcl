@@ -1,0 +1,574 @@
+# ht_comparator layout
+
+# trim unit
+set trim_w 0.42
+set trim_l 0.15
+
+# Devices. w is the width of one finger (um), nf the fingers of one instance and count
+# the instances, so the schematic width is w * nf * count.
+#   name   model    w        l        nf  count  drain     gate      source  body
+set devices [subst {
+    MCKP   pfet     2        0.15     1   1      clkb      clk_comp  vdd     vdd
+    MCKN   nfet     1        0.15     1   1      clkb      clk_comp  vss     vss
+    MTAIL  pfet     3        0.5      1   1      tail      clkb      vdd     vdd
+    MINP   pfet_lvt 1        2        1   2      dip       inp       tail    tail
+    MINN   pfet_lvt 1        2        1   2      din       inn       tail    tail
+    MDUM   pfet_lvt 1        2        1   4      tail      tail      tail    tail
+    MRSP   nfet     1        0.15     1   1      dip       clkb      vss     vss
+    MRSN   nfet     1        0.15     1   1      din       clkb      vss     vss
+    MCDP   pfet     6        1.2      1   1      vdd       dip       vdd     vdd
+    MCDN   pfet     6        1.2      1   1      vdd       din       vdd     vdd
+    MRXP   pfet     0.5      0.15     1   1      xp        clk_comp  vdd     vdd
+    MRXN   pfet     0.5      0.15     1   1      xn        clk_comp  vdd     vdd
+    MXPP   pfet     0.5      0.15     1   1      xp        xn        vdd     vdd
+    MXPN   pfet     0.5      0.15     1   1      xn        xp        vdd     vdd
+    MXNP   nfet     1        0.15     1   1      xp        xn        sp      vss
+    MXNN   nfet     1        0.15     1   1      xn        xp        sn      vss
+    MLIP   nfet     2        0.3      1   1      sp        din       vss     vss
+    MLIN   nfet     2        0.3      1   1      sn        dip       vss     vss
+    MOPP   pfet     1        0.15     1   1      outp      xp        vdd     vdd
+    MOPN   nfet     0.5      0.15     1   1      outp      xp        vss     vss
+    MONP   pfet     1        0.15     1   1      outn      xn        vdd     vdd
+    MONN   nfet     0.5      0.15     1   1      outn      xn        vss     vss
+    MNOP1  pfet     0.84     0.15     1   1      nor1      outp      vdd     vdd
+    MNOP2  pfet     0.84     0.15     1   1      rdyb      outn      nor1    vdd
+    MNON1  nfet     0.42     0.15     1   1      rdyb      outp      vss     vss
+    MNON2  nfet     0.42     0.15     1   1      rdyb      outn      vss     vss
+    MD1P   pfet     0.42     1        1   1      rd1       rdyb      vdd     vdd
+    MD1N   nfet     0.42     1        1   1      rd1       rdyb      vss     vss
+    MD2P   pfet     0.42     1        1   1      rd2       rd1       vdd     vdd
+    MD2N   nfet     0.42     1        1   1      rd2       rd1       vss     vss
+    MRDP   pfet     2        0.15     1   1      ready     rd2       vdd     vdd
+    MRDN   nfet     1        0.15     1   1      ready     rd2       vss     vss
+    MTIP4  pfet     0.42     0.15     1   1      trimb4    trim4     vdd     vdd
+    MTIN4  nfet     0.42     0.15     1   1      trimb4    trim4     vss     vss
+    MTIP3  pfet     0.42     0.15     1   1      trimb3    trim3     vdd     vdd
+    MTIN3  nfet     0.42     0.15     1   1      trimb3    trim3     vss     vss
+    MTIP2  pfet     0.42     0.15     1   1      trimb2    trim2     vdd     vdd
+    MTIN2  nfet     0.42     0.15     1   1      trimb2    trim2     vss     vss
+    MTIP1  pfet     0.42     0.15     1   1      trimb1    trim1     vdd     vdd
+    MTIN1  nfet     0.42     0.15     1   1      trimb1    trim1     vss     vss
+    MTIP0  pfet     0.42     0.15     1   1      trimb0    trim0     vdd     vdd
+    MTIN0  nfet     0.42     0.15     1   1      trimb0    trim0     vss     vss
+    MCP4   pfet     $trim_w  $trim_l  16  1      tp4       din       tp4     vdd
+    MSP4   pfet     $trim_w  $trim_l  16  1      tp4       trimb4    vdd     vdd
+    MCP3   pfet     $trim_w  $trim_l  8   1      tp3       din       tp3     vdd
+    MSP3   pfet     $trim_w  $trim_l  8   1      tp3       trimb3    vdd     vdd
+    MCP2   pfet     $trim_w  $trim_l  4   1      tp2       din       tp2     vdd
+    MSP2   pfet     $trim_w  $trim_l  4   1      tp2       trimb2    vdd     vdd
+    MCP1   pfet     $trim_w  $trim_l  2   1      tp1       din       tp1     vdd
+    MSP1   pfet     $trim_w  $trim_l  2   1      tp1       trimb1    vdd     vdd
+    MCP0   pfet     $trim_w  $trim_l  1   1      tp0       din       tp0     vdd
+    MSP0   pfet     $trim_w  $trim_l  1   1      tp0       trimb0    vdd     vdd
+    MCN4   pfet     $trim_w  $trim_l  16  1      tn4       dip       tn4     vdd
+    MSN4   pfet     $trim_w  $trim_l  16  1      tn4       trim4     vdd     vdd
+    MCN3   pfet     $trim_w  $trim_l  8   1      tn3       dip       tn3     vdd
+    MSN3   pfet     $trim_w  $trim_l  8   1      tn3       trim3     vdd     vdd
+    MCN2   pfet     $trim_w  $trim_l  4   1      tn2       dip       tn2     vdd
+    MSN2   pfet     $trim_w  $trim_l  4   1      tn2       trim2     vdd     vdd
+    MCN1   pfet     $trim_w  $trim_l  2   1      tn1       dip       tn1     vdd
+    MSN1   pfet     $trim_w  $trim_l  2   1      tn1       trim1     vdd     vdd
+    MCN0   pfet     $trim_w  $trim_l  1   1      tn0       dip       tn0     vdd
+    MSN0   pfet     $trim_w  $trim_l  1   1      tn0       trim0     vdd     vdd
+}]
+
+# Rows from the top. Each row lists its left side from the centre line outwards, then
+# the devices centred on it, then its right side. The left side is the mirror image of
+# the right. A flipped row faces its gates down and its sources and drains up.
+#   name    flipped  left  centre  right
+set rows {
+    {caps     0 {MCN0 MCN1 MCN2 MCN3 MCN4} {} {MCP0 MCP1 MCP2 MCP3 MCP4}}
+    {switches 1 {MSN0 MSN1 MSN2 MSN3 MSN4} {} {MSP0 MSP1 MSP2 MSP3 MSP4}}
+    {preamp   0 {MCDP} {MTAIL} {MCDN}}
+    {pair_a   1 {MINP MDUM} {} {MINN MDUM}}
+    {pair_b   0 {MINN MDUM} {} {MINP MDUM}}
+    {latch_p  0 {MXPP MRXP MOPP MCKP MNOP1 MNOP2 MD1P MD2P MRDP} {}
+                {MXPN MRXN MONP MTIP0 MTIP1 MTIP2 MTIP3 MTIP4}}
+    {latch_n  1 {MXNP MLIP MRSP MOPN MCKN MNON1 MNON2 MD1N MD2N MRDN} {}
+                {MXNN MLIN MRSN MONN MTIN0 MTIN1 MTIN2 MTIN3 MTIN4}}
+}
+
+# ports in the schematic's order
+set ports {inp inn clk_comp trim4 trim3 trim2 trim1 trim0 outp outn ready vdd vss}
+
+# nets drawn as mirror images of each other
+set mirrored {dip din xp xn outp outn inp inn sp sn}
+
+# routing pitches (um)
+set track_pitch 0.7
+set spine_pitch 0.8
+set margin 0.7
+
+set models {
+    pfet     sky130_fd_pr__pfet_01v8
+    pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+    nfet     sky130_fd_pr__nfet_01v8
+}
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# contacts with their one-sided metal overlaps
+proc via1 {x y {horizontal 0}} {
+    if {$horizontal} {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.17}] [expr {$x + 0.19}] [expr {$y + 0.17}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Geometry of the kit generator's device around its centre, taken from the rules of
+# sky130::mos_device and sky130::mos_draw: the guard ring's centre lines (gx by gy), the
+# source and drain strips, the gate contact rows at +-yt and the half width of a gate pad.
+proc geometry {model w l nf} {
+    set gate_to_polycont [expr {[string match p* $model] ? 0.32 : 0.275}]
+    set half [expr {$nf == 1 ? $l / 2.0 : max($l / 2.0, 0.0925)}]
+    set half [expr {ceil($half / 0.005 - 1e-6) * 0.005}]
+    set dx [expr {2 * ($half + 0.145)}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {($k - $nf / 2.0) * $dx}]
+    }
+    set fingers {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend fingers [expr {($i - ($nf - 1) / 2.0) * $dx}]
+    }
+    set yt [expr {$w / 2.0 + $gate_to_polycont}]
+    return [dict create gx [expr {($nf - 1) * $dx + $dx + 0.29 + 0.85}] \
+        gy [expr {2 * ($yt + 0.165) + 0.69}] strips $strips fingers $fingers \
+        hw [expr {$w / 2.0}] yt $yt pad [expr {max(0.145, $l / 2.0 - 0.02)}] \
+        alternating [expr {$nf > 1 && $l < 0.26}]]
+}
+
+# start the cell
+load ht_comparator -force
+snap internal
+box values 0 0 0 0
+puts "ht_comparator: drawing [expr {[llength $devices] / 10}] devices"
+
+# table and instance counts
+array set device {}
+foreach {name model w l nf count drain gate source body} $devices {
+    set device($name) [list $model $w $l $nf $count $drain $gate $source $body]
+    set used($name) 0
+}
+foreach row $rows {
+    foreach name [concat [lindex $row 2] [lindex $row 3] [lindex $row 4]] {
+        if {![info exists device($name)]} {error "row [lindex $row 0] names unknown device $name"}
+        incr used($name)
+    }
+}
+foreach name [array names device] {
+    if {$used($name) != [lindex $device($name) 4]} {
+        error "$name is placed $used($name) times, its count is [lindex $device($name) 4]"
+    }
+}
+
+# generate one cell for each size and facing
+proc device_cell {model w l nf flipped} {
+    global models cells
+    set key [list $model $w $l $nf $flipped]
+    if {[info exists cells($key)]} {return $cells($key)}
+    set side [expr {$flipped ? "viagt" : "viagb"}]
+    box values 0 0 0 0
+    magic::gencell sky130::[dict get $models $model] gen_device w $w l $l nf $nf guard 1 glc 0 grc 0 $side 100
+    set cells($key) [instance list celldef gen_device]
+    select cell gen_device
+    delete
+    return $cells($key)
+}
+
+# Place each row's instances on x, abutted on shared guard ring sides, and collect its
+# pins as {net x dy gy horizontal}: dy from the instance centre, which sits gy/2 off the rail.
+proc row_width {names} {
+    global device
+    set width 0
+    foreach name $names {
+        lassign $device($name) model w l nf
+        set width [expr {$width + [dict get [geometry $model $w $l $nf] gx]}]
+    }
+    return $width
+}
+
+set rowdata {}
+foreach row $rows {
+    lassign $row rowname flipped left centre right
+    set placed {}
+    set tallest 0
+    set edge [expr {-[row_width $centre] / 2.0}]
+    foreach {names mirror direction} [list $centre 0 1 $right 0 1 $left 1 -1] {
+        if {$names eq $left} {set edge [expr {-[row_width $centre] / 2.0}]}
+        foreach name $names {
+            lassign $device($name) model w l nf
+            set g [geometry $model $w $l $nf]
+            set gx [dict get $g gx]
+            lappend placed [list $name [expr {$edge + $direction * $gx / 2.0}] $mirror]
+            set edge [expr {$edge + $direction * $gx}]
+            set tallest [expr {max($tallest, [dict get $g gy])}]
+        }
+        if {$names eq $right} {set rightmost $edge}
+    }
+    set leftmost $edge
+
+    set up {}
+    set down {}
+    set bodies {}
+    foreach item $placed {
+        lassign $item name xc mirror
+        lassign $device($name) model w l nf count drain gate source body
+        lappend bodies $body
+        set g [geometry $model $w $l $nf]
+        set sign [expr {$mirror ? -1 : 1}]
+        set gy [dict get $g gy]
+        set hw [dict get $g hw]
+        set strips [dict get $g strips]
+
+        # gate pin on a finger with a contact on the gate side
+        if {[dict get $g alternating]} {
+            set finger [expr {$flipped ? 0 : 1}]
+        } else {
+            set finger [expr {$nf / 2}]
+        }
+        set x [expr {$xc + $sign * [lindex [dict get $g fingers] $finger]}]
+        if {$flipped} {
+            lappend down [list $gate $x [expr {-[dict get $g yt]}] $gy 1]
+        } else {
+            lappend up [list $gate $x [dict get $g yt] $gy 1]
+        }
+
+        # source and drain pins, one a strip, or one for a shorted device
+        set dy [expr {$flipped ? $hw - 0.16 : -$hw + 0.16}]
+        set k 0
+        foreach strip $strips {
+            set net [expr {$k % 2 == 0 ? $drain : $source}]
+            if {$k == 0 || $drain ne $source} {
+                set pin [list $net [expr {$xc + $sign * $strip}] $dy $gy 0]
+                if {$flipped} {lappend up $pin} else {lappend down $pin}
+            }
+            incr k
+        }
+    }
+    set bodies [lsort -unique $bodies]
+    if {[llength $bodies] != 1} {error "row $rowname has bodies $bodies"}
+
+    # body pins at both ends of the ring line
+    foreach x [list $leftmost $rightmost] {
+        set pin [list [lindex $bodies 0] $x 0 0 0]
+        if {$flipped} {lappend up $pin} else {lappend down $pin}
+    }
+    lappend rowdata [dict create name $rowname flipped $flipped placed $placed tallest $tallest \
+        left $leftmost right $rightmost up $up down $down]
+}
+
+# Pins by sub-channel: sub-channel 2r lies above row r and 2r + 1 below it.
+set segments {}
+set index 0
+foreach data $rowdata {
+    foreach side {up down} offset {0 1} {
+        foreach pin [dict get $data $side] {
+            dict lappend segments [lindex $pin 0] [list [expr {2 * $index + $offset}] [lindex $pin 1]]
+        }
+    }
+    incr index
+}
+
+# Spines on metal 4 join a net's tracks across sub-channels. Mirror images get mirrored
+# spines, each on its own side of the centre line; others take the free place nearest
+# the middle of their pins.
+proc net_span {net} {
+    global segments
+    set channels {}
+    set xs {}
+    foreach segment [dict get $segments $net] {
+        lappend channels [lindex $segment 0]
+        lappend xs [lindex $segment 1]
+    }
+    set channels [lsort -integer -unique $channels]
+    return [list [llength $channels] [lindex $channels 0] [lindex $channels end] \
+        [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+}
+
+proc spine_free {x first last} {
+    global spines spine_pitch
+    foreach {net spine} $spines {
+        lassign $spine sx sfirst slast
+        if {$last < $sfirst || $first > $slast} continue
+        if {abs($x - $sx) < $spine_pitch} {return 0}
+    }
+    return 1
+}
+
+set spines {}
+set order {}
+foreach {net partner} $mirrored {
+    if {[dict exists $segments $net] && [dict exists $segments $partner]} {lappend order [list $net $partner]}
+}
+foreach net [dict keys $segments] {
+    if {!($net in $mirrored)} {lappend order [list $net]}
+}
+foreach group $order {
+    lassign [net_span [lindex $group 0]] count first last middle
+    if {[llength $group] == 2} {
+        lassign [net_span [lindex $group 1]] pcount pfirst plast
+        if {$count < 2 && $pcount < 2} continue
+        set first [expr {min($first, $pfirst)}]
+        set last [expr {max($last, $plast)}]
+        set side [expr {$middle < 0 ? -1 : 1}]
+        for {set step 0} {$step < 2000} {incr step} {
+            set x [grid [expr {$side * max(abs($middle), $spine_pitch) + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * 0.1}]]
+            if {$x * $side >= $spine_pitch / 2.0 && [spine_free $x $first $last] &&
+                [spine_free [expr {-$x}] $first $last]} break
+        }
+        dict set spines [lindex $group 0] [list $x $first $last]
+        dict set spines [lindex $group 1] [list [expr {-$x}] $first $last]
+    } elseif {$count >= 2} {
+        for {set step 0} {$step < 2000} {incr step} {
+            set x [grid [expr {$middle + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * 0.1}]]
+            if {[spine_free $x $first $last]} break
+        }
+        dict set spines [lindex $group 0] [list $x $first $last]
+    }
+}
+puts "ht_comparator: [dict size $spines] spines"
+
+# extent of each net's track in each sub-channel, reaching its spine
+set extents {}
+foreach net [dict keys $segments] {
+    set xs {}
+    foreach segment [dict get $segments $net] {
+        dict lappend xs [lindex $segment 0] [lindex $segment 1]
+    }
+    foreach channel [dict keys $xs] {
+        set points [dict get $xs $channel]
+        if {[dict exists $spines $net]} {lappend points [lindex [dict get $spines $net] 0]}
+        set low [expr {[tcl::mathfunc::min {*}$points] - 0.25}]
+        set high [expr {max([tcl::mathfunc::max {*}$points] + 0.25, $low + 1.0)}]
+        dict set extents $channel $net [list $low $high]
+    }
+}
+
+# Pack each sub-channel's tracks. A mirror pair takes a track of its own, shared where the
+# two do not overlap; the other nets fill tracks from the left.
+set tracks {}
+foreach channel [lsort -integer [dict keys $extents]] {
+    set nets [dict get $extents $channel]
+    set lines {}
+    set done {}
+    foreach {net partner} $mirrored {
+        if {![dict exists $nets $net]} continue
+        lappend done $net
+        if {[dict exists $nets $partner]} {
+            lappend done $partner
+            lassign [dict get $nets $net] alow ahigh
+            lassign [dict get $nets $partner] blow bhigh
+            if {$ahigh + 0.6 < $blow || $bhigh + 0.6 < $alow} {
+                lappend lines [list 1e9 $net $partner]
+            } else {
+                lappend lines [list 1e9 $net] [list 1e9 $partner]
+            }
+        } else {
+            lappend lines [list 1e9 $net]
+        }
+    }
+    set rest {}
+    foreach net [dict keys $nets] {
+        if {!($net in $done)} {lappend rest [list $net {*}[dict get $nets $net]]}
+    }
+    set packed {}
+    foreach item [lsort -real -index 1 $rest] {
+        lassign $item net low high
+        set placed 0
+        for {set k 0} {$k < [llength $packed]} {incr k} {
+            if {[lindex $packed $k 0] + 0.6 < $low} {
+                lset packed $k [concat [list $high] [lrange [lindex $packed $k] 1 end] $net]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {lappend packed [list $high $net]}
+    }
+    dict set tracks $channel [concat $lines $packed]
+}
+
+# Stack the rows from the top: up sub-channel, devices, down sub-channel.
+set cursor 0.0
+set index 0
+set track_y {}
+foreach data $rowdata {
+    set up [expr {[dict exists $tracks [expr {2 * $index}]] ? [dict get $tracks [expr {2 * $index}]] : {}}]
+    set down [expr {[dict exists $tracks [expr {2 * $index + 1}]] ? [dict get $tracks [expr {2 * $index + 1}]] : {}}]
+    set top [expr {$cursor - 2 * $margin - max(0, [llength $up] - 1) * $track_pitch}]
+    set bottom [expr {$top - [dict get $data tallest] - 0.6}]
+    set cursor [expr {$bottom - 2 * $margin - max(0, [llength $down] - 1) * $track_pitch}]
+    dict set data rail [expr {[dict get $data flipped] ? $top - 0.3 : $bottom + 0.3}]
+    foreach lines [list $up $down] channel [list [expr {2 * $index}] [expr {2 * $index + 1}]] \
+            y0 [list [expr {$top + $margin}] [expr {$bottom - $margin}]] \
+            step [list $track_pitch -$track_pitch] {
+        set k 0
+        foreach line $lines {
+            foreach net [lrange $line 1 end] {dict set track_y $channel $net [expr {$y0 + $k * $step}]}
+            incr k
+        }
+    }
+    lset rowdata $index $data
+    incr index
+}
+puts "ht_comparator: [llength $rows] rows, [format %.2f [expr {-$cursor}]] um tall"
+
+# instances
+array set serials {}
+foreach data $rowdata {
+    set flipped [dict get $data flipped]
+    set rail [dict get $data rail]
+    foreach item [dict get $data placed] {
+        lassign $item name xc mirror
+        lassign $device($name) model w l nf count
+        set g [geometry $model $w $l $nf]
+        set yc [expr {$flipped ? $rail - [dict get $g gy] / 2.0 : $rail + [dict get $g gy] / 2.0}]
+        set cell [device_cell $model $w $l $nf $flipped]
+        set orientation [expr {$mirror ? "h" : "0"}]
+        getcell $cell $orientation child 0 0 parent [grid $xc]um [grid $yc]um
+        if {$count > 1} {
+            incr serials($name)
+            identify ${name}_$serials($name)
+        } else {
+            identify $name
+        }
+        select clear
+        lappend centres [list $name $xc $yc $mirror $flipped]
+    }
+}
+
+# ring lines
+foreach data $rowdata {
+    set rail [dict get $data rail]
+    rect m1 [expr {[dict get $data left] - 0.085}] [expr {$rail - 0.115}] \
+        [expr {[dict get $data right] + 0.085}] [expr {$rail + 0.115}]
+}
+
+# Local wiring: a bar across shorted sources and drains, and gate contact rows joined.
+# Fingers shorter than 0.26 um have their gate contacts on alternate sides, so both rows
+# are joined through metal 2 just inside the guard ring. An unused gate contact gets
+# more metal 1 to reach the minimum area.
+foreach item $centres {
+    lassign $item name xc yc mirror flipped
+    lassign $device($name) model w l nf count drain gate source
+    set g [geometry $model $w $l $nf]
+    set sign [expr {$mirror ? -1 : 1}]
+    set hw [dict get $g hw]
+    set yt [dict get $g yt]
+    set strips [dict get $g strips]
+    set fingers [dict get $g fingers]
+    set pad [dict get $g pad]
+
+    if {$drain eq $source} {
+        set y1 [expr {$flipped ? $yc + $hw - 0.26 : $yc - $hw}]
+        rect m1 [expr {$xc + [lindex $strips 0] - 0.115}] $y1 \
+            [expr {$xc + [lindex $strips end] + 0.115}] [expr {$y1 + 0.26}]
+    }
+
+    if {[dict get $g alternating]} {
+        set link [expr {$xc + $sign * ([lindex $strips 0] - 0.5)}]
+        foreach {first side} {1 1 0 -1} {
+            set last [expr {($nf - 1 - $first) % 2 == 0 ? $nf - 1 : $nf - 2}]
+            set y [expr {$yc + $side * $yt}]
+            rect m1 $link [expr {$y - 0.115}] [expr {$xc + $sign * ([lindex $fingers $last] + $pad)}] \
+                [expr {$y + 0.115}]
+            via1 $link $y 1
+        }
+        rect m2 [expr {$link - 0.14}] [expr {$yc - $yt}] [expr {$link + 0.14}] [expr {$yc + $yt}]
+    } else {
+        set y [expr {$flipped ? $yc - $yt : $yc + $yt}]
+        rect m1 [expr {$xc + [lindex $fingers 0] - $pad}] [expr {$y - 0.115}] \
+            [expr {$xc + [lindex $fingers end] + $pad}] [expr {$y + 0.115}]
+        set y [expr {$flipped ? $yc + $yt : $yc - $yt}]
+        foreach finger $fingers {
+            rect m1 [expr {$xc + $finger - 0.17}] [expr {$y - 0.13}] [expr {$xc + $finger + 0.17}] [expr {$y + 0.13}]
+        }
+    }
+}
+
+# stubs from each pin to its net's track
+set index 0
+foreach data $rowdata {
+    set rail [dict get $data rail]
+    set sign [expr {[dict get $data flipped] ? -1 : 1}]
+    foreach side {up down} offset {0 1} {
+        set channel [expr {2 * $index + $offset}]
+        foreach pin [dict get $data $side] {
+            lassign $pin net x dy gy horizontal
+            set y [expr {$rail + $sign * $gy / 2.0 + $dy}]
+            set ty [dict get $track_y $channel $net]
+            via1 $x $y $horizontal
+            rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $ty
+            via2 $x $ty
+        }
+    }
+    incr index
+}
+
+# tracks
+foreach channel [dict keys $extents] {
+    foreach net [dict keys [dict get $extents $channel]] {
+        lassign [dict get $extents $channel $net] low high
+        set y [dict get $track_y $channel $net]
+        rect m3 $low [expr {$y - 0.17}] $high [expr {$y + 0.17}]
+    }
+}
+
+# spines
+foreach net [dict keys $spines] {
+    set x [lindex [dict get $spines $net] 0]
+    set ys {}
+    foreach channel [dict keys $extents] {
+        if {[dict exists $extents $channel $net]} {lappend ys [dict get $track_y $channel $net]}
+    }
+    set ys [lsort -real $ys]
+    rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+    foreach y $ys {via3 $x $y}
+}
+
+# port labels on each port's first track
+set number 1
+foreach port $ports {
+    set channel ""
+    foreach candidate [lsort -integer [dict keys $extents]] {
+        if {[dict exists $extents $candidate $port]} {set channel $candidate; break}
+    }
+    if {$channel eq ""} {error "port $port has no track"}
+    set low [lindex [dict get $extents $channel $port] 0]
+    set y [dict get $track_y $channel $port]
+    box values [grid [expr {$low + 0.1}]]um [grid [expr {$y - 0.17}]]um [grid [expr {$low + 0.6}]]um [grid [expr {$y + 0.17}]]um
+    label $port c m3
+    port $port make $number
+    incr number
+}
+
+# write the cell
+select top cell
+set bbox [box values]
+puts "ht_comparator: [format %.2f [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.005}]] um by [format %.2f [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}]] um"
+gds write ht_comparator
+puts "ht_comparator: wrote [pwd]/ht_comparator.gds"
+quit -noprompt
