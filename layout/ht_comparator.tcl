@@ -50,49 +50,64 @@ set devices [subst {
     MTIN1  nfet     0.42     0.15     1   1      trimb1    trim1     vss     vss
     MTIP0  pfet     0.42     0.15     1   1      trimb0    trim0     vdd     vdd
     MTIN0  nfet     0.42     0.15     1   1      trimb0    trim0     vss     vss
-    MCP4   pfet     $trim_w  $trim_l  16  1      tp4       din       tp4     vdd
-    MSP4   pfet     $trim_w  $trim_l  16  1      tp4       trimb4    vdd     vdd
-    MCP3   pfet     $trim_w  $trim_l  8   1      tp3       din       tp3     vdd
-    MSP3   pfet     $trim_w  $trim_l  8   1      tp3       trimb3    vdd     vdd
-    MCP2   pfet     $trim_w  $trim_l  4   1      tp2       din       tp2     vdd
-    MSP2   pfet     $trim_w  $trim_l  4   1      tp2       trimb2    vdd     vdd
-    MCP1   pfet     $trim_w  $trim_l  2   1      tp1       din       tp1     vdd
-    MSP1   pfet     $trim_w  $trim_l  2   1      tp1       trimb1    vdd     vdd
+    MCP4   pfet     $trim_w  $trim_l  1   16     tp4       din       tp4     vdd
+    MSP4   pfet     $trim_w  $trim_l  1   16     tp4       trimb4    vdd     vdd
+    MCP3   pfet     $trim_w  $trim_l  1   8      tp3       din       tp3     vdd
+    MSP3   pfet     $trim_w  $trim_l  1   8      tp3       trimb3    vdd     vdd
+    MCP2   pfet     $trim_w  $trim_l  1   4      tp2       din       tp2     vdd
+    MSP2   pfet     $trim_w  $trim_l  1   4      tp2       trimb2    vdd     vdd
+    MCP1   pfet     $trim_w  $trim_l  1   2      tp1       din       tp1     vdd
+    MSP1   pfet     $trim_w  $trim_l  1   2      tp1       trimb1    vdd     vdd
     MCP0   pfet     $trim_w  $trim_l  1   1      tp0       din       tp0     vdd
     MSP0   pfet     $trim_w  $trim_l  1   1      tp0       trimb0    vdd     vdd
-    MCN4   pfet     $trim_w  $trim_l  16  1      tn4       dip       tn4     vdd
-    MSN4   pfet     $trim_w  $trim_l  16  1      tn4       trim4     vdd     vdd
-    MCN3   pfet     $trim_w  $trim_l  8   1      tn3       dip       tn3     vdd
-    MSN3   pfet     $trim_w  $trim_l  8   1      tn3       trim3     vdd     vdd
-    MCN2   pfet     $trim_w  $trim_l  4   1      tn2       dip       tn2     vdd
-    MSN2   pfet     $trim_w  $trim_l  4   1      tn2       trim2     vdd     vdd
-    MCN1   pfet     $trim_w  $trim_l  2   1      tn1       dip       tn1     vdd
-    MSN1   pfet     $trim_w  $trim_l  2   1      tn1       trim1     vdd     vdd
+    MCN4   pfet     $trim_w  $trim_l  1   16     tn4       dip       tn4     vdd
+    MSN4   pfet     $trim_w  $trim_l  1   16     tn4       trim4     vdd     vdd
+    MCN3   pfet     $trim_w  $trim_l  1   8      tn3       dip       tn3     vdd
+    MSN3   pfet     $trim_w  $trim_l  1   8      tn3       trim3     vdd     vdd
+    MCN2   pfet     $trim_w  $trim_l  1   4      tn2       dip       tn2     vdd
+    MSN2   pfet     $trim_w  $trim_l  1   4      tn2       trim2     vdd     vdd
+    MCN1   pfet     $trim_w  $trim_l  1   2      tn1       dip       tn1     vdd
+    MSN1   pfet     $trim_w  $trim_l  1   2      tn1       trim1     vdd     vdd
     MCN0   pfet     $trim_w  $trim_l  1   1      tn0       dip       tn0     vdd
     MSN0   pfet     $trim_w  $trim_l  1   1      tn0       trim0     vdd     vdd
 }]
 
+array set device {}
+foreach {name model w l nf count drain gate source body} $devices {
+    set device($name) [list $model $w $l $nf $count $drain $gate $source $body]
+}
+
 # Rows from the top. Each row lists its left side from the centre line outwards, then
 # the devices centred on it, then its right side. The left side is the mirror image of
-# the right. A flipped row faces its gates down and its sources and drains up.
-#   name    flipped  left  centre  right
-set rows {
-    {caps     0 {MCN0 MCN1 MCN2 MCN3 MCN4} {} {MCP0 MCP1 MCP2 MCP3 MCP4}}
-    {switches 1 {MSN0 MSN1 MSN2 MSN3 MSN4} {} {MSP0 MSP1 MSP2 MSP3 MSP4}}
-    {preamp   0 {MCDP} {MTAIL} {MCDN}}
-    {pair_a   1 {MINP MDUM} {} {MINN MDUM}}
-    {pair_b   0 {MINN MDUM} {} {MINP MDUM}}
-    {latch_p  0 {MXPP MRXP MOPP MCKP MNOP1 MNOP2 MD1P MD2P MRDP} {}
-                {MXPN MRXN MONP MTIP0 MTIP1 MTIP2 MTIP3 MTIP4}}
-    {latch_n  1 {MXNP MLIP MRSP MOPN MCKN MNON1 MNON2 MD1N MD2N MRDN} {}
-                {MXNN MLIN MRSN MONN MTIN0 MTIN1 MTIN2 MTIN3 MTIN4}}
+# the right. A flipped row faces its gates down and its sources and drains up. The trim
+# banks are drawn as unit cells, so that each bit's wiring grows with its weight.
+proc all {name} {
+    global device
+    return [lrepeat [lindex $device($name) 4] $name]
 }
+
+set rows [list \
+    [list switches_msb 0 [all MSN4] {} [all MSP4]] \
+    [list caps_msb 1 [all MCN4] {} [all MCP4]] \
+    [list caps_lsb 0 [concat [all MCN0] [all MCN1] [all MCN2] [all MCN3]] {} \
+        [concat [all MCP0] [all MCP1] [all MCP2] [all MCP3]]] \
+    [list switches_lsb 1 [concat [all MSN0] [all MSN1] [all MSN2] [all MSN3]] {} \
+        [concat [all MSP0] [all MSP1] [all MSP2] [all MSP3]]] \
+    [list preamp 0 {MCDP} {MTAIL} {MCDN}] \
+    [list pair_a 1 {MINP MDUM} {} {MINN MDUM}] \
+    [list pair_b 0 {MINN MDUM} {} {MINP MDUM}] \
+    [list latch_p 0 {MXPP MRXP MOPP} {MCKP} {MXPN MRXN MONP}] \
+    [list latch_n 1 {MXNP MLIP MRSP MOPN} {MCKN} {MXNN MLIN MRSN MONN}] \
+    [list logic_p 0 {MNOP1 MNOP2 MD1P MD2P MRDP} {} {MTIP0 MTIP1 MTIP2 MTIP3 MTIP4}] \
+    [list logic_n 1 {MNON1 MNON2 MD1N MD2N MRDN} {} {MTIN0 MTIN1 MTIN2 MTIN3 MTIN4}] \
+]
 
 # ports in the schematic's order
 set ports {inp inn clk_comp trim4 trim3 trim2 trim1 trim0 outp outn ready vdd vss}
 
-# nets drawn as mirror images of each other
-set mirrored {dip din xp xn outp outn inp inn sp sn}
+# nets drawn as mirror images of each other, and nets drawn symmetric about the centre line
+set mirrored {dip din xp xn sp sn inp inn outp outn tn0 tp0 tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4}
+set centred {tail clkb clk_comp vdd vss}
 
 # routing pitches (um)
 set track_pitch 0.7
@@ -167,12 +182,8 @@ snap internal
 box values 0 0 0 0
 puts "ht_comparator: drawing [expr {[llength $devices] / 10}] devices"
 
-# table and instance counts
-array set device {}
-foreach {name model w l nf count drain gate source body} $devices {
-    set device($name) [list $model $w $l $nf $count $drain $gate $source $body]
-    set used($name) 0
-}
+# instance counts
+foreach name [array names device] {set used($name) 0}
 foreach row $rows {
     foreach name [concat [lindex $row 2] [lindex $row 3] [lindex $row 4]] {
         if {![info exists device($name)]} {error "row [lindex $row 0] names unknown device $name"}
@@ -293,9 +304,10 @@ foreach data $rowdata {
     incr index
 }
 
-# Spines on metal 4 join a net's tracks across sub-channels. Mirror images get mirrored
-# spines, each on its own side of the centre line; others take the free place nearest
-# the middle of their pins.
+# Spines on metal 4 join a net's tracks across sub-channels. A mirror pair gets mirrored
+# spines, each on its own side of the centre line, and a centred net gets one on each
+# side. The other nets keep their spines out beyond all of these, so that every
+# spine beside a latch-side net has its mirror image beside the other side.
 proc net_span {net} {
     global segments
     set channels {}
@@ -311,48 +323,74 @@ proc net_span {net} {
 
 proc spine_free {x first last} {
     global spines spine_pitch
-    foreach {net spine} $spines {
-        lassign $spine sx sfirst slast
-        if {$last < $sfirst || $first > $slast} continue
-        if {abs($x - $sx) < $spine_pitch} {return 0}
+    foreach net [dict keys $spines] {
+        foreach spine [dict get $spines $net] {
+            lassign $spine sx sfirst slast
+            if {$last < $sfirst || $first > $slast} continue
+            if {abs($x - $sx) < $spine_pitch} {return 0}
+        }
     }
     return 1
 }
 
-set spines {}
-set order {}
-foreach {net partner} $mirrored {
-    if {[dict exists $segments $net] && [dict exists $segments $partner]} {lappend order [list $net $partner]}
-}
-foreach net [dict keys $segments] {
-    if {!($net in $mirrored)} {lappend order [list $net]}
-}
-foreach group $order {
-    lassign [net_span [lindex $group 0]] count first last middle
-    if {[llength $group] == 2} {
-        lassign [net_span [lindex $group 1]] pcount pfirst plast
-        if {$count < 2 && $pcount < 2} continue
-        set first [expr {min($first, $pfirst)}]
-        set last [expr {max($last, $plast)}]
-        set side [expr {$middle < 0 ? -1 : 1}]
-        for {set step 0} {$step < 2000} {incr step} {
-            set x [grid [expr {$side * max(abs($middle), $spine_pitch) + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * 0.1}]]
-            if {$x * $side >= $spine_pitch / 2.0 && [spine_free $x $first $last] &&
-                [spine_free [expr {-$x}] $first $last]} break
+# nearest free x from a start, moving outwards when asked to
+proc spine_place {start first last {pair 0} {outwards 0}} {
+    global spine_pitch
+    for {set step 0} {$step < 4000} {incr step} {
+        if {$outwards} {
+            set x [grid [expr {$start + ($start < 0 ? -1 : 1) * $step * 0.1}]]
+        } else {
+            set x [grid [expr {$start + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * 0.1}]]
+            if {$pair && ($x * $start <= 0 || abs($x) < 0.75 * $spine_pitch)} continue
         }
-        dict set spines [lindex $group 0] [list $x $first $last]
-        dict set spines [lindex $group 1] [list [expr {-$x}] $first $last]
-    } elseif {$count >= 2} {
-        for {set step 0} {$step < 2000} {incr step} {
-            set x [grid [expr {$middle + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * 0.1}]]
-            if {[spine_free $x $first $last]} break
+        if {[spine_free $x $first $last] && (!$pair || [spine_free [expr {-$x}] $first $last])} {
+            return $x
         }
-        dict set spines [lindex $group 0] [list $x $first $last]
     }
+    error "no room for a spine near $start"
 }
-puts "ht_comparator: [dict size $spines] spines"
 
-# extent of each net's track in each sub-channel, reaching its spine
+set spines {}
+foreach {net partner} $mirrored {
+    if {![dict exists $segments $net] || ![dict exists $segments $partner]} continue
+    lassign [net_span $net] count first last middle
+    lassign [net_span $partner] pcount pfirst plast
+    if {$count < 2 && $pcount < 2} continue
+    set first [expr {min($first, $pfirst)}]
+    set last [expr {max($last, $plast)}]
+    set side [expr {$middle < 0 ? -1 : 1}]
+    set x [spine_place [expr {0.75 * $side * $spine_pitch}] $first $last 1]
+    dict set spines $net [list [list $x $first $last]]
+    dict set spines $partner [list [list [expr {-$x}] $first $last]]
+}
+foreach net $centred {
+    if {![dict exists $segments $net]} continue
+    lassign [net_span $net] count first last
+    if {$count < 2} continue
+    set x [spine_place [expr {$spine_pitch / 2.0}] $first $last 1]
+    dict set spines $net [list [list $x $first $last] [list [expr {-$x}] $first $last]]
+}
+set core 0.0
+foreach net [dict keys $spines] {
+    foreach spine [dict get $spines $net] {set core [expr {max($core, abs([lindex $spine 0]))}]}
+}
+set core [expr {$core + 2 * $spine_pitch}]
+foreach net [dict keys $segments] {
+    if {$net in $mirrored || $net in $centred} continue
+    lassign [net_span $net] count first last middle
+    if {$count < 2} continue
+    if {abs($middle) < $core} {
+        set start [expr {($middle < 0 ? -1 : 1) * $core}]
+        set x [spine_place $start $first $last 0 1]
+    } else {
+        set x [spine_place $middle $first $last]
+        if {abs($x) < $core} {set x [spine_place [expr {($middle < 0 ? -1 : 1) * $core}] $first $last 0 1]}
+    }
+    dict set spines $net [list [list $x $first $last]]
+}
+puts "ht_comparator: [dict size $spines] nets on spines, others kept [format %.2f $core] um off the centre line"
+
+# extent of each net's track in each sub-channel, reaching its spines
 set extents {}
 foreach net [dict keys $segments] {
     set xs {}
@@ -361,20 +399,31 @@ foreach net [dict keys $segments] {
     }
     foreach channel [dict keys $xs] {
         set points [dict get $xs $channel]
-        if {[dict exists $spines $net]} {lappend points [lindex [dict get $spines $net] 0]}
+        if {[dict exists $spines $net]} {
+            foreach spine [dict get $spines $net] {lappend points [lindex $spine 0]}
+        }
         set low [expr {[tcl::mathfunc::min {*}$points] - 0.25}]
         set high [expr {max([tcl::mathfunc::max {*}$points] + 0.25, $low + 1.0)}]
         dict set extents $channel $net [list $low $high]
     }
 }
 
-# Pack each sub-channel's tracks. A mirror pair takes a track of its own, shared where the
-# two do not overlap; the other nets fill tracks from the left.
+# Pack each sub-channel's tracks, the symmetric ones first: centred nets, and mirror
+# pairs that share one track where the two do not overlap. A pair that crosses takes two
+# tracks with a free track on either side, so that each of the two has the other for its
+# only near neighbour. A free track then parts the rest, packed from the left.
 set tracks {}
 foreach channel [lsort -integer [dict keys $extents]] {
     set nets [dict get $extents $channel]
     set lines {}
+    set crossing {}
     set done {}
+    foreach net $centred {
+        if {[dict exists $nets $net]} {
+            lappend lines [list $net]
+            lappend done $net
+        }
+    }
     foreach {net partner} $mirrored {
         if {![dict exists $nets $net]} continue
         lappend done $net
@@ -382,14 +431,18 @@ foreach channel [lsort -integer [dict keys $extents]] {
             lappend done $partner
             lassign [dict get $nets $net] alow ahigh
             lassign [dict get $nets $partner] blow bhigh
-            if {$ahigh + 0.6 < $blow || $bhigh + 0.6 < $alow} {
-                lappend lines [list 1e9 $net $partner]
+            if {$ahigh + 0.4 < $blow || $bhigh + 0.4 < $alow} {
+                lappend lines [list $net $partner]
             } else {
-                lappend lines [list 1e9 $net] [list 1e9 $partner]
+                lappend crossing [list $net] [list $partner] {}
             }
         } else {
-            lappend lines [list 1e9 $net]
+            lappend lines [list $net]
         }
+    }
+    if {[llength $crossing] > 0} {
+        if {[llength $lines] > 0} {lappend lines {}}
+        set lines [concat $lines $crossing]
     }
     set rest {}
     foreach net [dict keys $nets] {
@@ -401,14 +454,18 @@ foreach channel [lsort -integer [dict keys $extents]] {
         set placed 0
         for {set k 0} {$k < [llength $packed]} {incr k} {
             if {[lindex $packed $k 0] + 0.6 < $low} {
-                lset packed $k [concat [list $high] [lrange [lindex $packed $k] 1 end] $net]
+                lset packed $k 0 $high
+                lset packed $k [concat [lindex $packed $k] $net]
                 set placed 1
                 break
             }
         }
         if {!$placed} {lappend packed [list $high $net]}
     }
-    dict set tracks $channel [concat $lines $packed]
+    if {[llength $packed] > 0 && [llength $lines] > 0 && [lindex $lines end] ne {}} {lappend lines {}}
+    foreach line $packed {lappend lines [lrange $line 1 end]}
+    while {[llength $lines] > 0 && [lindex $lines end] eq {}} {set lines [lrange $lines 0 end-1]}
+    dict set tracks $channel $lines
 }
 
 # Stack the rows from the top: up sub-channel, devices, down sub-channel.
@@ -427,7 +484,7 @@ foreach data $rowdata {
             step [list $track_pitch -$track_pitch] {
         set k 0
         foreach line $lines {
-            foreach net [lrange $line 1 end] {dict set track_y $channel $net [expr {$y0 + $k * $step}]}
+            foreach net $line {dict set track_y $channel $net [expr {$y0 + $k * $step}]}
             incr k
         }
     }
@@ -539,14 +596,16 @@ foreach channel [dict keys $extents] {
 
 # spines
 foreach net [dict keys $spines] {
-    set x [lindex [dict get $spines $net] 0]
     set ys {}
     foreach channel [dict keys $extents] {
         if {[dict exists $extents $channel $net]} {lappend ys [dict get $track_y $channel $net]}
     }
     set ys [lsort -real $ys]
-    rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
-    foreach y $ys {via3 $x $y}
+    foreach spine [dict get $spines $net] {
+        set x [lindex $spine 0]
+        rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+        foreach y $ys {via3 $x $y}
+    }
 }
 
 # port labels on each port's first track
