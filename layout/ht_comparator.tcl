@@ -8,9 +8,9 @@ set trim_l 0.15
 # the instances, so the schematic width is w * nf * count.
 #   name   model    w        l        nf  count  drain     gate      source  body
 set devices [subst {
-    MCKP   pfet     2        0.15     1   1      clkb      clk_comp  vdd     vdd
-    MCKN   nfet     1        0.15     1   1      clkb      clk_comp  vss     vss
-    MTAIL  pfet     3        0.5      1   1      tail      clkb      vdd     vdd
+    MCKP   pfet     1        0.15     2   1      clkb      clk_comp  vdd     vdd
+    MCKN   nfet     0.5      0.15     2   1      clkb      clk_comp  vss     vss
+    MTAIL  pfet     1.5      0.5      2   1      tail      clkb      vdd     vdd
     MINP   pfet_lvt 1        2        1   2      dip       inp       tail    tail
     MINN   pfet_lvt 1        2        1   2      din       inn       tail    tail
     MDUM   pfet_lvt 1        2        1   4      tail      tail      tail    tail
@@ -96,8 +96,8 @@ set rows [list \
     [list preamp 0 {MCDP} {MTAIL} {MCDN}] \
     [list pair_a 1 {MINP MDUM} {} {MINN MDUM}] \
     [list pair_b 0 {MINN MDUM} {} {MINP MDUM}] \
-    [list latch_p 0 {MXPP MRXP MOPP} {MCKP} {MXPN MRXN MONP}] \
-    [list latch_n 1 {MXNP MLIP MRSP MOPN} {MCKN} {MXNN MLIN MRSN MONN}] \
+    [list latch_p 0 {MXPP MRXP MONP} {MCKP} {MXPN MRXN MOPP}] \
+    [list latch_n 1 {MXNP MLIP MRSP MONN} {MCKN} {MXNN MLIN MRSN MOPN}] \
     [list logic_p 0 {MNOP1 MNOP2 MD1P MD2P MRDP} {} {MTIP0 MTIP1 MTIP2 MTIP3 MTIP4}] \
     [list logic_n 1 {MNON1 MNON2 MD1N MD2N MRDN} {} {MTIN0 MTIN1 MTIN2 MTIN3 MTIN4}] \
 ]
@@ -268,11 +268,12 @@ foreach row $rows {
             lappend up [list $gate $x [dict get $g yt] $gy 1]
         }
 
-        # source and drain pins, one a strip, or one for a shorted device
+        # source and drain pins, one a strip, or one for a shorted device; sources take the
+        # outer strips, so a centred device of two fingers is symmetric
         set dy [expr {$flipped ? $hw - 0.16 : -$hw + 0.16}]
         set k 0
         foreach strip $strips {
-            set net [expr {$k % 2 == 0 ? $drain : $source}]
+            set net [expr {$k % 2 == 0 ? $source : $drain}]
             if {$k == 0 || $drain ne $source} {
                 set pin [list $net [expr {$xc + $sign * $strip}] $dy $gy 0]
                 if {$flipped} {lappend up $pin} else {lappend down $pin}
@@ -350,7 +351,22 @@ proc spine_place {start first last {pair 0} {outwards 0}} {
     error "no room for a spine near $start"
 }
 
+# side of a net's pins in a sub-channel: L, R or both
+proc pin_side {net channel} {
+    global segments
+    set sides {}
+    foreach segment [dict get $segments $net] {
+        if {[lindex $segment 0] == $channel} {lappend sides [expr {[lindex $segment 1] < 0 ? "L" : "R"}]}
+    }
+    set sides [lsort -unique $sides]
+    return [expr {[llength $sides] == 1 ? $sides : "both"}]
+}
+
+# A mirror pair whose nets lie on one side of each sub-channel but on both sides of the
+# centre line overall gets a spine on each side, joined by a crossover track pair that
+# carries no pins. Every other sub-channel then holds the pair on one shared track.
 set spines {}
+set crossovers {}
 foreach {net partner} $mirrored {
     if {![dict exists $segments $net] || ![dict exists $segments $partner]} continue
     lassign [net_span $net] count first last middle
@@ -358,17 +374,76 @@ foreach {net partner} $mirrored {
     if {$count < 2 && $pcount < 2} continue
     set first [expr {min($first, $pfirst)}]
     set last [expr {max($last, $plast)}]
-    set side [expr {$middle < 0 ? -1 : 1}]
-    set x [spine_place [expr {0.75 * $side * $spine_pitch}] $first $last 1]
-    dict set spines $net [list [list $x $first $last]]
-    dict set spines $partner [list [list [expr {-$x}] $first $last]]
+    set sides {}
+    foreach name [list $net $partner] {
+        set channels {}
+        set own {}
+        foreach segment [dict get $segments $name] {lappend channels [lindex $segment 0]}
+        foreach channel [lsort -integer -unique $channels] {lappend own [pin_side $name $channel]}
+        lappend sides [lsort -unique $own]
+    }
+    if {[lindex $sides 0] eq {L R} && [lindex $sides 1] eq {L R}} {
+        set left [spine_place [expr {-0.75 * $spine_pitch}] $first $last 1]
+        dict set spines $net [list [list $left $first $last L]]
+        dict set spines $partner [list [list [expr {-$left}] $first $last R]]
+        set right [spine_place [expr {0.75 * $spine_pitch}] $first $last 1]
+        dict lappend spines $net [list $right $first $last R]
+        dict lappend spines $partner [list [expr {-$right}] $first $last L]
+        set channels [lsort -integer -unique $channels]
+        dict set crossovers $net [lindex $channels [expr {[llength $channels] / 2}]]
+        dict set crossovers $partner [dict get $crossovers $net]
+    } else {
+        set side [expr {$middle < 0 ? -1 : 1}]
+        set x [spine_place [expr {0.75 * $side * $spine_pitch}] $first $last 1]
+        dict set spines $net [list [list $x $first $last both]]
+        dict set spines $partner [list [list [expr {-$x}] $first $last both]]
+    }
 }
 foreach net $centred {
     if {![dict exists $segments $net]} continue
     lassign [net_span $net] count first last
     if {$count < 2} continue
     set x [spine_place [expr {$spine_pitch / 2.0}] $first $last 1]
-    dict set spines $net [list [list $x $first $last] [list [expr {-$x}] $first $last]]
+    dict set spines $net [list [list $x $first $last both] [list [expr {-$x}] $first $last both]]
+}
+
+# extent of a net's track in a sub-channel, reaching the spines on its side
+proc track_extent {net channel points} {
+    global spines
+    set side [pin_side $net $channel]
+    if {[dict exists $spines $net]} {
+        foreach spine [dict get $spines $net] {
+            if {[lindex $spine 3] eq "both" || [lindex $spine 3] eq $side} {lappend points [lindex $spine 0]}
+        }
+    }
+    set low [expr {[tcl::mathfunc::min {*}$points] - 0.25}]
+    return [list $low [expr {max([tcl::mathfunc::max {*}$points] + 0.25, $low + 1.0)}]]
+}
+
+proc net_points {net} {
+    global segments
+    set xs {}
+    foreach segment [dict get $segments $net] {
+        dict lappend xs [lindex $segment 0] [lindex $segment 1]
+    }
+    return $xs
+}
+
+# The other nets keep their spines out beyond the tracks of the sensitive nets in the
+# sub-channels that they pass, so that nothing crosses one side of a mirror pair alone.
+set sensitive {}
+foreach net [concat $mirrored $centred] {
+    if {!($net in {vdd vss})} {lappend sensitive $net}
+}
+set reach {}
+foreach net $sensitive {
+    if {![dict exists $segments $net]} continue
+    set xs [net_points $net]
+    foreach channel [dict keys $xs] {
+        lassign [track_extent $net $channel [dict get $xs $channel]] low high
+        set far [expr {max(abs($low), abs($high))}]
+        if {![dict exists $reach $channel] || [dict get $reach $channel] < $far} {dict set reach $channel $far}
+    }
 }
 set core 0.0
 foreach net [dict keys $spines] {
@@ -379,52 +454,59 @@ foreach net [dict keys $segments] {
     if {$net in $mirrored || $net in $centred} continue
     lassign [net_span $net] count first last middle
     if {$count < 2} continue
-    if {abs($middle) < $core} {
-        set start [expr {($middle < 0 ? -1 : 1) * $core}]
-        set x [spine_place $start $first $last 0 1]
+    set clear $core
+    for {set channel $first} {$channel <= $last} {incr channel} {
+        if {[dict exists $reach $channel]} {set clear [expr {max($clear, [dict get $reach $channel] + 0.5)}]}
+    }
+    set side [expr {$middle < 0 ? -1 : 1}]
+    if {abs($middle) < $clear} {
+        set x [spine_place [expr {$side * $clear}] $first $last 0 1]
     } else {
         set x [spine_place $middle $first $last]
-        if {abs($x) < $core} {set x [spine_place [expr {($middle < 0 ? -1 : 1) * $core}] $first $last 0 1]}
+        if {abs($x) < $clear} {set x [spine_place [expr {$side * $clear}] $first $last 0 1]}
     }
-    dict set spines $net [list [list $x $first $last]]
+    dict set spines $net [list [list $x $first $last both]]
 }
-puts "ht_comparator: [dict size $spines] nets on spines, others kept [format %.2f $core] um off the centre line"
+puts "ht_comparator: [dict size $spines] nets on spines, [expr {[dict size $crossovers] / 2}] crossovers"
 
-# extent of each net's track in each sub-channel, reaching its spines
+# extents of every track, crossovers included
 set extents {}
 foreach net [dict keys $segments] {
-    set xs {}
-    foreach segment [dict get $segments $net] {
-        dict lappend xs [lindex $segment 0] [lindex $segment 1]
-    }
+    set xs [net_points $net]
     foreach channel [dict keys $xs] {
-        set points [dict get $xs $channel]
-        if {[dict exists $spines $net]} {
-            foreach spine [dict get $spines $net] {lappend points [lindex $spine 0]}
-        }
-        set low [expr {[tcl::mathfunc::min {*}$points] - 0.25}]
-        set high [expr {max([tcl::mathfunc::max {*}$points] + 0.25, $low + 1.0)}]
-        dict set extents $channel $net [list $low $high]
+        dict set extents $channel $net [track_extent $net $channel [dict get $xs $channel]]
     }
 }
+set pairs $mirrored
+foreach {net partner} $mirrored {
+    if {![dict exists $crossovers $net]} continue
+    set xs {}
+    foreach spine [dict get $spines $net] {lappend xs [lindex $spine 0]}
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    dict set extents [dict get $crossovers $net] $net/cross [list $low $high]
+    dict set extents [dict get $crossovers $net] $partner/cross [list [expr {-$high}] [expr {-$low}]]
+    lappend pairs $net/cross $partner/cross
+}
 
-# Pack each sub-channel's tracks, the symmetric ones first: centred nets, and mirror
-# pairs that share one track where the two do not overlap. A pair that crosses takes two
-# tracks with a free track on either side, so that each of the two has the other for its
-# only near neighbour. A free track then parts the rest, packed from the left.
+# Pack each sub-channel's tracks in three groups, two free tracks apart. The symmetric
+# tracks come first: centred nets, and mirror pairs that share one track where the two do
+# not overlap. Pairs that cross follow, nested (a b b' a'), so that each net has its
+# mirror image's neighbours at the same distances. The other nets fill tracks from the left.
 set tracks {}
 foreach channel [lsort -integer [dict keys $extents]] {
     set nets [dict get $extents $channel]
-    set lines {}
-    set crossing {}
+    set symmetric {}
+    set outer {}
+    set inner {}
     set done {}
     foreach net $centred {
         if {[dict exists $nets $net]} {
-            lappend lines [list $net]
+            lappend symmetric [list $net]
             lappend done $net
         }
     }
-    foreach {net partner} $mirrored {
+    foreach {net partner} $pairs {
         if {![dict exists $nets $net]} continue
         lappend done $net
         if {[dict exists $nets $partner]} {
@@ -432,17 +514,14 @@ foreach channel [lsort -integer [dict keys $extents]] {
             lassign [dict get $nets $net] alow ahigh
             lassign [dict get $nets $partner] blow bhigh
             if {$ahigh + 0.4 < $blow || $bhigh + 0.4 < $alow} {
-                lappend lines [list $net $partner]
+                lappend symmetric [list $net $partner]
             } else {
-                lappend crossing [list $net] [list $partner] {}
+                lappend outer [list $net]
+                set inner [concat [list [list $partner]] $inner]
             }
         } else {
-            lappend lines [list $net]
+            lappend symmetric [list $net]
         }
-    }
-    if {[llength $crossing] > 0} {
-        if {[llength $lines] > 0} {lappend lines {}}
-        set lines [concat $lines $crossing]
     }
     set rest {}
     foreach net [dict keys $nets] {
@@ -462,9 +541,14 @@ foreach channel [lsort -integer [dict keys $extents]] {
         }
         if {!$placed} {lappend packed [list $high $net]}
     }
-    if {[llength $packed] > 0 && [llength $lines] > 0 && [lindex $lines end] ne {}} {lappend lines {}}
-    foreach line $packed {lappend lines [lrange $line 1 end]}
-    while {[llength $lines] > 0 && [lindex $lines end] eq {}} {set lines [lrange $lines 0 end-1]}
+    set others {}
+    foreach line $packed {lappend others [lrange $line 1 end]}
+    set lines {}
+    foreach group [list $symmetric [concat $outer $inner] $others] {
+        if {[llength $group] == 0} continue
+        if {[llength $lines] > 0} {lappend lines {} {}}
+        set lines [concat $lines $group]
+    }
     dict set tracks $channel $lines
 }
 
@@ -594,15 +678,19 @@ foreach channel [dict keys $extents] {
     }
 }
 
-# spines
+# spines, each with a via on every track of its side
 foreach net [dict keys $spines] {
-    set ys {}
-    foreach channel [dict keys $extents] {
-        if {[dict exists $extents $channel $net]} {lappend ys [dict get $track_y $channel $net]}
-    }
-    set ys [lsort -real $ys]
     foreach spine [dict get $spines $net] {
-        set x [lindex $spine 0]
+        lassign $spine x first last side
+        set ys {}
+        foreach channel [dict keys $extents] {
+            if {[dict exists $extents $channel $net] && ($side eq "both" || [pin_side $net $channel] eq $side)} {
+                lappend ys [dict get $track_y $channel $net]
+            }
+            if {[dict exists $extents $channel $net/cross]} {lappend ys [dict get $track_y $channel $net/cross]}
+        }
+        set ys [lsort -real $ys]
+        if {[llength $ys] < 2} {error "spine of $net at $x reaches [llength $ys] track"}
         rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
         foreach y $ys {via3 $x $y}
     }
