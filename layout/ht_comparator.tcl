@@ -102,6 +102,10 @@ set rows [list \
     [list logic_n 1 {MNON1 MNON2 MD1N MD2N MRDN} {} {MTIN0 MTIN1 MTIN2 MTIN3 MTIN4}] \
 ]
 
+# Each trim capacitor row takes its plates straight from the switch row that it faces,
+# one wire a unit, so that every bit's plate wiring grows with its weight.
+set links {caps_msb switches_msb caps_lsb switches_lsb}
+
 # ports in the schematic's order
 set ports {inp inn clk_comp trim4 trim3 trim2 trim1 trim0 outp outn ready vdd vss}
 
@@ -153,9 +157,11 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Geometry of the kit generator's device around its centre, taken from the rules of
-# sky130::mos_device and sky130::mos_draw: the guard ring's centre lines (gx by gy), the
-# source and drain strips, the gate contact rows at +-yt and the half width of a gate pad.
+# Geometry of the kit generator's device, taken from the rules of sky130::mos_device and
+# sky130::mos_draw: the guard ring's centre lines (gx by gy), the source and drain strips,
+# the gate contact rows at +-yt from the device centre and the half width of a gate pad.
+# A device with its gate contacts on one side only sits shift off the ring's centre,
+# away from them; interleaved fingers keep contacts on both sides.
 proc geometry {model w l nf} {
     set gate_to_polycont [expr {[string match p* $model] ? 0.32 : 0.275}]
     set half [expr {$nf == 1 ? $l / 2.0 : max($l / 2.0, 0.0925)}]
@@ -170,10 +176,17 @@ proc geometry {model w l nf} {
         lappend fingers [expr {($i - ($nf - 1) / 2.0) * $dx}]
     }
     set yt [expr {$w / 2.0 + $gate_to_polycont}]
-    return [dict create gx [expr {($nf - 1) * $dx + $dx + 0.29 + 0.85}] \
-        gy [expr {2 * ($yt + 0.165) + 0.69}] strips $strips fingers $fingers \
-        hw [expr {$w / 2.0}] yt $yt pad [expr {max(0.145, $l / 2.0 - 0.02)}] \
-        alternating [expr {$nf > 1 && $l < 0.26}]]
+    set alternating [expr {$nf > 1 && $l < 0.26}]
+    if {$alternating} {
+        set gy [expr {2 * ($yt + 0.165) + 0.69}]
+        set shift 0.0
+    } else {
+        set gy [expr {2 * ceil(($yt + 0.165 + $w / 2.0 + 0.13 + 0.69) / 0.01 - 1e-6) * 0.005}]
+        set shift [expr {ceil(($yt + 0.035 - $w / 2.0) / 0.01 - 1e-6) * 0.005}]
+    }
+    return [dict create gx [expr {($nf - 1) * $dx + $dx + 0.29 + 0.85}] gy $gy shift $shift \
+        strips $strips fingers $fingers hw [expr {$w / 2.0}] yt $yt \
+        pad [expr {max(0.145, $l / 2.0 - 0.02)}] alternating $alternating]
 }
 
 # start the cell
@@ -202,8 +215,11 @@ proc device_cell {model w l nf flipped} {
     set key [list $model $w $l $nf $flipped]
     if {[info exists cells($key)]} {return $cells($key)}
     set side [expr {$flipped ? "viagt" : "viagb"}]
+    set contacts [list topc [expr {!$flipped}] botc $flipped]
+    if {$nf > 1 && $l < 0.26} {set contacts {topc 1 botc 1}}
     box values 0 0 0 0
-    magic::gencell sky130::[dict get $models $model] gen_device w $w l $l nf $nf guard 1 glc 0 grc 0 $side 100
+    magic::gencell sky130::[dict get $models $model] gen_device w $w l $l nf $nf guard 1 glc 0 grc 0 \
+        $side 100 {*}$contacts
     set cells($key) [instance list celldef gen_device]
     select cell gen_device
     delete
@@ -254,6 +270,7 @@ foreach row $rows {
         set gy [dict get $g gy]
         set hw [dict get $g hw]
         set strips [dict get $g strips]
+        set shift [expr {$flipped ? [dict get $g shift] : -[dict get $g shift]}]
 
         # gate pin on a finger with a contact on the gate side
         if {[dict get $g alternating]} {
@@ -263,18 +280,21 @@ foreach row $rows {
         }
         set x [expr {$xc + $sign * [lindex [dict get $g fingers] $finger]}]
         if {$flipped} {
-            lappend down [list $gate $x [expr {-[dict get $g yt]}] $gy 1]
+            lappend down [list $gate $x [expr {$shift - [dict get $g yt]}] $gy 1]
         } else {
-            lappend up [list $gate $x [dict get $g yt] $gy 1]
+            lappend up [list $gate $x [expr {$shift + [dict get $g yt]}] $gy 1]
         }
 
-        # source and drain pins, one a strip, or one for a shorted device; sources take the
-        # outer strips, so a centred device of two fingers is symmetric
-        set dy [expr {$flipped ? $hw - 0.16 : -$hw + 0.16}]
+        # Source and drain pins, one a strip, or one for a shorted device. Sources take the
+        # outer strips, so a centred device of two fingers is symmetric, and a strip on the
+        # body net joins the ring line instead.
+        set dy [expr {$shift + ($flipped ? $hw - 0.16 : -$hw + 0.16)}]
+        if {[dict exists $links $rowname]} continue
         set k 0
         foreach strip $strips {
             set net [expr {$k % 2 == 0 ? $source : $drain}]
-            if {$k == 0 || $drain ne $source} {
+            set joined [expr {$net eq $body && ![dict get $g alternating]}]
+            if {!$joined && ($k == 0 || $drain ne $source)} {
                 set pin [list $net [expr {$xc + $sign * $strip}] $dy $gy 0]
                 if {$flipped} {lappend up $pin} else {lappend down $pin}
             }
@@ -386,7 +406,7 @@ foreach {net partner} $mirrored {
         set left [spine_place [expr {-0.75 * $spine_pitch}] $first $last 1]
         dict set spines $net [list [list $left $first $last L]]
         dict set spines $partner [list [list [expr {-$left}] $first $last R]]
-        set right [spine_place [expr {0.75 * $spine_pitch}] $first $last 1]
+        set right [spine_place [expr {abs($left) + 2 * $spine_pitch}] $first $last 1]
         dict lappend spines $net [list $right $first $last R]
         dict lappend spines $partner [list [expr {-$right}] $first $last L]
         set channels [lsort -integer -unique $channels]
@@ -610,8 +630,7 @@ foreach data $rowdata {
 
 # Local wiring: a bar across shorted sources and drains, and gate contact rows joined.
 # Fingers shorter than 0.26 um have their gate contacts on alternate sides, so both rows
-# are joined through metal 2 just inside the guard ring. An unused gate contact gets
-# more metal 1 to reach the minimum area.
+# are joined through metal 2 just inside the guard ring.
 foreach item $centres {
     lassign $item name xc yc mirror flipped
     lassign $device($name) model w l nf count drain gate source
@@ -622,9 +641,25 @@ foreach item $centres {
     set strips [dict get $g strips]
     set fingers [dict get $g fingers]
     set pad [dict get $g pad]
+    set body [lindex $device($name) 8]
+    set facing [expr {$flipped ? -1 : 1}]
+    set yd [expr {$yc - $facing * [dict get $g shift]}]
 
-    if {$drain eq $source} {
-        set y1 [expr {$flipped ? $yc + $hw - 0.26 : $yc - $hw}]
+    # strips on the body net down to the ring line
+    if {![dict get $g alternating]} {
+        set k 0
+        foreach strip $strips {
+            if {[expr {$k % 2 == 0 ? $source : $drain}] eq $body} {
+                set x [expr {$xc + $sign * $strip}]
+                rect m1 [expr {$x - 0.115}] [expr {$yd - $facing * $hw}] [expr {$x + 0.115}] \
+                    [expr {$yc - $facing * [dict get $g gy] / 2.0}]
+            }
+            incr k
+        }
+    }
+
+    if {$drain eq $source && $drain ne $body} {
+        set y1 [expr {$flipped ? $yd + $hw - 0.26 : $yd - $hw}]
         rect m1 [expr {$xc + [lindex $strips 0] - 0.115}] $y1 \
             [expr {$xc + [lindex $strips end] + 0.115}] [expr {$y1 + 0.26}]
     }
@@ -639,14 +674,10 @@ foreach item $centres {
             via1 $link $y 1
         }
         rect m2 [expr {$link - 0.14}] [expr {$yc - $yt}] [expr {$link + 0.14}] [expr {$yc + $yt}]
-    } else {
-        set y [expr {$flipped ? $yc - $yt : $yc + $yt}]
+    } elseif {$nf > 1} {
+        set y [expr {$yd + $facing * $yt}]
         rect m1 [expr {$xc + [lindex $fingers 0] - $pad}] [expr {$y - 0.115}] \
             [expr {$xc + [lindex $fingers end] + $pad}] [expr {$y + 0.115}]
-        set y [expr {$flipped ? $yc + $yt : $yc - $yt}]
-        foreach finger $fingers {
-            rect m1 [expr {$xc + $finger - 0.17}] [expr {$y - 0.13}] [expr {$xc + $finger + 0.17}] [expr {$y + 0.13}]
-        }
     }
 }
 
@@ -667,6 +698,37 @@ foreach data $rowdata {
         }
     }
     incr index
+}
+
+# plate links between facing capacitor and switch units
+proc pin_y {data name dy} {
+    global device
+    lassign $device($name) model w l nf
+    set gy [dict get [geometry $model $w $l $nf] gy]
+    set sign [expr {[dict get $data flipped] ? -1 : 1}]
+    set shift [dict get [geometry $model $w $l $nf] shift]
+    return [expr {[dict get $data rail] + $sign * ($gy / 2.0 + $dy - $shift)}]
+}
+foreach {caprow switchrow} $links {
+    foreach data $rowdata {
+        if {[dict get $data name] eq $caprow} {set caps $data}
+        if {[dict get $data name] eq $switchrow} {set switches $data}
+    }
+    foreach cap [dict get $caps placed] switch [dict get $switches placed] {
+        lassign $cap capname xc mirror
+        lassign $switch switchname xs
+        lassign $device($switchname) model w l nf count drain
+        if {$xc != $xs || [lindex $device($capname) 5] ne $drain} {
+            error "$capname does not face a switch of its plate"
+        }
+        set hw [expr {$w / 2.0}]
+        set x [expr {$xc + ($mirror ? -1 : 1) * [lindex [dict get [geometry $model $w $l $nf] strips] 1]}]
+        set y1 [pin_y $caps $capname [expr {-$hw + 0.16}]]
+        set y2 [pin_y $switches $switchname [expr {-$hw + 0.16}]]
+        via1 $x $y1
+        via1 $x $y2
+        rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
+    }
 }
 
 # tracks
