@@ -103,7 +103,8 @@ set rows [list \
 ]
 
 # Each trim capacitor row takes its plates straight from the switch row that it faces,
-# one wire a unit, so that every bit's plate wiring grows with its weight.
+# one wire a unit, and a bar across each bit's switches joins them, so that every bit's
+# plate wiring grows with its weight and no plate reaches a track.
 set links {caps_msb switches_msb caps_lsb switches_lsb}
 
 # ports in the schematic's order
@@ -290,10 +291,12 @@ foreach row $rows {
         # body net joins the ring line instead.
         set dy [expr {$shift + ($flipped ? $hw - 0.16 : -$hw + 0.16)}]
         if {[dict exists $links $rowname]} continue
+        set plates [expr {$rowname in [dict values $links]}]
         set k 0
         foreach strip $strips {
             set net [expr {$k % 2 == 0 ? $source : $drain}]
             set joined [expr {$net eq $body && ![dict get $g alternating]}]
+            if {$plates && $net eq $drain} {set joined 1}
             if {!$joined && ($k == 0 || $drain ne $source)} {
                 set pin [list $net [expr {$xc + $sign * $strip}] $dy $gy 0]
                 if {$flipped} {lappend up $pin} else {lappend down $pin}
@@ -709,6 +712,7 @@ proc pin_y {data name dy} {
     set shift [dict get [geometry $model $w $l $nf] shift]
     return [expr {[dict get $data rail] + $sign * ($gy / 2.0 + $dy - $shift)}]
 }
+set bars {}
 foreach {caprow switchrow} $links {
     foreach data $rowdata {
         if {[dict get $data name] eq $caprow} {set caps $data}
@@ -728,7 +732,16 @@ foreach {caprow switchrow} $links {
         via1 $x $y1
         via1 $x $y2
         rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
+        dict lappend bars $switchname [list $x $y2]
     }
+    dict for {name ends} $bars {
+        set xs {}
+        foreach end $ends {lappend xs [lindex $end 0]}
+        set y [lindex $ends 0 1]
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.14}] [expr {$y - 0.16}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.14}] [expr {$y + 0.16}]
+    }
+    set bars {}
 }
 
 # tracks
