@@ -572,6 +572,14 @@ foreach channel [lsort -integer [dict keys $extents]] {
         if {[llength $lines] > 0} {lappend lines {} {}}
         set lines [concat $lines $group]
     }
+
+    # keep a sensitive outermost track away from the next sub-channel's tracks
+    foreach net [lindex $lines end] {
+        if {[lindex [split $net /] 0] in $sensitive} {
+            lappend lines {} {}
+            break
+        }
+    }
     dict set tracks $channel $lines
 }
 
