@@ -32,7 +32,7 @@ bbox = top.dbbox()
 # caption under the cell
 if caption:
     layer = layout.layer(255, 0)
-    size = bbox.width() / 40.0
+    size = bbox.width() / 70.0
     text = pya.DText(caption, pya.DTrans(bbox.left, bbox.bottom - 2.0 * size))
     text.size = size
     top.shapes(layer).insert(text)
