@@ -244,9 +244,10 @@ foreach row $rows {
     lassign $row rowname flipped left centre right
     set placed {}
     set tallest 0
-    set edge [expr {-[row_width $centre] / 2.0}]
-    foreach {names mirror direction} [list $centre 0 1 $right 0 1 $left 1 -1] {
-        if {$names eq $left} {set edge [expr {-[row_width $centre] / 2.0}]}
+    set half [expr {[row_width $centre] / 2.0}]
+    foreach names [list $centre $right $left] start [list -$half $half -$half] \
+            direction {1 1 -1} mirror {0 0 1} {
+        set edge $start
         foreach name $names {
             lassign $device($name) model w l nf
             set g [geometry $model $w $l $nf]
@@ -255,9 +256,10 @@ foreach row $rows {
             set edge [expr {$edge + $direction * $gx}]
             set tallest [expr {max($tallest, [dict get $g gy])}]
         }
-        if {$names eq $right} {set rightmost $edge}
+        set reached($direction) $edge
     }
-    set leftmost $edge
+    set leftmost [expr {min($reached(-1), -$half)}]
+    set rightmost [expr {max($reached(1), $half)}]
 
     set up {}
     set down {}
@@ -330,7 +332,7 @@ foreach data $rowdata {
 
 # Spines on metal 4 join a net's tracks across sub-channels. A mirror pair gets mirrored
 # spines, each on its own side of the centre line, and a centred net gets one on each
-# side. The other nets keep their spines out beyond all of these, so that every
+# side. The other nets keep their spines out beyond the tracks of these, so that every
 # spine beside a latch-side net has its mirror image beside the other side.
 proc net_span {net} {
     global segments
@@ -412,6 +414,8 @@ foreach {net partner} $mirrored {
         set right [spine_place [expr {abs($left) + 2 * $spine_pitch}] $first $last 1]
         dict lappend spines $net [list $right $first $last R]
         dict lappend spines $partner [list [expr {-$right}] $first $last L]
+        set channels {}
+        foreach segment [dict get $segments $net] {lappend channels [lindex $segment 0]}
         set channels [lsort -integer -unique $channels]
         dict set crossovers $net [lindex $channels [expr {[llength $channels] / 2}]]
         dict set crossovers $partner [dict get $crossovers $net]
