@@ -34,7 +34,7 @@ crd ready vss 10f
 set num_threads=1
 save v(outp) v(outn) v(vdd)
 
-* bisect the trip point on the decision at 30 ns
+* bisect the trip point on the decision at 30 ns, 8 uV in the end
 let low = -0.064
 let high = 0.064
 let undecided = 0
