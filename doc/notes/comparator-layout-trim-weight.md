@@ -25,5 +25,5 @@ The banks are unit cells. Each capacitor unit is joined straight to the switch t
 
 What is left is outside the layout script:
 
-- The schematic joins all units of a bit at one plate node. With a plate node of its own for each unit (capacitor and switch), the layout could drop the bars, and the plate would carry only the unit's own strips and joint.
+- The schematic joins all units of a bit at one plate node. With a plate node of its own for each unit (capacitor and switch), the layout could drop the bars, and the plate would carry only the unit's own strips and joint. A trial layout without the bars, which does not match the current schematic, gave middle steps of 0.55, 0.34 and 0.71 mV at tt_1v80_27, ss_1v71_m40 and ff_1v89_85.
 - The unit size must be chosen on the extraction. There the middle step is about a third of the schematic's at all three corners, and the range from code 0 to code 31 about half at tt_1v80_27 and ss_1v71_m40.
