@@ -10,7 +10,7 @@ PORTS = [
     ("iopin", "vdd"), ("iopin", "vss"),
 ]
 
-TRIM_UNIT = {"W": 0.42, "L": 0.15}
+TRIM_UNIT = {"W": 0.5, "L": 0.35}
 
 # pin offsets of the kit MOS symbols
 NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
@@ -33,16 +33,16 @@ def devices():
 
     # preamplifier
     parts.append([
-        mos("MTAIL", "pfet_01v8", "tail", "clkb", "vdd", "vdd", 3, 0.5,
-            "saturated, so the pair overdrive tracks the tail"),
-        mos("MINP", "pfet_01v8_lvt", "dip", "inp", "tail", "tail", 2, 2,
-            "strong inversion for a steady trim weight, WL for offset"),
-        mos("MINN", "pfet_01v8_lvt", "din", "inn", "tail", "tail", 2, 2, "matched to MINP"),
+        mos("MTAIL", "pfet_01v8", "tail", "clkb", "vdd", "vdd", 1, 1,
+            "saturated, holds the pair in weak inversion"),
+        mos("MINP", "pfet_01v8_lvt", "dip", "inp", "tail", "tail", 16, 0.5,
+            "weak inversion for a steady trim weight, WL for offset"),
+        mos("MINN", "pfet_01v8_lvt", "din", "inn", "tail", "tail", 16, 0.5, "matched to MINP"),
         mos("MRSP", "nfet_01v8", "dip", "clkb", "vss", "vss", 1, 0.15, "clears the integration node within 2 ns"),
         mos("MRSN", "nfet_01v8", "din", "clkb", "vss", "vss", 1, 0.15, "matched to MRSP"),
-        mos("MCDP", "pfet_01v8", "vdd", "dip", "vdd", "vdd", 6, 1.2,
+        mos("MCDP", "pfet_01v8_hvt", "vdd", "dip", "vdd", "vdd", 6, 1.2,
             "integration capacitor, inverted below 1 V, sets the trim step"),
-        mos("MCDN", "pfet_01v8", "vdd", "din", "vdd", "vdd", 6, 1.2, "matched to MCDP"),
+        mos("MCDN", "pfet_01v8_hvt", "vdd", "din", "vdd", "vdd", 6, 1.2, "matched to MCDP"),
     ])
 
     # latch
@@ -94,7 +94,7 @@ def devices():
         for bit in range(4, -1, -1):
             units = 1 << bit
             plate = f"t{side}{bit}"
-            group.append(mos(f"MC{side.upper()}{bit}", "pfet_01v8", plate, node, plate, "vdd",
+            group.append(mos(f"MC{side.upper()}{bit}", "pfet_01v8_lvt", plate, node, plate, "vdd",
                              TRIM_UNIT["W"], TRIM_UNIT["L"],
                              "minimum PMOS capacitor, inverted while the node integrates" if bit == 0 else "",
                              mult=units))
