@@ -25,7 +25,7 @@ This release is the first whole circuit at transistor level. Every analog block 
 |---|---|---|
 | Sampling switch, one per input | ht_sample_switch | xschem/ht_sample_switch.sch |
 | Capacitor DAC | ht_cdac | xschem/ht_cdac.sch, typed out by xschem/gen_cdac.py |
-| Comparator with trim bank | ht_comparator | xschem/ht_comparator.sch, typed out by xschem/ht_comparator_sch.py |
+| Comparator with trim bank | ht_comparator | xschem/ht_comparator.sch |
 | Loop clock | ht_loop_clock | xschem/ht_loop_clock.sch |
 | Track-clock generator | ht_track_clock | xschem/ht_track_clock.sch |
 | Conversion logic | ht_sar_logic | rtl/ht_sar_logic.sv, synthesized by flow/synth.tcl |
