@@ -1,4 +1,4 @@
-ht_comparator offset, trim, decision time and energy
+ht_comparator decision time, ready delay and power
 
 .param vd = 0
 .param vc = 0.6
@@ -46,58 +46,28 @@ cq4 qn2 vss 10f
 set num_threads=1
 save v(outp) v(outn) v(ready) v(clk_comp) v(xdut.xp) v(xdut.xn) i(vsupply)
 
-* cases: common mode, then trim code
-compose cases_vc values 0.6 0.55 0.65 0.6 0.6 0.6
-compose cases_code values 16 16 16 0 15 31
-compose offsets values 0 0 0 0 0 0
-
-let case = 0
-while case < 6
-  let vcase = cases_vc[case]
-  let ccase = cases_code[case]
-  alterparam vc = $&vcase
-  alterparam code = $&ccase
-  set low = -0.08
-  set high = 0.08
-
-  * bisect the trip point on the sign of the latch
-  let step = 0
-  while step < 16
-    let middle = ($low + $high)/2
-    alterparam vd = $&middle
-    reset
-    tran 0.05n 30n
-    let last = length(time) - 1
-    let sign = v(xdut.xn)[last] - v(xdut.xp)[last]
-    if sign > 0
-      set high = "$&middle"
-    else
-      set low = "$&middle"
-    end
-    destroy all
-    let step = step + 1
+* bisect the trip point at code 16 on the sign of the latch
+set low = -0.064
+set high = 0.064
+let step = 0
+while step < 14
+  let middle = ($low + $high)/2
+  alterparam vd = $&middle
+  reset
+  tran 0.05n 30n
+  let last = length(time) - 1
+  let sign = v(xdut.xn)[last] - v(xdut.xp)[last]
+  if sign > 0
+    set high = "$&middle"
+  else
+    set low = "$&middle"
   end
-  let result = ($low + $high)/2
-  let offsets[case] = result
-  echo case vc $&vcase code $&ccase offset $&result
-  let case = case + 1
+  destroy all
+  let step = step + 1
 end
-
-* offset, common mode and trim figures
-let offset_mv = 1000*offsets[0]
-let shift_low = abs(offsets[1] - offsets[0])
-let shift_high = abs(offsets[2] - offsets[0])
-let offset_cm_shift_mv = 500*(shift_low + shift_high + abs(shift_low - shift_high))
-let step_mean = (offsets[5] - offsets[3])/31
-let step_middle = offsets[0] - offsets[4]
-let trim_step_mv = 500*(step_mean + step_middle + abs(step_mean - step_middle))
-let range_up = offsets[5] - offsets[0]
-let range_down = offsets[0] - offsets[3]
-let trim_range_mv = 500*(range_up + range_down - abs(range_up - range_down))
+let trip = ($low + $high)/2
+let offset_mv = 1000*trip
 echo offset_mv = $&offset_mv
-echo offset_cm_shift_mv = $&offset_cm_shift_mv
-echo trim_step_mv = $&trim_step_mv
-echo trim_range_mv = $&trim_range_mv
 
 * time 20 uV of overdrive either way from the trip point
 alterparam vc = 0.6
@@ -109,7 +79,7 @@ let decide = vector(2)
 let delays = vector(2)
 let side = 0
 while side < 2
-  let drive = offsets[0] + overdrives[side]
+  let drive = trip + overdrives[side]
   alterparam vd = $&drive
   reset
   tran 0.02n 50n
@@ -131,12 +101,17 @@ let ready_delay_ns = 0.5e9*(delays[0] + delays[1] - abs(delays[0] - delays[1]))
 echo t_decide_20uv_ns = $&t_decide_20uv_ns
 echo ready_delay_ns = $&ready_delay_ns
 
-* charge one full cycle at 1 mV of overdrive, reset included
-let drive = offsets[0] + 1e-3
+* time and charge one full cycle at 1 mV of overdrive, reset included
+let drive = trip + 1e-3
 alterparam vd = $&drive
 alterparam teval = 20e-9
 reset
 tran 0.02n 40n
+let half = v(vdd)[0]/2
+meas tran tclock when v(clk_comp)=$&half rise=1
+meas tran tdecide when v(outp)=$&half rise=1
+let t_decide_1mv_ns = 1e9*(tdecide - tclock)
+echo t_decide_1mv_ns = $&t_decide_1mv_ns
 meas tran charge integ i(vsupply) from=0 to=40n
 let supply = v(vdd)[0]
 let energy_pj = -1e12*charge*supply

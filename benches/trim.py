@@ -9,11 +9,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from hydrotrim.trim import MIDDLE, TrimError, bisect_threshold, parse_value, search_code, trim, trim_span
+from hydrotrim.trim import MIDDLE, TrimError, bisect_near, bisect_threshold, parse_value, search_code, trim
 
 BRACKET = 0.064
 BISECTION_STEPS = 13
+FIRST_STEPS = 11
+WINDOW = 0.004
+WINDOW_STEPS = 8
 DONE = "@@done"
+
+# A decision is complete about 14 ns into the run at ss_1v71_m40, and a slower one still leaves its sign.
+# KLU with bypass=1 moved single trip points by up to 0.4 mV here, so both are left out.
+TRAN = "tran 0.1n 20n"
 
 CIRCUIT = """\
 * inputs shorted through the DAC top plates
@@ -78,14 +85,14 @@ class Session:
             output.append(line)
         raise TrimError("ngspice ended before answering")
 
-    def decide(self, code, differential, temperature):
+    def decide(self, code, differential, temperature, common=None):
         # Run one clocked decision; outp = 1 leaves xn above xp.
-        text = self.command([
+        text = self.command(([f"alterparam vc={common:.9g}"] if common is not None else []) + [
             f"alterparam code={code}",
             f"alterparam vd={differential:.9g}",
             "reset",
             f"option temp={temperature}",
-            "tran 0.05n 30n",
+            TRAN,
             "let last = length(time) - 1",
             "let sign = v(xdut.xn)[last] - v(xdut.xp)[last]",
             "print sign",
@@ -125,18 +132,22 @@ def main():
                 print(f"  {at:g} C, code {code:2d}: msb {int(msb)}", flush=True)
                 return msb
 
-            def trip(code):
-                offset = 1e3 * bisect_threshold(lambda v: session.decide(code, v, at), -BRACKET, BRACKET,
-                                                BISECTION_STEPS)
-                print(f"  {at:g} C, code {code:2d}: offset {offset:+.3f} mV", flush=True)
-                return offset
+            # Bisect the offset before trim to 62 uV, and near a known value to 31 uV.
+            def trip(code, guess=None):
+                def above(differential):
+                    return session.decide(code, differential, at)
+                if guess is None:
+                    offset = bisect_threshold(above, -BRACKET, BRACKET, FIRST_STEPS)
+                else:
+                    offset, _ = bisect_near(above, guess / 1e3, WINDOW, WINDOW_STEPS, BRACKET, BISECTION_STEPS)
+                print(f"  {at:g} C, code {code:2d}: offset {1e3 * offset:+.3f} mV", flush=True)
+                return 1e3 * offset
             return decide, trip
 
         # Trim at the corner temperature
         decide, trip = probes(temperature)
         result = trim(decide, trip)
         before, code, after = result["offset_before"], result["code"], result["offset_after"]
-        span = trim_span(lambda c: before if c == MIDDLE else (after if c == code else trip(c)))
 
         # Trim at 27 C, then move the temperature with that code
         if temperature == 27:
@@ -144,9 +155,9 @@ def main():
         else:
             decide_room, trip_room = probes(27)
             code_room = search_code(decide_room)
-            offset_room = trip_room(code_room)
-        cold = probes(-40)[1](code_room)
-        hot = probes(85)[1](code_room)
+            offset_room = trip_room(code_room, 0.0)
+        cold = probes(-40)[1](code_room, offset_room)
+        hot = probes(85)[1](code_room, offset_room)
     except TrimError as error:
         print(f"error: {error}", flush=True)
         session.close()
@@ -162,8 +173,6 @@ def main():
     print(f"code_27c = {code_room}")
     print(f"drift_m40_mv = {cold - offset_room:.4f}")
     print(f"drift_85_mv = {hot - offset_room:.4f}")
-    print(f"trim_step_mv = {span['step']:.4f}")
-    print(f"trim_range_mv = {span['range']:.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0

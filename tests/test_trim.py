@@ -5,11 +5,13 @@ import pytest
 from hydrotrim.trim import (
     CODES,
     TrimError,
+    bisect_near,
     bisect_threshold,
     parse_value,
+    offset_table,
     search_code,
+    step_figures,
     trim,
-    trim_span,
 )
 
 UNEVEN = [1.0, 1.3, 0.8, 1.1, 1.4, 0.9, 1.2, 1.0] * 4
@@ -24,7 +26,7 @@ def comparator(start_mv, steps=UNEVEN):
     def decide(code):
         return 0.0 > offsets[code]
 
-    def trip(code):
+    def trip(code, guess=None):
         return bisect_threshold(lambda v: v > offsets[code], -80.0, 80.0, 24)
 
     return offsets, decide, trip
@@ -50,7 +52,7 @@ def test_both_signs_of_offset(sign):
     # Shift the table so that the untrimmed offset takes either sign.
     offsets = [(code - 16) * 1.1 + sign * 3.25 for code in range(CODES)]
     decide = lambda code: 0.0 > offsets[code]
-    trip = lambda code: bisect_threshold(lambda v: v > offsets[code], -80.0, 80.0, 24)
+    trip = lambda code, guess=None: bisect_threshold(lambda v: v > offsets[code], -80.0, 80.0, 24)
     result = trim(decide, trip)
     print(f"sign {sign}: before {result['offset_before']:.2f} mV, code {result['code']}")
     assert result["offset_before"] * sign > 0
@@ -70,20 +72,86 @@ def test_offset_beyond_the_bottom_gives_code_0():
     assert search_code(decide) == 0
 
 
-def test_span_of_a_linear_trim():
+def table_probe(offsets, calls=None):
+    # Decide against a known offset table, noting each bracket that the search opens.
+    def trip(code):
+        def above(v):
+            if calls is not None:
+                calls.append((code, v))
+            return v > offsets[code]
+        return above
+    return trip
+
+
+def test_table_of_a_linear_trim():
     step = 1.2
-    _, _, trip = comparator(-16 * step, [step] * (CODES - 1))
-    span = trim_span(trip)
-    print(f"step {span['step']:.4f} mV, range {span['range']:.3f} mV")
-    assert span["step"] == pytest.approx(step, abs=1e-4)
-    assert span["range"] == pytest.approx(15 * step, abs=1e-3)
+    offsets, _, _ = comparator(-16 * step + 0.37, [step] * (CODES - 1))
+    table = offset_table(table_probe(offsets), 1.0, 2.0, 12, 64.0, 20)
+    figures = step_figures(table)
+    print(f"step {figures['largest_step']:.4f} mV, reach {figures['reach']:.3f} mV")
+    assert table == pytest.approx(offsets, abs=1e-3)
+    assert figures["largest_step"] == pytest.approx(step, abs=1e-3)
+    assert figures["smallest_step"] == pytest.approx(step, abs=1e-3)
+    assert figures["reach_down"] == pytest.approx(16 * step, abs=1e-3)
+    assert figures["reach_up"] == pytest.approx(15 * step, abs=1e-3)
+    assert figures["reach"] == pytest.approx(15 * step, abs=1e-3)
 
 
-def test_span_sees_a_large_middle_step():
+def test_table_sees_a_large_middle_step():
     steps = [1.0] * (CODES - 1)
     steps[15] = 2.5
-    _, _, trip = comparator(-16.0, steps)
-    assert trim_span(trip)["step"] == pytest.approx(2.5, abs=1e-4)
+    offsets, _, _ = comparator(-16.0, steps)
+    figures = step_figures(offset_table(table_probe(offsets), 1.0, 0.8, 10, 64.0, 20))
+    assert figures["largest_step"] == pytest.approx(2.5, abs=1e-2)
+    assert figures["largest_from"] == 15
+    assert figures["middle_step"] == pytest.approx(2.5, abs=1e-2)
+
+
+def test_table_falls_back_to_the_full_bracket():
+    # A jump far outside the narrow window must still be found.
+    steps = [1.0] * (CODES - 1)
+    steps[20] = 9.0
+    steps[3] = 7.0
+    offsets, _, _ = comparator(-16.0, steps)
+    table = offset_table(table_probe(offsets), 1.0, 1.0, 10, 64.0, 20)
+    assert table == pytest.approx(offsets, abs=1e-2)
+
+
+@pytest.mark.parametrize("target, widened", [(0.37, False), (-0.81, False), (5.2, True), (-40.0, True)])
+def test_bisect_near(target, widened):
+    found, wide = bisect_near(lambda v: v > target, 0.0, 1.0, 10, 64.0, 20)
+    print(f"target {target}: found {found:.4f}, widened {wide}")
+    assert found == pytest.approx(target, abs=2e-3)
+    assert wide == widened
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reach_takes_the_smaller_side(order):
+    # Unequal reaches in both orders: the smaller one is reported.
+    steps = [1.0] * 15 + [1.0] + [0.8] * 15
+    if order < 0:
+        steps = steps[::-1]
+    offsets, _, _ = comparator(0.0, steps)
+    figures = step_figures(offsets)
+    assert figures["reach"] == pytest.approx(min(figures["reach_down"], figures["reach_up"]))
+    assert figures["reach"] == pytest.approx(12.0 if order > 0 else 13.0, abs=1e-9)
+
+
+def test_largest_step_in_both_orders():
+    steps = [1.0] * (CODES - 1)
+    steps[4] = 1.4
+    steps[27] = 1.3
+    offsets, _, _ = comparator(0.0, steps)
+    assert step_figures(offsets)["largest_from"] == 4
+    steps[4], steps[27] = 1.3, 1.4
+    offsets, _, _ = comparator(0.0, steps)
+    assert step_figures(offsets)["largest_from"] == 27
+
+
+@pytest.mark.parametrize("offsets", [[0.0] * 31, [0.0] * 33, [float("nan")] + [0.0] * 31])
+def test_step_figures_reject_a_bad_table(offsets):
+    with pytest.raises(TrimError):
+        step_figures(offsets)
 
 
 def test_bisection_resolution():

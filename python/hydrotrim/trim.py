@@ -36,20 +36,59 @@ def bisect_threshold(above, low, high, steps):
 
 
 def trim(decide, trip, bits=BITS):
-    before = trip(1 << (bits - 1))
+    # trip(code, guess) measures the offset at a code; guess is where it should lie, or None.
+    before = trip(1 << (bits - 1), None)
     code = search_code(decide, bits)
-    after = trip(code)
+    after = trip(code, 0.0)
     return {"code": code, "offset_before": before, "offset_after": after}
 
 
-def trim_span(trip, bits=BITS):
-    # Measure the ends and both sides of the middle transition.
-    top = (1 << bits) - 1
-    middle = 1 << (bits - 1)
-    offsets = {code: trip(code) for code in (0, middle - 1, middle, top)}
-    step = max((offsets[top] - offsets[0]) / top, offsets[middle] - offsets[middle - 1])
-    span = min(offsets[top] - offsets[middle], offsets[middle] - offsets[0])
-    return {"step": step, "range": span, "offsets": offsets}
+def bisect_near(above, guess, window, steps, full, full_steps):
+    # Bisect a narrow window around a guess, and the full bracket when the answer lies at its edge.
+    resolution = 2 * window / (1 << steps)
+    found = bisect_threshold(above, guess - window, guess + window, steps)
+    if abs(found - guess) > window - 2 * resolution:
+        return bisect_threshold(above, -full, full, full_steps), True
+    return found, False
+
+
+def offset_table(trip, guess_step, window, steps, full, full_steps, bits=BITS):
+    # Bisect every code's trip point in a narrow window around the value that its neighbour predicts.
+    # trip(code) returns above(v) for that code.
+    codes = 1 << bits
+    middle = codes >> 1
+    offsets = {middle: bisect_threshold(trip(middle), -full, full, full_steps)}
+    for direction in (1, -1):
+        step = guess_step
+        code = middle + direction
+        while 0 <= code < codes:
+            guess = offsets[code - direction] + direction * step
+            found, widened = bisect_near(trip(code), guess, window, steps, full, full_steps)
+            step = guess_step if widened else direction * (found - offsets[code - direction])
+            offsets[code] = found
+            code += direction
+    return [offsets[code] for code in range(codes)]
+
+
+def step_figures(offsets, bits=BITS):
+    # Largest and smallest single step, and the reach on either side of the middle code.
+    codes = 1 << bits
+    middle = codes >> 1
+    if len(offsets) != codes:
+        raise TrimError(f"{len(offsets)} offsets for {codes} codes")
+    if not all(math.isfinite(value) for value in offsets):
+        raise TrimError("an offset is not a number")
+    steps = [offsets[code + 1] - offsets[code] for code in range(codes - 1)]
+    largest = max(range(codes - 1), key=lambda code: steps[code])
+    return {
+        "largest_step": steps[largest],
+        "largest_from": largest,
+        "smallest_step": min(steps),
+        "middle_step": steps[middle - 1],
+        "reach_down": offsets[middle] - offsets[0],
+        "reach_up": offsets[codes - 1] - offsets[middle],
+        "reach": min(offsets[middle] - offsets[0], offsets[codes - 1] - offsets[middle]),
+    }
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
