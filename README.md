@@ -60,7 +60,7 @@ The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the commo
 
 ## Results
 
-Every figure below comes from the schematic: the five xschem blocks and the logic's kit cells at transistor level, with the estimated wire loads of the top level. The whole-converter, trim and block figures are those of `signoff run signoff/hydrotrim.toml` as .ci/run ran it on a clean clone on 2026-12-25 (verdict SIGNOFF OPEN, every failed row on the pending list). The same figures came out of the single-corner runs of `signoff sim`. The DAC bit spread is from `make dac-sigma`.
+Every figure below comes from the schematic: the five xschem blocks and the logic's kit cells at transistor level, with the estimated wire loads of the top level. The whole-converter and block figures are those of `signoff run signoff/hydrotrim.toml` as .ci/run ran it on a clean clone on 2026-12-25 (verdict SIGNOFF OPEN, every failed row on the pending list). The same figures came out of the single-corner runs of `signoff sim`. The comparator was resized after that run, so its rows (trim, trim_steps, cmp_timing and noise) come from `signoff sim` runs of the resized schematic at each corner, 20 seeds for the trim bench. The DAC bit spread is from `make dac-sigma`.
 
 | Row | Limit | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -74,10 +74,16 @@ Every figure below comes from the schematic: the five xschem blocks and the logi
 | Track phase after it | at least 150 ns | 812 | 710 | 865 | metastable | met |
 | Bad conversions after start-up | 0 | 0 | 0 | 0 | startup | met |
 | Tracking before the first clk rise | 0 ns | 0 | 0 | 0 | startup | met |
-| Offset after trim, worst of 20 seeds | at most 1.5 mV | 1.26 | 4.20 | 1.46 | trim | unmet at ss_1v71_m40 |
-| Offset drift of a 27 C trim at -40 C | reported | -1.44 to 1.50 | -2.11 to 2.67 | -1.22 to 1.13 | trim | stretch |
-| Offset drift of a 27 C trim at 85 C | reported | -1.20 to 1.33 | -1.83 to 1.52 | -1.50 to 1.56 | trim | stretch |
-| Comparator noise, estimate from .noise | at most 500 µV rms | 275 | 200 | 344 | noise | met (stretch) |
+| Offset after trim, worst of 20 seeds | at most 1.5 mV | 1.14 | 0.86 | 1.30 | trim | met |
+| Offset before trim, sigma of 20 seeds | at most 3.5 mV | 5.08 | 5.26 | 4.99 | trim | unmet |
+| Offset drift of a 27 C trim at -40 C | reported | -1.70 to 1.45 | -1.61 to 1.33 | -1.58 to 1.42 | trim | stretch |
+| Offset drift of a 27 C trim at 85 C | reported | -0.86 to 0.73 | -0.98 to 1.08 | -0.80 to 0.70 | trim | stretch |
+| Largest single trim step, no mismatch | at most 1.35 mV | 1.20 | 1.00 | 1.32 | trim_steps | met |
+| Trim reach from code 16, smaller side | at least 14 mV | 17.81 | 14.66 | 19.53 | trim_steps | met |
+| Offset change over 0.55 V to 0.65 V common mode | at most 1 mV | 0.008 | 0.008 | 0.008 | trim_steps | met |
+| Comparator power, 11 decisions per µs | at most 15 µW | 9.52 | 7.23 | 12.74 | cmp_timing | met |
+| ready after outp or outn | at least 1 ns at ss_1v71_m40 | 1.19 | 1.48 | 0.98 | cmp_timing | met |
+| Comparator noise, estimate from .noise | at most 500 µV rms | 116 | 81 | 148 | noise | met (stretch) |
 | Switch settling, 1.2 V step, 150 ns | at most 0.25 LSB | 0.002 | 0.002 | 0.002 | switch_settle | met |
 | Largest pair voltage of a switch device | at most 1.95 V | 2.14 | 2.12 | 2.09 | switch_settle | unmet |
 | Relative sigma of the 1-unit bit half | at most 0.26 % | 0.171 % | | | dac_caps, 20 seeds | met |
@@ -86,7 +92,7 @@ Every figure below comes from the schematic: the five xschem blocks and the logi
 | Model rows (agreement, SNDR, DNL, missing codes) | | | | | | not built |
 | Logic bench, reset test and flow | | | | | | not built |
 
-The comparator's trip point at trim code 16 without mismatch is +0.63 mV at tt_1v80_27, and the trim step is 1.27 mV at tt_1v80_27, 0.86 mV at ss_1v71_m40 and up to 1.75 mV at ff_1v89_85. Over 20 seeds the offset before trim has a sigma of 7.1 mV at tt_1v80_27. `make dac-sigma` printed these relative sigmas for the bit halves (percent), against the kit's matching law for the unit's area:
+The comparator's trip point at trim code 16 without mismatch is +0.59 mV at tt_1v80_27, +0.49 mV at ss_1v71_m40 and +0.65 mV at ff_1v89_85. Each trim code adds 0.97 to 1.00 mV at ss_1v71_m40, 1.18 to 1.20 mV at tt_1v80_27 and 1.29 to 1.32 mV at ff_1v89_85. The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (see the design note on the comparator offset). Its input capacitance in reset is 20.6 fF at tt_1v80_27, 11.6 fF more than before, which shrinks the DAC weights by 0.075 % and moves a full-scale code by 0.38 LSB. A decision at 1 mV of overdrive takes 8.2 ns at tt_1v80_27, 11.6 ns at ss_1v71_m40 and 6.4 ns at ff_1v89_85 from the clk_comp edge. `make dac-sigma` printed these relative sigmas for the bit halves (percent), against the kit's matching law for the unit's area:
 
 | Bit | Units | Sigma (%) | Area law (%) |
 |---|---|---|---|
@@ -112,7 +118,8 @@ Most transistors of the whole-converter transient are in the logic's kit cells. 
 | metastable | trip deck, then 2 to 5 runs of 1.82 µs | 3 | 7 to 18 | 8.4 / 8.9 / 8.2 (2 runs each) |
 | startup | 5.8 µs | 3 | 11 | 10.7 / 11.9 / 9.4 |
 | shortclock | 3.8 µs | 1 | 7 | 8.0 |
-| trim | 20 seeds of about 100 comparator decisions | 3 | 20 × 2 | 119 for all 60 seeds |
+| trim | 20 seeds of 40 (tt_1v80_27) or 53 comparator decisions | 3 | 20 × 0.5 | 6.3 / 8.5 / 8.8 (`signoff sim`, resized comparator) |
+| trim_steps | 277 comparator decisions | 3 | 2.5 | 2.4 / 2.5 / 2.4 (`signoff sim`, resized comparator) |
 | cputime (`make cputime`, not in CI) | 2.8 µs | 0 | 5.5 | not run; its own run gave 5.4 at tt and 5.5 at ss |
 
 The whole CI run took about 530 CPU minutes, and its specification check ran for 73 minutes on 8 cores. That is inside the 100-minute bound of CI but more than twice its 30-minute aim. The tighter reltol that the converter needs costs about 1.5 times, and the adc decks take 25 to 30 CPU minutes each with every core busy, against the 19 minutes that the two-conversion run predicted. Each run prints its own `cpu_s`.

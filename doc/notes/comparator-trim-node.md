@@ -30,4 +30,24 @@ The cmp_span runs on the schematic gave these mean steps with the final sizes:
 | tt_1v80_27 | 1.27 |
 | ff_1v89_85 | 1.50 |
 
-The spread fell from 4.8 to 1.75 times. That is still above 1.4, so no single unit size meets both the range at ss_1v71_m40 and the step at ff_1v89_85. The remaining spread follows the tail's vdd minus threshold, and closing it needs a tail current that tracks the pair's mobility and threshold, which the no-bias rule for blocks does not allow. The trim node differs from the architecture's block table, so it must be confirmed there.
+The spread fell from 4.8 to 1.75 times. That was still above 1.4, so no single unit size met both the range at ss_1v71_m40 and the step at ff_1v89_85.
+
+## Remaining spread
+
+A run of the pair's operating point with dip and din held at 0.3 V showed that the tail (W = 3 µm, L = 0.5 µm) was in its linear region, with the tail node at 1.66 to 1.76 V. The pair set its own current, and its overdrive of vdd minus 0.6 V minus its threshold ran from 0.42 V at ss_1v71_m40 to 0.95 V at ff_1v89_85. A low-threshold tail left the spread at 1.75 times, which confirmed that the tail did not set it.
+
+The spread was closed with sizes and device types alone, so no bias block was needed:
+
+- The tail is now W = 1 µm, L = 1 µm and limits the current (21 µA at tt_1v80_27), and the pair is W = 16 µm, L = 0.5 µm. The pair then runs near weak inversion, where I/gm follows kT/q more than the overdrive (61 mV at ss_1v71_m40, 80 mV at tt_1v80_27, 97 mV at ff_1v89_85).
+- The integration capacitors MCDP and MCDN are pfet_01v8_hvt. Their channel at vdd leaves inversion near the top of the integration window at ss_1v71_m40 only, so the node capacitance falls there and the trim step rises.
+- The trim capacitors are pfet_01v8_lvt (W = 0.49 µm, L = 0.35 µm), so a selected unit stays inverted up to the decision at every corner.
+
+The trim_steps bench on the schematic, every code bisected without mismatch, gave these figures:
+
+| Corner | Largest step (mV) | Smallest step (mV) | Reach, smaller side (mV) |
+|---|---|---|---|
+| ss_1v71_m40 | 1.00 | 0.97 | 14.66 |
+| tt_1v80_27 | 1.20 | 1.18 | 17.81 |
+| ff_1v89_85 | 1.32 | 1.29 | 19.53 |
+
+The largest step over the smallest mean step is now 1.35 times.
