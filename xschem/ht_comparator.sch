@@ -147,7 +147,7 @@ C {lab_pin.sym} 680 -155 2 0 {name=l39 lab=sp}
 C {lab_pin.sym} 820 -155 0 0 {name=l40 lab=sn}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -110 0 0 {name=MLIP L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -110 0 1 {name=MLIN L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {latch input and tail, off in reset; 0.6 to 1.2 mV at the input after the preamplifier gain} 520 -40 0 0 0.18 0.18 {layer=4}
+T {latch input and tail, off in reset; 0.5 to 1.2 mV at the input after the preamplifier gain} 520 -40 0 0 0.18 0.18 {layer=4}
 N 640 -110 600 -110 {lab=din}
 N 860 -110 900 -110 {lab=dip}
 C {lab_pin.sym} 600 -110 0 0 {name=l41 lab=din}

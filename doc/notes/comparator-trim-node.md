@@ -2,7 +2,7 @@
 
 ## Problem
 
-The trim step must stay between about 1.0 mV (so that 15 steps cover 15 mV) and 1.4 mV at every corner, so the trim weight may vary by at most 1.4 times from ss_1v71_m40 to ff_1v89_85. The first schematic placed the trim banks on the latch nodes (xp, xn) as the architecture describes, with minimum MOS capacitors switched to vss. The cmp_offset bench on that schematic, one run per corner without mismatch, gave these mean trim steps:
+The trim step must stay between about 1.0 mV (so that 15 steps cover 15 mV) and 1.4 mV at every corner, so the trim weight may vary by at most 1.4 times from ss_1v71_m40 to ff_1v89_85. The first schematic placed the trim banks on the latch nodes (xp, xn) as the architecture describes, with minimum MOS capacitors switched to vss. The cmp_offset bench on that schematic (now cmp_timing, without its offset cases), one run per corner without mismatch, gave these mean trim steps:
 
 | Corner | Trim step, latch-node banks (mV) |
 |---|---|
@@ -22,7 +22,7 @@ The banks now load the preamplifier outputs (dip, din), which are the latch's in
 - The input pair runs in strong inversion (W = 2 µm, L = 2 µm), so I/gm follows the overdrive rather than kT/q.
 - The tail is saturated with its gate at vss, so the pair overdrive follows the tail's vdd minus threshold.
 
-The cmp_span runs on the schematic gave these mean steps with the final sizes:
+The cmp_span runs on the schematic (a deck since folded into the trim_steps bench) gave these mean steps with those sizes:
 
 | Corner | Trim step, preamplifier-output banks (mV) |
 |---|---|
