@@ -1,4 +1,4 @@
-ht_comparator decision time, ready delay and power
+ht_comparator decision time, ready delay, power and input capacitance
 
 .param vd = 0
 .param vc = 0.6
@@ -6,8 +6,8 @@ ht_comparator decision time, ready delay and power
 .param teval = 45n
 
 * inputs through the DAC top plates
-vinp srcp vss dc {vc + vd/2}
-vinn srcn vss dc {vc - vd/2}
+vinp srcp vss dc {vc + vd/2} ac 1
+vinn srcn vss dc {vc - vd/2} ac 1 180
 rinp srcp inp 100
 rinn srcn inn 100
 cinp inp vss 15.4p
@@ -27,7 +27,11 @@ vt2 trim2 vss dc {vdd*(floor(code/4) - 2*floor(code/8))}
 vt1 trim1 vss dc {vdd*(floor(code/2) - 2*floor(code/4))}
 vt0 trim0 vss dc {vdd*(code - 2*floor(code/2))}
 
-xdut inp inn clk_comp trim4 trim3 trim2 trim1 trim0 outp outn ready vdd vss ht_comparator
+* input current sense
+vsensep inp inpc dc 0
+vsensen inn innc dc 0
+
+xdut inpc innc clk_comp trim4 trim3 trim2 trim1 trim0 outp outn ready vdd vss ht_comparator
 
 * register pins on each decision, clocked by ready
 xfp1 ready outp vddl vss vss vddl vddl qp1 sky130_fd_sc_hd__dfrtp_1
@@ -44,7 +48,13 @@ cq4 qn2 vss 10f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(ready) v(clk_comp) v(xdut.xp) v(xdut.xn) i(vsupply)
+save v(outp) v(outn) v(ready) v(clk_comp) v(xdut.xp) v(xdut.xn) i(vsupply) v(inp) i(vsensep)
+
+* measure the differential input capacitance in reset, which loads the DAC top plates
+ac lin 1 1meg 1meg
+let cin_reset_ff = 1e15*imag(i(vsensep)/v(inp))/(2*pi*1e6)
+echo cin_reset_ff = $&cin_reset_ff
+destroy all
 
 * bisect the trip point at code 16 on the sign of the latch
 set low = -0.064
