@@ -10,4 +10,4 @@ Bisections of single codes at ss_1v71_m40 with each setting alone showed that th
 
 ## Fix
 
-The trim decks run each decision as `tran 0.1n 20n` without KLU or bypass. All 32 trip points of the trim_steps bench at ss_1v71_m40 then match those of the first setting within 16 µV (one bisection step). The bench took 134 to 147 CPU-seconds per corner in its final runs.
+The trim decks run each decision as `tran 0.1n 20n` without KLU or bypass. All 32 trip points of the trim_steps bench at ss_1v71_m40 then match those of the first setting within 16 µV (one bisection step). Seeds 3, 7 and 12 of the trim bench at ss_1v71_m40, rerun with the first setting, gave the same codes and the same offsets within 31 µV (one bisection step). The bench took 134 to 147 CPU-seconds per corner in its final runs.
