@@ -92,7 +92,7 @@ Every figure below comes from the schematic: the five xschem blocks and the logi
 | Model rows (agreement, SNDR, DNL, missing codes) | | | | | | not built |
 | Logic bench, reset test and flow | | | | | | not built |
 
-The comparator's trip point at trim code 16 without mismatch is +0.59 mV at tt_1v80_27, +0.49 mV at ss_1v71_m40 and +0.65 mV at ff_1v89_85. Each trim code adds 0.97 to 1.00 mV at ss_1v71_m40, 1.18 to 1.20 mV at tt_1v80_27 and 1.29 to 1.32 mV at ff_1v89_85. The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (see the design note on the comparator offset). Its differential input capacitance in reset, which cmp_timing prints as cin_reset_ff, is 20.6 fF at tt_1v80_27 (20.8 fF at ss_1v71_m40, 21.6 fF at ff_1v89_85), 11.6 fF more than the 9.0 fF before. That shrinks the DAC weights by 0.075 % and moves a full-scale code by 0.38 LSB. A decision at 1 mV of overdrive takes 8.2 ns at tt_1v80_27, 11.6 ns at ss_1v71_m40 and 6.4 ns at ff_1v89_85 from the clk_comp edge. With the resized comparator, the adc bench at tt_1v80_27 (`signoff sim`, schematic) gave dc_error 1 LSB, where the CI run above gave 0: the ten inputs below -0.65 V read one code low, from the larger gain and the +0.59 mV trip point together. It also gave 35.1 µW, data settled 19.0 ns before eoc, and a loop step of 18.9 ns on average and 20.5 ns at most (clk_comp rising edges of the 32 conversions). The other corners of the adc bench were not rerun. `make dac-sigma` printed these relative sigmas for the bit halves (percent), against the kit's matching law for the unit's area:
+The comparator's trip point at trim code 16 without mismatch is +0.59 mV at tt_1v80_27, +0.49 mV at ss_1v71_m40 and +0.65 mV at ff_1v89_85. Each trim code adds 0.97 to 1.00 mV at ss_1v71_m40, 1.18 to 1.20 mV at tt_1v80_27 and 1.29 to 1.32 mV at ff_1v89_85. The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (see the design note on the comparator offset). The comparator's differential input capacitance in reset, which cmp_timing prints as cin_reset_ff, is 20.6 fF at tt_1v80_27 (20.8 fF at ss_1v71_m40, 21.6 fF at ff_1v89_85), 11.6 fF more than the 9.0 fF before. That shrinks the DAC weights by 0.075 % and moves a full-scale code by 0.38 LSB. A decision at 1 mV of overdrive takes 8.2 ns at tt_1v80_27, 11.6 ns at ss_1v71_m40 and 6.4 ns at ff_1v89_85 from the clk_comp edge. With the resized comparator, the adc bench at tt_1v80_27 (`signoff sim`, schematic) gave dc_error 1 LSB, where the CI run above gave 0: the eight inputs at -0.65 V and below read one code low, from the larger gain and the +0.59 mV trip point together. It also gave 35.1 µW, data settled 19.0 ns before eoc, and a loop step of 18.9 ns on average and 20.5 ns at most (clk_comp rising edges of the 32 conversions). The other corners of the adc bench were not rerun. `make dac-sigma` printed these relative sigmas for the bit halves (percent), against the kit's matching law for the unit's area:
 
 | Bit | Units | Sigma (%) | Area law (%) |
 |---|---|---|---|
