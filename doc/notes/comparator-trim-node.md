@@ -51,3 +51,5 @@ The trim_steps bench on the schematic, every code bisected without mismatch, gav
 | ff_1v89_85 | 1.32 | 1.29 | 19.53 |
 
 The largest step over the smallest mean step is now 1.35 times.
+
+Wiring on dip and din lowers every step by the same fraction. A design run with 3 fF added to each of dip and din and 1 fF to each of xp and xn (codes 0, 16 and 31 bisected, no mismatch) lowered the mean step from 0.975 to 0.944 mV at ss_1v71_m40 and from 1.292 to 1.248 mV at ff_1v89_85, and the reach at ss_1v71_m40 from 14.63 to 14.16 mV. The drawn comparator should therefore keep the wiring of dip and din under about 3 fF each, or the trim capacitors must widen once the extraction is known.
