@@ -59,7 +59,7 @@ trim: all check-corner
 	signoff sim signoff/hydrotrim.toml trim --corner $(CORNER) --samples $$(( $(SEED) < 2 ? 2 : $(SEED) )) >build/trim.log
 	@log=build/signoff/hydrotrim.sim.trim/spec/trim/$(CORNER)_sample_$(SEED)/command.log; \
 	  test -f $$log || { cat build/trim.log; echo "error: no trim run for seed $(SEED)"; exit 1; }; \
-	  grep -E '^(offset_before_mv|offset_after_mv|code|trim_step_mv|trim_range_mv|drift_m40_mv|drift_85_mv) = ' $$log || \
+	  grep -E '^(offset_before_mv|offset_after_mv|code|code_27c|drift_m40_mv|drift_85_mv) = ' $$log || \
 	  { cat $$log; echo "error: the trim run failed"; exit 1; }
 
 # spread of every DAC bit over 20 mismatch seeds
