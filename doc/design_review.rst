@@ -25,14 +25,16 @@ Plan review
      - Every bit is split into a vref half and a vss half and both sides move
        at each decision, so the comparator stays at the input common mode.
      - adc bench codes 510 to 513 around the MSB transition; comparator
-       offset against common mode in the comparator bench.
+       offset against common mode in the trim_steps bench (row
+       offset_common_mode).
    * - R2. A 5 V oxide switch barely conducts at ss_1v71_m40 with a 1.2 V
        input, and a p-well left on the input during hold forward-biases the
        top-plate junction.
      - high
      - 1.8 V NMOS in an isolated p-well over deep n-well, p-well on the input
        while tracking and on vss while holding, make before break.
-     - switch settling bench at ss_1v71_m40, hold bench at ff_1v89_85.
+     - switch settling bench at every corner, and the rows hold_droop and
+       well_forward of the same bench at every corner.
    * - R3. Reset held track high, so the boot capacitors never charged and
        the first code at +0.9 V came out near 512.
      - high
@@ -69,8 +71,9 @@ Plan review
      - medium
      - done is cleared only by the SAR reset, a clk edge while track is low is
        ignored, and reset wins a tie at the track latch.
-     - short-clock run at tt_1v80_27 (edge swept across the conversion at
-       ss_1v71_m40 *later*); logic bench (*later*).
+     - short-clock run at tt_1v80_27 in CI, and ``make shortclock-sweep``
+       with the edge at five places across the conversion at ss_1v71_m40;
+       logic bench (*later*).
    * - R9. data and eoc had no reset, so the reset test would see unknown
        outputs.
      - medium
@@ -96,14 +99,14 @@ Second reading of the plan
    * - A full-scale input step between samples puts more than 1.95 V across
        the switch from gate to top plate for a few ns at each track start.
      - high
-     - Open. The boot capacitor's bottom plate is now released only after the
-       gate has charged, which removed the undershoot at the rising edge of
-       track. The falling edge still pushes the release node (trackd) about
-       0.4 V below vss, so 2.09 V to 2.14 V remains across one pair at the
-       three corners (switch_settle bench in the CI run of 2026-12-25, on the
-       schematic).
+     - The boot capacitor's bottom plate is released by trackd, a NAND of
+       track and a copy of track delayed by a kit poly resistor and MIM
+       capacitor, so it lets go only after the gate has charged and no long
+       gate couples an edge into it. switch_settle gave 1.82 V, 1.74 V and
+       1.91 V at tt_1v80_27, ss_1v71_m40 and ff_1v89_85 (one run per corner,
+       schematic), against 2.14 V, 2.12 V and 2.09 V before.
      - switch settling bench, ``vmax_pair`` in the project's own row
-       switch_stress, which stands unmet in ``signoff/pending``.
+       switch_stress at every corner.
    * - The flow times outp and outn against the next ready edge, not the one
        that captures them, and the hold time against the same edge is
        unchecked.
@@ -131,3 +134,84 @@ Second reading of the plan
        release, so the minimum clk high time (200 ns) is all the tracking
        the first sample needs.
      - startup bench, ``early_track_ns``.
+
+Review of the first whole converter
+-----------------------------------
+
+The first whole converter was reviewed against the plan by reading its
+netlists, benches, notes and pending list and by runs of its own, and a later
+reading of the next work found two more cases (G1, G3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1, G1. One simulated microsecond of the whole converter cost about
+       115 CPU seconds, and CI about 530 CPU minutes, more than a 2-core
+       machine finishes in CI's 120 minutes. The trim bench spent a third of
+       its decisions on a per-seed trim span that no row needs.
+     - high
+     - Every whole-converter deck sets ``.options klu bypass=1`` at reltol
+       1e-5. The adc bench at tt_1v80_27 gave the same 32 codes (worst error
+       0) and 35.38 uW in 2,548 CPU seconds, and the two conversions of code
+       513 came out 513 and 513 in 169 CPU seconds against 270. The trim
+       span is measured once per corner, without mismatch, in the trim_steps
+       bench. The trim decks keep the sparse solver, because KLU and bypass
+       moved single trip points there by up to 0.4 mV.
+     - ``make tolerance-case``; the CPU table in the README, which .ci/run
+       prints from every bench's ``cpu_s`` with its total.
+   * - F2, G3. The offset sigma was 6.8 to 7.1 mV and the trim step 0.86 mV
+       at ss_1v71_m40, so a seed at -16.96 mV lay beyond the reach, and the
+       sign search leaves up to one whole step, which was 1.75 mV at
+       ff_1v89_85.
+     - high
+     - The input pair is 16 um by 0.5 um per device near weak inversion,
+       the tail limits the current, and the trim units stay inverted up to
+       the decision. Every step is at most 1.35 mV and the reach at least
+       14 mV at every corner. The offset sigma is about 5 mV, because a
+       larger pair would load the DAC top plates beyond the gain rule.
+     - rows trim_offset, trim_step, trim_reach and offset_sigma; the last
+       stands unmet in ``signoff/pending``.
+   * - F3. 2.09 V to 2.14 V across one pair of a switch device.
+     - high
+     - See the second reading of the plan above.
+     - row switch_stress at every corner.
+   * - F4. The comparator schematic was typed out by a script as a grid of
+       devices joined by labels.
+     - medium
+     - The schematic is drawn by hand in groups joined by wires, with the
+       reason for each size beside the device, and the writer is gone.
+     - ``make`` netlists it; LVS of the drawn comparator against it.
+   * - F5. The hold droop and the well junction's forward bias were printed
+       but held by no row.
+     - medium
+     - Both are rows of the switch settling bench at every corner.
+     - rows hold_droop and well_forward.
+   * - F6. Nothing showed that the LSB decision of the metastable bench was
+       slow, and its trip point came from a separate comparator deck.
+     - medium
+     - The bench bisects on the LSB bit itself until two runs less than
+       16 uV apart give opposite bits, and prints the LSB decision time
+       beside the median of the other nine. At tt_1v80_27 the trip point
+       inside the converter lay 72 uV below the comparator deck's, which the
+       first bench would not have seen.
+     - rows lsb_overdrive, lsb_resolves and track_phase;
+       ``lsb_decision_ns``, ``other_decisions_median_ns`` and
+       ``trip_shift_uv`` in the bench log.
+   * - F7. A description of the first plan was read as a rule against bias
+       blocks.
+     - low
+     - The plan allows a bias block where a row needs it. The comparator
+       needed none.
+     - none needed.
+   * - F8. Four design decks ran from no target.
+     - low
+     - cmp_offset.sp became the bench cmp_timing (rows comparator_power and
+       ready_delay), cmp_span.sp was folded into the trim_steps bench, and
+       clocks.sp and dac_settle.sp run from make targets. The README lists
+       every bench.
+     - the bench entries in ``signoff/hydrotrim.toml`` and the Makefile.
