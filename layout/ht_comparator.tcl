@@ -1,75 +1,87 @@
 # ht_comparator layout
 
-# trim unit
-set trim_w 0.42
-set trim_l 0.15
+# trim capacitor unit, and its switch drawn at the same length so that the two share a pitch
+set cap_w 0.49
+set cap_l 0.35
+set switch_w 0.42
+set switch_l 0.35
 
 # Devices. w is the width of one finger (um), nf the fingers of one instance and count
 # the instances, so the schematic width is w * nf * count.
-#   name   model    w        l        nf  count  drain     gate      source  body
+#   name   model    w          l          nf  count  drain     gate      source  body
 set devices [subst {
-    MCKP   pfet     1        0.15     2   1      clkb      clk_comp  vdd     vdd
-    MCKN   nfet     0.5      0.15     2   1      clkb      clk_comp  vss     vss
-    MTAIL  pfet     1.5      0.5      2   1      tail      clkb      vdd     vdd
-    MINP   pfet_lvt 1        2        1   2      dip       inp       tail    tail
-    MINN   pfet_lvt 1        2        1   2      din       inn       tail    tail
-    MDUM   pfet_lvt 1        2        1   4      tail      tail      tail    tail
-    MRSP   nfet     1        0.15     1   1      dip       clkb      vss     vss
-    MRSN   nfet     1        0.15     1   1      din       clkb      vss     vss
-    MCDP   pfet     6        1.2      1   1      vdd       dip       vdd     vdd
-    MCDN   pfet     6        1.2      1   1      vdd       din       vdd     vdd
-    MRXP   pfet     0.5      0.15     1   1      xp        clk_comp  vdd     vdd
-    MRXN   pfet     0.5      0.15     1   1      xn        clk_comp  vdd     vdd
-    MXPP   pfet     0.5      0.15     1   1      xp        xn        vdd     vdd
-    MXPN   pfet     0.5      0.15     1   1      xn        xp        vdd     vdd
-    MXNP   nfet     1        0.15     1   1      xp        xn        sp      vss
-    MXNN   nfet     1        0.15     1   1      xn        xp        sn      vss
-    MLIP   nfet     2        0.3      1   1      sp        din       vss     vss
-    MLIN   nfet     2        0.3      1   1      sn        dip       vss     vss
-    MOPP   pfet     1        0.15     1   1      outp      xp        vdd     vdd
-    MOPN   nfet     0.5      0.15     1   1      outp      xp        vss     vss
-    MONP   pfet     1        0.15     1   1      outn      xn        vdd     vdd
-    MONN   nfet     0.5      0.15     1   1      outn      xn        vss     vss
-    MNOP1  pfet     0.84     0.15     1   1      nor1      outp      vdd     vdd
-    MNOP2  pfet     0.84     0.15     1   1      rdyb      outn      nor1    vdd
-    MNON1  nfet     0.42     0.15     1   1      rdyb      outp      vss     vss
-    MNON2  nfet     0.42     0.15     1   1      rdyb      outn      vss     vss
-    MD1P   pfet     0.42     1        1   1      rd1       rdyb      vdd     vdd
-    MD1N   nfet     0.42     1        1   1      rd1       rdyb      vss     vss
-    MD2P   pfet     0.42     1        1   1      rd2       rd1       vdd     vdd
-    MD2N   nfet     0.42     1        1   1      rd2       rd1       vss     vss
-    MRDP   pfet     2        0.15     1   1      ready     rd2       vdd     vdd
-    MRDN   nfet     1        0.15     1   1      ready     rd2       vss     vss
-    MTIP4  pfet     0.42     0.15     1   1      trimb4    trim4     vdd     vdd
-    MTIN4  nfet     0.42     0.15     1   1      trimb4    trim4     vss     vss
-    MTIP3  pfet     0.42     0.15     1   1      trimb3    trim3     vdd     vdd
-    MTIN3  nfet     0.42     0.15     1   1      trimb3    trim3     vss     vss
-    MTIP2  pfet     0.42     0.15     1   1      trimb2    trim2     vdd     vdd
-    MTIN2  nfet     0.42     0.15     1   1      trimb2    trim2     vss     vss
-    MTIP1  pfet     0.42     0.15     1   1      trimb1    trim1     vdd     vdd
-    MTIN1  nfet     0.42     0.15     1   1      trimb1    trim1     vss     vss
-    MTIP0  pfet     0.42     0.15     1   1      trimb0    trim0     vdd     vdd
-    MTIN0  nfet     0.42     0.15     1   1      trimb0    trim0     vss     vss
-    MCP4   pfet     $trim_w  $trim_l  1   16     tp4       din       tp4     vdd
-    MSP4   pfet     $trim_w  $trim_l  1   16     tp4       trimb4    vdd     vdd
-    MCP3   pfet     $trim_w  $trim_l  1   8      tp3       din       tp3     vdd
-    MSP3   pfet     $trim_w  $trim_l  1   8      tp3       trimb3    vdd     vdd
-    MCP2   pfet     $trim_w  $trim_l  1   4      tp2       din       tp2     vdd
-    MSP2   pfet     $trim_w  $trim_l  1   4      tp2       trimb2    vdd     vdd
-    MCP1   pfet     $trim_w  $trim_l  1   2      tp1       din       tp1     vdd
-    MSP1   pfet     $trim_w  $trim_l  1   2      tp1       trimb1    vdd     vdd
-    MCP0   pfet     $trim_w  $trim_l  1   1      tp0       din       tp0     vdd
-    MSP0   pfet     $trim_w  $trim_l  1   1      tp0       trimb0    vdd     vdd
-    MCN4   pfet     $trim_w  $trim_l  1   16     tn4       dip       tn4     vdd
-    MSN4   pfet     $trim_w  $trim_l  1   16     tn4       trim4     vdd     vdd
-    MCN3   pfet     $trim_w  $trim_l  1   8      tn3       dip       tn3     vdd
-    MSN3   pfet     $trim_w  $trim_l  1   8      tn3       trim3     vdd     vdd
-    MCN2   pfet     $trim_w  $trim_l  1   4      tn2       dip       tn2     vdd
-    MSN2   pfet     $trim_w  $trim_l  1   4      tn2       trim2     vdd     vdd
-    MCN1   pfet     $trim_w  $trim_l  1   2      tn1       dip       tn1     vdd
-    MSN1   pfet     $trim_w  $trim_l  1   2      tn1       trim1     vdd     vdd
-    MCN0   pfet     $trim_w  $trim_l  1   1      tn0       dip       tn0     vdd
-    MSN0   pfet     $trim_w  $trim_l  1   1      tn0       trim0     vdd     vdd
+    MCKP   pfet     1          0.15       2   1      clkb      clk_comp  vdd     vdd
+    MCKN   nfet     0.5        0.15       2   1      clkb      clk_comp  vss     vss
+    MTAIL  pfet     0.5        1          2   1      tail      clkb      vdd     vdd
+    MINP   pfet_lvt 2          0.5        4   2      dip       inp       tail    tail
+    MINN   pfet_lvt 2          0.5        4   2      din       inn       tail    tail
+    MDUM   pfet_lvt 2          0.5        1   4      tail      tail      tail    tail
+    MRSP   nfet     1          0.15       1   1      dip       clkb      vss     vss
+    MRSN   nfet     1          0.15       1   1      din       clkb      vss     vss
+    MCDP   pfet_hvt 6          1.2        1   1      vdd       dip       vdd     vdd
+    MCDN   pfet_hvt 6          1.2        1   1      vdd       din       vdd     vdd
+    MRXP   pfet     0.5        0.15       1   1      xp        clk_comp  vdd     vdd
+    MRXN   pfet     0.5        0.15       1   1      xn        clk_comp  vdd     vdd
+    MXPP   pfet     0.5        0.15       1   1      xp        xn        vdd     vdd
+    MXPN   pfet     0.5        0.15       1   1      xn        xp        vdd     vdd
+    MXNP   nfet     1          0.15       1   1      xp        xn        sp      vss
+    MXNN   nfet     1          0.15       1   1      xn        xp        sn      vss
+    MLIP   nfet     2          0.3        1   1      sp        din       vss     vss
+    MLIN   nfet     2          0.3        1   1      sn        dip       vss     vss
+    MOPP   pfet     1          0.15       1   1      outp      xp        vdd     vdd
+    MOPN   nfet     0.5        0.15       1   1      outp      xp        vss     vss
+    MONP   pfet     1          0.15       1   1      outn      xn        vdd     vdd
+    MONN   nfet     0.5        0.15       1   1      outn      xn        vss     vss
+    MNOP1  pfet     0.84       0.15       1   1      nor1      outp      vdd     vdd
+    MNOP2  pfet     0.84       0.15       1   1      rdyb      outn      nor1    vdd
+    MNON1  nfet     0.42       0.15       1   1      rdyb      outp      vss     vss
+    MNON2  nfet     0.42       0.15       1   1      rdyb      outn      vss     vss
+    MD1P   pfet     0.42       1          1   1      rd1       rdyb      vdd     vdd
+    MD1N   nfet     0.42       1          1   1      rd1       rdyb      vss     vss
+    MD2P   pfet     0.42       1          1   1      rd2       rd1       vdd     vdd
+    MD2N   nfet     0.42       1          1   1      rd2       rd1       vss     vss
+    MRDP   pfet     2          0.15       1   1      ready     rd2       vdd     vdd
+    MRDN   nfet     1          0.15       1   1      ready     rd2       vss     vss
+    MTIP4  pfet     0.42       0.15       1   1      trimb4    trim4     vdd     vdd
+    MTIN4  nfet     0.42       0.15       1   1      trimb4    trim4     vss     vss
+    MTIP3  pfet     0.42       0.15       1   1      trimb3    trim3     vdd     vdd
+    MTIN3  nfet     0.42       0.15       1   1      trimb3    trim3     vss     vss
+    MTIP2  pfet     0.42       0.15       1   1      trimb2    trim2     vdd     vdd
+    MTIN2  nfet     0.42       0.15       1   1      trimb2    trim2     vss     vss
+    MTIP1  pfet     0.42       0.15       1   1      trimb1    trim1     vdd     vdd
+    MTIN1  nfet     0.42       0.15       1   1      trimb1    trim1     vss     vss
+    MTIP0  pfet     0.42       0.15       1   1      trimb0    trim0     vdd     vdd
+    MTIN0  nfet     0.42       0.15       1   1      trimb0    trim0     vss     vss
+    MCP4   pfet_lvt $cap_w     $cap_l     1   16     tp4       din       tp4     vdd
+    MSP4   pfet     $switch_w  $switch_l  1   16     tp4       trimb4    vdd     vdd
+    MCP3   pfet_lvt $cap_w     $cap_l     1   8      tp3       din       tp3     vdd
+    MSP3   pfet     $switch_w  $switch_l  1   8      tp3       trimb3    vdd     vdd
+    MCP2   pfet_lvt $cap_w     $cap_l     1   4      tp2       din       tp2     vdd
+    MSP2   pfet     $switch_w  $switch_l  1   4      tp2       trimb2    vdd     vdd
+    MCP1   pfet_lvt $cap_w     $cap_l     1   2      tp1       din       tp1     vdd
+    MSP1   pfet     $switch_w  $switch_l  1   2      tp1       trimb1    vdd     vdd
+    MCP0   pfet_lvt $cap_w     $cap_l     1   1      tp0       din       tp0     vdd
+    MSP0   pfet     $switch_w  $switch_l  1   1      tp0       trimb0    vdd     vdd
+    MCN4   pfet_lvt $cap_w     $cap_l     1   16     tn4       dip       tn4     vdd
+    MSN4   pfet     $switch_w  $switch_l  1   16     tn4       trim4     vdd     vdd
+    MCN3   pfet_lvt $cap_w     $cap_l     1   8      tn3       dip       tn3     vdd
+    MSN3   pfet     $switch_w  $switch_l  1   8      tn3       trim3     vdd     vdd
+    MCN2   pfet_lvt $cap_w     $cap_l     1   4      tn2       dip       tn2     vdd
+    MSN2   pfet     $switch_w  $switch_l  1   4      tn2       trim2     vdd     vdd
+    MCN1   pfet_lvt $cap_w     $cap_l     1   2      tn1       dip       tn1     vdd
+    MSN1   pfet     $switch_w  $switch_l  1   2      tn1       trim1     vdd     vdd
+    MCN0   pfet_lvt $cap_w     $cap_l     1   1      tn0       dip       tn0     vdd
+    MSN0   pfet     $switch_w  $switch_l  1   1      tn0       trim0     vdd     vdd
+    MDP4   nfet     0.42       0.15       1   1      tp4       trimb4    vss     vss
+    MDP3   nfet     0.42       0.15       1   1      tp3       trimb3    vss     vss
+    MDP2   nfet     0.42       0.15       1   1      tp2       trimb2    vss     vss
+    MDP1   nfet     0.42       0.15       1   1      tp1       trimb1    vss     vss
+    MDP0   nfet     0.42       0.15       1   1      tp0       trimb0    vss     vss
+    MDN4   nfet     0.42       0.15       1   1      tn4       trim4     vss     vss
+    MDN3   nfet     0.42       0.15       1   1      tn3       trim3     vss     vss
+    MDN2   nfet     0.42       0.15       1   1      tn2       trim2     vss     vss
+    MDN1   nfet     0.42       0.15       1   1      tn1       trim1     vss     vss
+    MDN0   nfet     0.42       0.15       1   1      tn0       trim0     vss     vss
 }]
 
 array set device {}
@@ -87,6 +99,7 @@ proc all {name} {
 }
 
 set rows [list \
+    [list plate_drivers 0 {MDN0 MDN1 MDN2 MDN3 MDN4} {} {MDP0 MDP1 MDP2 MDP3 MDP4}] \
     [list switches_msb 0 [all MSN4] {} [all MSP4]] \
     [list caps_msb 1 [all MCN4] {} [all MCP4]] \
     [list caps_lsb 0 [concat [all MCN0] [all MCN1] [all MCN2] [all MCN3]] {} \
@@ -103,8 +116,8 @@ set rows [list \
 ]
 
 # Each trim capacitor row takes its plates straight from the switch row that it faces,
-# one wire a unit, and a bar across each bit's switches joins them, so that every bit's
-# plate wiring grows with its weight and no plate reaches a track.
+# one wire a unit, and a bar across each bit's switches joins them. Only the switch
+# nearest the centre line takes its bit's plate to a track, on to the plate driver.
 set links {caps_msb switches_msb caps_lsb switches_lsb}
 
 # ports in the schematic's order
@@ -122,6 +135,7 @@ set margin 0.7
 set models {
     pfet     sky130_fd_pr__pfet_01v8
     pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+    pfet_hvt sky130_fd_pr__pfet_01v8_hvt
     nfet     sky130_fd_pr__nfet_01v8
 }
 
@@ -218,9 +232,13 @@ proc device_cell {model w l nf flipped} {
     set side [expr {$flipped ? "viagt" : "viagb"}]
     set contacts [list topc [expr {!$flipped}] botc $flipped]
     if {$nf > 1 && $l < 0.26} {set contacts {topc 1 botc 1}}
+    # Stop the ring line's contact row 0.02 um short of each end, because contacts of two
+    # abutted rings can otherwise meet 0.17 um apart at the shared side.
+    set ring [dict get [geometry $model $w $l $nf] gx]
+    set cover [expr {int(floor(100.0 * ($ring - 0.21) / ($ring - 0.17)))}]
     box values 0 0 0 0
     magic::gencell sky130::[dict get $models $model] gen_device w $w l $l nf $nf guard 1 glc 0 grc 0 \
-        $side 100 {*}$contacts
+        $side $cover {*}$contacts
     set cells($key) [instance list celldef gen_device]
     select cell gen_device
     delete
@@ -294,11 +312,13 @@ foreach row $rows {
         set dy [expr {$shift + ($flipped ? $hw - 0.16 : -$hw + 0.16)}]
         if {[dict exists $links $rowname]} continue
         set plates [expr {$rowname in [dict values $links]}]
+        set first [expr {!([info exists seen($rowname,$name)])}]
+        set seen($rowname,$name) 1
         set k 0
         foreach strip $strips {
             set net [expr {$k % 2 == 0 ? $source : $drain}]
             set joined [expr {$net eq $body && ![dict get $g alternating]}]
-            if {$plates && $net eq $drain} {set joined 1}
+            if {$plates && $net eq $drain && !$first} {set joined 1}
             if {!$joined && ($k == 0 || $drain ne $source)} {
                 set pin [list $net [expr {$xc + $sign * $strip}] $dy $gy 0]
                 if {$flipped} {lappend up $pin} else {lappend down $pin}
@@ -737,10 +757,10 @@ foreach {caprow switchrow} $links {
         if {$xc != $xs || [lindex $device($capname) 5] ne $drain} {
             error "$capname does not face a switch of its plate"
         }
-        set hw [expr {$w / 2.0}]
+        set capw [lindex $device($capname) 2]
         set x [expr {$xc + ($mirror ? -1 : 1) * [lindex [dict get [geometry $model $w $l $nf] strips] 1]}]
-        set y1 [pin_y $caps $capname [expr {-$hw + 0.16}]]
-        set y2 [pin_y $switches $switchname [expr {-$hw + 0.16}]]
+        set y1 [pin_y $caps $capname [expr {-$capw / 2.0 + 0.16}]]
+        set y2 [pin_y $switches $switchname [expr {-$w / 2.0 + 0.16}]]
         via1 $x $y1
         via1 $x $y2
         rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2

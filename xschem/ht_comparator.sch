@@ -362,7 +362,7 @@ N 440 480 620 480 {lab=din}
 N 620 480 800 480 {lab=din}
 C {lab_pin.sym} -60 480 0 0 {name=l116 lab=din}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 540 0 0 {name=MCP4 L=0.35 W=0.49 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 170 660 2 0 {name=MSP4 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 170 660 2 0 {name=MSP4 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 80 480 80 540 {lab=din}
 N 120 510 150 510 {lab=tp4}
 N 150 510 150 570 {lab=tp4}
@@ -375,7 +375,7 @@ C {lab_pin.sym} 150 660 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 150 690 0 0 {name=l120 lab=vdd}
 C {lab_pin.sym} 210 660 2 0 {name=l121 lab=trimb4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 540 0 0 {name=MCP3 L=0.35 W=0.49 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 350 660 2 0 {name=MSP3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 350 660 2 0 {name=MSP3 L=0.35 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 260 480 260 540 {lab=din}
 N 300 510 330 510 {lab=tp3}
 N 330 510 330 570 {lab=tp3}
@@ -388,7 +388,7 @@ C {lab_pin.sym} 330 660 0 0 {name=l124 lab=vdd}
 C {lab_pin.sym} 330 690 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 390 660 2 0 {name=l126 lab=trimb3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 540 0 0 {name=MCP2 L=0.35 W=0.49 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 530 660 2 0 {name=MSP2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 530 660 2 0 {name=MSP2 L=0.35 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 440 480 440 540 {lab=din}
 N 480 510 510 510 {lab=tp2}
 N 510 510 510 570 {lab=tp2}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 510 660 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 510 690 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 570 660 2 0 {name=l131 lab=trimb2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 540 0 0 {name=MCP1 L=0.35 W=0.49 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 710 660 2 0 {name=MSP1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 710 660 2 0 {name=MSP1 L=0.35 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 620 480 620 540 {lab=din}
 N 660 510 690 510 {lab=tp1}
 N 690 510 690 570 {lab=tp1}
@@ -414,7 +414,7 @@ C {lab_pin.sym} 690 660 0 0 {name=l134 lab=vdd}
 C {lab_pin.sym} 690 690 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 750 660 2 0 {name=l136 lab=trimb1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 540 0 0 {name=MCP0 L=0.35 W=0.49 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 890 660 2 0 {name=MSP0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 890 660 2 0 {name=MSP0 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 800 480 800 540 {lab=din}
 N 840 510 870 510 {lab=tp0}
 N 870 510 870 570 {lab=tp0}
@@ -434,7 +434,7 @@ N 440 800 620 800 {lab=dip}
 N 620 800 800 800 {lab=dip}
 C {lab_pin.sym} -60 800 0 0 {name=l142 lab=dip}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 860 0 0 {name=MCN4 L=0.35 W=0.49 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 170 980 2 0 {name=MSN4 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 170 980 2 0 {name=MSN4 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 80 800 80 860 {lab=dip}
 N 120 830 150 830 {lab=tn4}
 N 150 830 150 890 {lab=tn4}
@@ -447,7 +447,7 @@ C {lab_pin.sym} 150 980 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 150 1010 0 0 {name=l146 lab=vdd}
 C {lab_pin.sym} 210 980 2 0 {name=l147 lab=trim4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 860 0 0 {name=MCN3 L=0.35 W=0.49 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 350 980 2 0 {name=MSN3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 350 980 2 0 {name=MSN3 L=0.35 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 260 800 260 860 {lab=dip}
 N 300 830 330 830 {lab=tn3}
 N 330 830 330 890 {lab=tn3}
@@ -460,7 +460,7 @@ C {lab_pin.sym} 330 980 0 0 {name=l150 lab=vdd}
 C {lab_pin.sym} 330 1010 0 0 {name=l151 lab=vdd}
 C {lab_pin.sym} 390 980 2 0 {name=l152 lab=trim3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 860 0 0 {name=MCN2 L=0.35 W=0.49 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 530 980 2 0 {name=MSN2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 530 980 2 0 {name=MSN2 L=0.35 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 440 800 440 860 {lab=dip}
 N 480 830 510 830 {lab=tn2}
 N 510 830 510 890 {lab=tn2}
@@ -473,7 +473,7 @@ C {lab_pin.sym} 510 980 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 510 1010 0 0 {name=l156 lab=vdd}
 C {lab_pin.sym} 570 980 2 0 {name=l157 lab=trim2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 860 0 0 {name=MCN1 L=0.35 W=0.49 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 710 980 2 0 {name=MSN1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 710 980 2 0 {name=MSN1 L=0.35 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 620 800 620 860 {lab=dip}
 N 660 830 690 830 {lab=tn1}
 N 690 830 690 890 {lab=tn1}
@@ -486,7 +486,7 @@ C {lab_pin.sym} 690 980 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 690 1010 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 750 980 2 0 {name=l162 lab=trim1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 860 0 0 {name=MCN0 L=0.35 W=0.49 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 890 980 2 0 {name=MSN0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 890 980 2 0 {name=MSN0 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 800 800 800 860 {lab=dip}
 N 840 830 870 830 {lab=tn0}
 N 870 830 870 890 {lab=tn0}
@@ -500,5 +500,60 @@ C {lab_pin.sym} 870 1010 0 0 {name=l166 lab=vdd}
 C {lab_pin.sym} 930 980 2 0 {name=l167 lab=trim0}
 T {MC: low Vt, so a selected unit stays inverted up to the decision at ss_1v71_m40;
 0.49/0.35 sets the step near 0.97 mV at ss_1v71_m40 and 1.31 mV at ff_1v89_85} 1000 540 0 0 0.18 0.18 {layer=4}
-T {MS: minimum switch, ties the unit to vdd when selected} 1000 660 0 0 0.18 0.18 {layer=4}
+T {MS: minimum width, ties the unit to vdd when selected; L 0.35 gives it the pitch of its capacitor unit} 1000 660 0 0 0.18 0.18 {layer=4}
 T {matched to the din bank} 1000 860 0 0 0.18 0.18 {layer=4}
+T {plate drivers} -60 1080 0 0 0.4 0.4 {}
+T {each pulls its bit's plates to vss while the switches are off, so an idle unit no longer floats} -60 1110 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MDP4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1170 2 0 {name=l169 lab=tp4}
+C {lab_pin.sym} 80 1200 0 0 {name=l170 lab=trimb4}
+C {lab_pin.sym} 120 1230 2 0 {name=l171 lab=vss}
+C {lab_pin.sym} 120 1200 2 0 {name=l172 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 1200 0 0 {name=MDP3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 1170 2 0 {name=l173 lab=tp3}
+C {lab_pin.sym} 260 1200 0 0 {name=l174 lab=trimb3}
+C {lab_pin.sym} 300 1230 2 0 {name=l175 lab=vss}
+C {lab_pin.sym} 300 1200 2 0 {name=l176 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1200 0 0 {name=MDP2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 1170 2 0 {name=l177 lab=tp2}
+C {lab_pin.sym} 440 1200 0 0 {name=l178 lab=trimb2}
+C {lab_pin.sym} 480 1230 2 0 {name=l179 lab=vss}
+C {lab_pin.sym} 480 1200 2 0 {name=l180 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1200 0 0 {name=MDP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1170 2 0 {name=l181 lab=tp1}
+C {lab_pin.sym} 620 1200 0 0 {name=l182 lab=trimb1}
+C {lab_pin.sym} 660 1230 2 0 {name=l183 lab=vss}
+C {lab_pin.sym} 660 1200 2 0 {name=l184 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1200 0 0 {name=MDP0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 1170 2 0 {name=l185 lab=tp0}
+C {lab_pin.sym} 800 1200 0 0 {name=l186 lab=trimb0}
+C {lab_pin.sym} 840 1230 2 0 {name=l187 lab=vss}
+C {lab_pin.sym} 840 1200 2 0 {name=l188 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1340 0 0 {name=MDN4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1310 2 0 {name=l189 lab=tn4}
+C {lab_pin.sym} 80 1340 0 0 {name=l190 lab=trim4}
+C {lab_pin.sym} 120 1370 2 0 {name=l191 lab=vss}
+C {lab_pin.sym} 120 1340 2 0 {name=l192 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 1340 0 0 {name=MDN3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 1310 2 0 {name=l193 lab=tn3}
+C {lab_pin.sym} 260 1340 0 0 {name=l194 lab=trim3}
+C {lab_pin.sym} 300 1370 2 0 {name=l195 lab=vss}
+C {lab_pin.sym} 300 1340 2 0 {name=l196 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1340 0 0 {name=MDN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 1310 2 0 {name=l197 lab=tn2}
+C {lab_pin.sym} 440 1340 0 0 {name=l198 lab=trim2}
+C {lab_pin.sym} 480 1370 2 0 {name=l199 lab=vss}
+C {lab_pin.sym} 480 1340 2 0 {name=l200 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1340 0 0 {name=MDN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1310 2 0 {name=l201 lab=tn1}
+C {lab_pin.sym} 620 1340 0 0 {name=l202 lab=trim1}
+C {lab_pin.sym} 660 1370 2 0 {name=l203 lab=vss}
+C {lab_pin.sym} 660 1340 2 0 {name=l204 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1340 0 0 {name=MDN0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 1310 2 0 {name=l205 lab=tn0}
+C {lab_pin.sym} 800 1340 0 0 {name=l206 lab=trim0}
+C {lab_pin.sym} 840 1370 2 0 {name=l207 lab=vss}
+C {lab_pin.sym} 840 1340 2 0 {name=l208 lab=vss}
+T {MDP, MDN: minimum size, a static inverter with the switches of its bit;
+a driven plate makes the step independent of the plate wiring} 1000 1200 0 0 0.18 0.18 {layer=4}
+T {matched to the din bank} 1000 1340 0 0 0.18 0.18 {layer=4}
