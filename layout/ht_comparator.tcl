@@ -1,10 +1,9 @@
 # ht_comparator layout
 
-# trim capacitor unit, and its switch drawn at the same length so that the two share a pitch
-set cap_w 0.49
-set cap_l 0.35
+# trim capacitor unit and its switch, of one length so that the two share a pitch
+set cap_w 0.84
 set switch_w 0.42
-set switch_l 0.35
+set trim_l 0.15
 
 # Devices. w is the width of one finger (um), nf the fingers of one instance and count
 # the instances, so the schematic width is w * nf * count.
@@ -52,26 +51,26 @@ set devices [subst {
     MTIN1  nfet     0.42       0.15       1   1      trimb1    trim1     vss     vss
     MTIP0  pfet     0.42       0.15       1   1      trimb0    trim0     vdd     vdd
     MTIN0  nfet     0.42       0.15       1   1      trimb0    trim0     vss     vss
-    MCP4   pfet_lvt $cap_w     $cap_l     1   16     tp4       din       tp4     vdd
-    MSP4   pfet     $switch_w  $switch_l  1   16     tp4       trimb4    vdd     vdd
-    MCP3   pfet_lvt $cap_w     $cap_l     1   8      tp3       din       tp3     vdd
-    MSP3   pfet     $switch_w  $switch_l  1   8      tp3       trimb3    vdd     vdd
-    MCP2   pfet_lvt $cap_w     $cap_l     1   4      tp2       din       tp2     vdd
-    MSP2   pfet     $switch_w  $switch_l  1   4      tp2       trimb2    vdd     vdd
-    MCP1   pfet_lvt $cap_w     $cap_l     1   2      tp1       din       tp1     vdd
-    MSP1   pfet     $switch_w  $switch_l  1   2      tp1       trimb1    vdd     vdd
-    MCP0   pfet_lvt $cap_w     $cap_l     1   1      tp0       din       tp0     vdd
-    MSP0   pfet     $switch_w  $switch_l  1   1      tp0       trimb0    vdd     vdd
-    MCN4   pfet_lvt $cap_w     $cap_l     1   16     tn4       dip       tn4     vdd
-    MSN4   pfet     $switch_w  $switch_l  1   16     tn4       trim4     vdd     vdd
-    MCN3   pfet_lvt $cap_w     $cap_l     1   8      tn3       dip       tn3     vdd
-    MSN3   pfet     $switch_w  $switch_l  1   8      tn3       trim3     vdd     vdd
-    MCN2   pfet_lvt $cap_w     $cap_l     1   4      tn2       dip       tn2     vdd
-    MSN2   pfet     $switch_w  $switch_l  1   4      tn2       trim2     vdd     vdd
-    MCN1   pfet_lvt $cap_w     $cap_l     1   2      tn1       dip       tn1     vdd
-    MSN1   pfet     $switch_w  $switch_l  1   2      tn1       trim1     vdd     vdd
-    MCN0   pfet_lvt $cap_w     $cap_l     1   1      tn0       dip       tn0     vdd
-    MSN0   pfet     $switch_w  $switch_l  1   1      tn0       trim0     vdd     vdd
+    MCP4   pfet     $cap_w     $trim_l    1   16     tp4       din       tp4     vdd
+    MSP4   pfet     $switch_w  $trim_l    1   16     tp4       trimb4    vdd     vdd
+    MCP3   pfet     $cap_w     $trim_l    1   8      tp3       din       tp3     vdd
+    MSP3   pfet     $switch_w  $trim_l    1   8      tp3       trimb3    vdd     vdd
+    MCP2   pfet     $cap_w     $trim_l    1   4      tp2       din       tp2     vdd
+    MSP2   pfet     $switch_w  $trim_l    1   4      tp2       trimb2    vdd     vdd
+    MCP1   pfet     $cap_w     $trim_l    1   2      tp1       din       tp1     vdd
+    MSP1   pfet     $switch_w  $trim_l    1   2      tp1       trimb1    vdd     vdd
+    MCP0   pfet     $cap_w     $trim_l    1   1      tp0       din       tp0     vdd
+    MSP0   pfet     $switch_w  $trim_l    1   1      tp0       trimb0    vdd     vdd
+    MCN4   pfet     $cap_w     $trim_l    1   16     tn4       dip       tn4     vdd
+    MSN4   pfet     $switch_w  $trim_l    1   16     tn4       trim4     vdd     vdd
+    MCN3   pfet     $cap_w     $trim_l    1   8      tn3       dip       tn3     vdd
+    MSN3   pfet     $switch_w  $trim_l    1   8      tn3       trim3     vdd     vdd
+    MCN2   pfet     $cap_w     $trim_l    1   4      tn2       dip       tn2     vdd
+    MSN2   pfet     $switch_w  $trim_l    1   4      tn2       trim2     vdd     vdd
+    MCN1   pfet     $cap_w     $trim_l    1   2      tn1       dip       tn1     vdd
+    MSN1   pfet     $switch_w  $trim_l    1   2      tn1       trim1     vdd     vdd
+    MCN0   pfet     $cap_w     $trim_l    1   1      tn0       dip       tn0     vdd
+    MSN0   pfet     $switch_w  $trim_l    1   1      tn0       trim0     vdd     vdd
     MDP4   nfet     0.42       0.15       1   1      tp4       trimb4    vss     vss
     MDP3   nfet     0.42       0.15       1   1      tp3       trimb3    vss     vss
     MDP2   nfet     0.42       0.15       1   1      tp2       trimb2    vss     vss
@@ -757,7 +756,7 @@ foreach {caprow switchrow} $links {
         if {$xc != $xs || [lindex $device($capname) 5] ne $drain} {
             error "$capname does not face a switch of its plate"
         }
-        set capw [lindex $device($capname) 2]
+        set capw [lindex $device($capname) 1]
         set x [expr {$xc + ($mirror ? -1 : 1) * [lindex [dict get [geometry $model $w $l $nf] strips] 1]}]
         set y1 [pin_y $caps $capname [expr {-$capw / 2.0 + 0.16}]]
         set y2 [pin_y $switches $switchname [expr {-$w / 2.0 + 0.16}]]

@@ -353,7 +353,7 @@ C {lab_pin.sym} -80 220 2 0 {name=l113 lab=vdd}
 C {lab_pin.sym} -80 330 2 0 {name=l114 lab=vss}
 C {lab_pin.sym} -80 300 2 0 {name=l115 lab=vss}
 T {trim bank on din bank, switched by trimb} -60 390 0 0 0.4 0.4 {}
-T {a selected capacitor has its channel tied to vdd and stays inverted while the node integrates; an idle one floats;} -60 420 0 0 0.2 0.2 {layer=4}
+T {a selected capacitor has its channel tied to vdd and stays inverted while the node integrates; an idle one has its plate held at vss by the plate driver;} -60 420 0 0 0.2 0.2 {layer=4}
 T {code 16 loads din with 16 units and dip with 15, and each code step moves 2 units} -60 440 0 0 0.2 0.2 {layer=4}
 N -60 480 80 480 {lab=din}
 N 80 480 260 480 {lab=din}
@@ -361,8 +361,8 @@ N 260 480 440 480 {lab=din}
 N 440 480 620 480 {lab=din}
 N 620 480 800 480 {lab=din}
 C {lab_pin.sym} -60 480 0 0 {name=l116 lab=din}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 540 0 0 {name=MCP4 L=0.35 W=0.49 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 170 660 2 0 {name=MSP4 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 540 0 0 {name=MCP4 L=0.15 W=0.84 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 170 660 2 0 {name=MSP4 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 80 480 80 540 {lab=din}
 N 120 510 150 510 {lab=tp4}
 N 150 510 150 570 {lab=tp4}
@@ -374,8 +374,8 @@ C {lab_pin.sym} 120 540 0 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 150 660 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 150 690 0 0 {name=l120 lab=vdd}
 C {lab_pin.sym} 210 660 2 0 {name=l121 lab=trimb4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 540 0 0 {name=MCP3 L=0.35 W=0.49 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 350 660 2 0 {name=MSP3 L=0.35 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 280 540 0 0 {name=MCP3 L=0.15 W=0.84 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 350 660 2 0 {name=MSP3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 260 480 260 540 {lab=din}
 N 300 510 330 510 {lab=tp3}
 N 330 510 330 570 {lab=tp3}
@@ -387,8 +387,8 @@ C {lab_pin.sym} 300 540 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 330 660 0 0 {name=l124 lab=vdd}
 C {lab_pin.sym} 330 690 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 390 660 2 0 {name=l126 lab=trimb3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 540 0 0 {name=MCP2 L=0.35 W=0.49 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 530 660 2 0 {name=MSP2 L=0.35 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 540 0 0 {name=MCP2 L=0.15 W=0.84 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 530 660 2 0 {name=MSP2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 440 480 440 540 {lab=din}
 N 480 510 510 510 {lab=tp2}
 N 510 510 510 570 {lab=tp2}
@@ -400,8 +400,8 @@ C {lab_pin.sym} 480 540 0 0 {name=l128 lab=vdd}
 C {lab_pin.sym} 510 660 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 510 690 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 570 660 2 0 {name=l131 lab=trimb2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 540 0 0 {name=MCP1 L=0.35 W=0.49 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 710 660 2 0 {name=MSP1 L=0.35 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 540 0 0 {name=MCP1 L=0.15 W=0.84 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 710 660 2 0 {name=MSP1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 620 480 620 540 {lab=din}
 N 660 510 690 510 {lab=tp1}
 N 690 510 690 570 {lab=tp1}
@@ -413,8 +413,8 @@ C {lab_pin.sym} 660 540 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 690 660 0 0 {name=l134 lab=vdd}
 C {lab_pin.sym} 690 690 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 750 660 2 0 {name=l136 lab=trimb1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 540 0 0 {name=MCP0 L=0.35 W=0.49 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 890 660 2 0 {name=MSP0 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 540 0 0 {name=MCP0 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 890 660 2 0 {name=MSP0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 800 480 800 540 {lab=din}
 N 840 510 870 510 {lab=tp0}
 N 870 510 870 570 {lab=tp0}
@@ -433,8 +433,8 @@ N 260 800 440 800 {lab=dip}
 N 440 800 620 800 {lab=dip}
 N 620 800 800 800 {lab=dip}
 C {lab_pin.sym} -60 800 0 0 {name=l142 lab=dip}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 860 0 0 {name=MCN4 L=0.35 W=0.49 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 170 980 2 0 {name=MSN4 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 860 0 0 {name=MCN4 L=0.15 W=0.84 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 170 980 2 0 {name=MSN4 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 80 800 80 860 {lab=dip}
 N 120 830 150 830 {lab=tn4}
 N 150 830 150 890 {lab=tn4}
@@ -446,8 +446,8 @@ C {lab_pin.sym} 120 860 0 0 {name=l144 lab=vdd}
 C {lab_pin.sym} 150 980 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 150 1010 0 0 {name=l146 lab=vdd}
 C {lab_pin.sym} 210 980 2 0 {name=l147 lab=trim4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 860 0 0 {name=MCN3 L=0.35 W=0.49 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 350 980 2 0 {name=MSN3 L=0.35 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 280 860 0 0 {name=MCN3 L=0.15 W=0.84 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 350 980 2 0 {name=MSN3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 260 800 260 860 {lab=dip}
 N 300 830 330 830 {lab=tn3}
 N 330 830 330 890 {lab=tn3}
@@ -459,8 +459,8 @@ C {lab_pin.sym} 300 860 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 330 980 0 0 {name=l150 lab=vdd}
 C {lab_pin.sym} 330 1010 0 0 {name=l151 lab=vdd}
 C {lab_pin.sym} 390 980 2 0 {name=l152 lab=trim3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 860 0 0 {name=MCN2 L=0.35 W=0.49 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 530 980 2 0 {name=MSN2 L=0.35 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 860 0 0 {name=MCN2 L=0.15 W=0.84 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 530 980 2 0 {name=MSN2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 440 800 440 860 {lab=dip}
 N 480 830 510 830 {lab=tn2}
 N 510 830 510 890 {lab=tn2}
@@ -472,8 +472,8 @@ C {lab_pin.sym} 480 860 0 0 {name=l154 lab=vdd}
 C {lab_pin.sym} 510 980 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 510 1010 0 0 {name=l156 lab=vdd}
 C {lab_pin.sym} 570 980 2 0 {name=l157 lab=trim2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 860 0 0 {name=MCN1 L=0.35 W=0.49 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 710 980 2 0 {name=MSN1 L=0.35 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 860 0 0 {name=MCN1 L=0.15 W=0.84 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 710 980 2 0 {name=MSN1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 620 800 620 860 {lab=dip}
 N 660 830 690 830 {lab=tn1}
 N 690 830 690 890 {lab=tn1}
@@ -485,8 +485,8 @@ C {lab_pin.sym} 660 860 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 690 980 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 690 1010 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 750 980 2 0 {name=l162 lab=trim1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 860 0 0 {name=MCN0 L=0.35 W=0.49 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 890 980 2 0 {name=MSN0 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 860 0 0 {name=MCN0 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 890 980 2 0 {name=MSN0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 800 800 800 860 {lab=dip}
 N 840 830 870 830 {lab=tn0}
 N 870 830 870 890 {lab=tn0}
@@ -498,9 +498,9 @@ C {lab_pin.sym} 840 860 0 0 {name=l164 lab=vdd}
 C {lab_pin.sym} 870 980 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 870 1010 0 0 {name=l166 lab=vdd}
 C {lab_pin.sym} 930 980 2 0 {name=l167 lab=trim0}
-T {MC: low Vt, so a selected unit stays inverted up to the decision at ss_1v71_m40;
-0.49/0.35 sets the step near 0.97 mV at ss_1v71_m40 and 1.31 mV at ff_1v89_85} 1000 540 0 0 0.18 0.18 {layer=4}
-T {MS: minimum width, ties the unit to vdd when selected; L 0.35 gives it the pitch of its capacitor unit} 1000 660 0 0 0.18 0.18 {layer=4}
+T {MC: 0.84/0.15 keeps every step under 1.35 mV at ff_1v89_85 on the extracted layout,
+about 0.85 mV at ss_1v71_m40; the step spread over the corners sets the reach there} 1000 540 0 0 0.18 0.18 {layer=4}
+T {MS: minimum switch, ties the unit to vdd when selected} 1000 660 0 0 0.18 0.18 {layer=4}
 T {matched to the din bank} 1000 860 0 0 0.18 0.18 {layer=4}
 T {plate drivers} -60 1080 0 0 0.4 0.4 {}
 T {each pulls its bit's plates to vss while the switches are off, so an idle unit no longer floats} -60 1110 0 0 0.2 0.2 {layer=4}
