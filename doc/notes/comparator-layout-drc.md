@@ -25,3 +25,9 @@ Each device of the kit's generator has its own guard ring. Two devices abutted o
 - Left-side devices are placed with the orientation h, so the cell itself is mirrored.
 
 The final layout has no violation in the KLayout deck or in Magic's full rules, and LVS matches 61 devices and 13 ports.
+
+## Contacts at the ring line after the resize
+
+When the trim units were first drawn at L = 0.35 µm, the kit's deck reported 122 ct.2 violations (mcon spacing, 244 in Magic's rules), one at each junction of two abutted units and one at the centre of each input pair row. The contact row that the generator places on a ring's line side (viagt or viagb at 100 %) reaches the corner of the ring for some ring widths, so two abutted rings put their end contacts 0.17 µm apart. The script now draws that row 0.02 µm short of each end, which keeps the end contacts of two rings at least 0.21 µm apart for every width. The layout then had no violation in either deck.
+
+A later size of the trim capacitor (W = 0.84 µm against a 0.42 µm switch) gave 62 m1.2 violations, all at the plate links. The link's via on the capacitor took the capacitor's length for its width, so it sat 0.35 µm inside the strip and left a 0.085 µm notch against the bar that shorts the unit. The script reads the width now.
