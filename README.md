@@ -60,7 +60,7 @@ The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the commo
 
 ## Results
 
-Every figure below comes from the schematic: the five xschem blocks and the logic's kit cells at transistor level, with the estimated wire loads of the top level. The whole-converter and block figures are those of `signoff run signoff/hydrotrim.toml` as .ci/run ran it on a clean clone on 2026-12-25 (verdict SIGNOFF OPEN, every failed row on the pending list). The same figures came out of the single-corner runs of `signoff sim`. The comparator was resized after that run, so its rows (trim, trim_steps, cmp_timing and noise) come from `signoff sim` runs of the resized schematic at each corner, 20 seeds for the trim bench. The DAC bit spread is from `make dac-sigma`.
+Every figure below comes from the schematic: the five xschem blocks and the logic's kit cells at transistor level, with the estimated wire loads of the top level. The whole-converter and block figures are those of `signoff run signoff/hydrotrim.toml` as .ci/run ran it on a clean clone on 2026-12-25 (verdict SIGNOFF OPEN, every failed row on the pending list). The same figures came out of the single-corner runs of `signoff sim`. The comparator was resized and drawn after that run. Its rows (trim, trim_steps, cmp_timing and noise) come from `signoff sim` runs at each corner on its extracted layout (capacitance only), 20 seeds for the trim bench, and are marked (extracted). The DAC in those benches is still its schematic. The DAC bit spread is from `make dac-sigma`.
 
 | Row | Limit | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -74,16 +74,16 @@ Every figure below comes from the schematic: the five xschem blocks and the logi
 | Track phase after it | at least 150 ns | 812 | 710 | 865 | metastable | met |
 | Bad conversions after start-up | 0 | 0 | 0 | 0 | startup | met |
 | Tracking before the first clk rise | 0 ns | 0 | 0 | 0 | startup | met |
-| Offset after trim, worst of 20 seeds | at most 1.5 mV | 1.14 | 0.86 | 1.30 | trim | met |
-| Offset before trim, sigma of 20 seeds | at most 3.5 mV | 5.08 | 5.26 | 4.99 | trim | unmet |
-| Offset drift of a 27 C trim at -40 C | reported | -1.70 to 1.45 | -1.61 to 1.33 | -1.58 to 1.42 | trim | stretch |
-| Offset drift of a 27 C trim at 85 C | reported | -0.86 to 0.73 | -0.98 to 1.08 | -0.80 to 0.70 | trim | stretch |
-| Largest single trim step, no mismatch | at most 1.35 mV | 1.20 | 1.00 | 1.32 | trim_steps | met |
-| Trim reach from code 16, smaller side | at least 14 mV | 17.81 | 14.66 | 19.53 | trim_steps | met |
-| Offset change over 0.55 V to 0.65 V common mode | at most 1 mV | 0.008 | 0.008 | 0.008 | trim_steps | met |
-| Comparator power, 11 decisions per µs | at most 15 µW | 9.52 | 7.23 | 12.74 | cmp_timing | met |
-| ready after outp or outn | at least 1 ns at ss_1v71_m40 | 1.19 | 1.48 | 0.98 | cmp_timing | met |
-| Comparator noise, estimate from .noise | at most 500 µV rms | 116 | 81 | 148 | noise | met (stretch) |
+| Offset after trim, worst of 20 seeds | at most 1.5 mV | 0.89 | 0.77 | 1.27 | trim (extracted) | met |
+| Offset before trim, sigma of 20 seeds | at most 3.5 mV | 4.89 | 4.92 | 4.99 | trim (extracted) | unmet |
+| Offset drift of a 27 C trim at -40 C | reported | -1.17 to 1.58 | -1.27 to 1.64 | -1.23 to 1.61 | trim (extracted) | stretch |
+| Offset drift of a 27 C trim at 85 C | reported | -1.20 to 1.08 | -1.14 to 0.92 | -1.14 to 1.30 | trim (extracted) | stretch |
+| Largest single trim step, no mismatch | at most 1.35 mV | 1.07 | 0.86 | 1.31 | trim_steps (extracted) | met |
+| Trim reach from code 16, smaller side | at least 14 mV | 15.83 | 12.73 | 19.28 | trim_steps (extracted) | unmet |
+| Offset change over 0.55 V to 0.65 V common mode | at most 1 mV | 0.008 | 0.008 | 0.016 | trim_steps (extracted) | met |
+| Comparator power, 11 decisions per µs | at most 15 µW | 18.1 | 13.1 | 24.1 | cmp_timing (extracted) | unmet |
+| ready after outp or outn | at least 1 ns at ss_1v71_m40 | 4.67 | 6.23 | 3.63 | cmp_timing (extracted) | met |
+| Comparator noise, estimate from .noise | at most 500 µV rms | 98 | 69 | 124 | noise (extracted) | met (stretch) |
 | Switch settling, 1.2 V step, 150 ns | at most 0.25 LSB | 0.002 | 0.002 | 0.002 | switch_settle | met |
 | Largest pair voltage of a switch device | at most 1.95 V | 2.14 | 2.12 | 2.09 | switch_settle | unmet |
 | Relative sigma of the 1-unit bit half | at most 0.26 % | 0.171 % | | | dac_caps, 20 seeds | met |
@@ -92,7 +92,7 @@ Every figure below comes from the schematic: the five xschem blocks and the logi
 | Model rows (agreement, SNDR, DNL, missing codes) | | | | | | not built |
 | Logic bench, reset test and flow | | | | | | not built |
 
-The comparator's trip point at trim code 16 without mismatch is +0.59 mV at tt_1v80_27, +0.49 mV at ss_1v71_m40 and +0.65 mV at ff_1v89_85. Each trim code adds 0.97 to 1.00 mV at ss_1v71_m40, 1.18 to 1.20 mV at tt_1v80_27 and 1.29 to 1.32 mV at ff_1v89_85. The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (see the design note on the comparator offset). Its differential input capacitance in reset, which cmp_timing prints as cin_reset_ff, is 20.6 fF at tt_1v80_27 (20.8 fF at ss_1v71_m40, 21.6 fF at ff_1v89_85), 11.6 fF more than the 9.0 fF before. That shrinks the DAC weights by 0.075 % and moves a full-scale code by 0.38 LSB. A decision at 1 mV of overdrive takes 8.2 ns at tt_1v80_27, 11.6 ns at ss_1v71_m40 and 6.4 ns at ff_1v89_85 from the clk_comp edge. With the resized comparator, the adc bench at tt_1v80_27 (`signoff sim`, schematic) gave dc_error 1 LSB, where the CI run above gave 0: the ten inputs below -0.65 V read one code low, from the larger gain and the +0.59 mV trip point together. It also gave 35.1 µW and data settled 19.0 ns before eoc. The other corners of the adc bench were not rerun. `make dac-sigma` printed these relative sigmas for the bit halves (percent), against the kit's matching law for the unit's area:
+On the extracted comparator the trip point at trim code 16 without mismatch is +0.76 mV at tt_1v80_27, +0.62 mV at ss_1v71_m40 and +0.93 mV at ff_1v89_85. Each trim code adds 0.84 to 0.86 mV at ss_1v71_m40, 1.04 to 1.07 mV at tt_1v80_27 and 1.27 to 1.31 mV at ff_1v89_85. The step spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (see the design note on the trim weight on the extracted comparator). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (see the design note on the comparator offset). Its differential input capacitance in reset, which cmp_timing prints as cin_reset_ff, is 30.5 fF at tt_1v80_27 (35.6 fF at ss_1v71_m40, 29.7 fF at ff_1v89_85) on the extraction, against 20.6 fF on the schematic, because the input wiring adds about 7.5 fF on each side. The comparator power on the extraction is about twice the schematic's (9.2 µW at tt_1v80_27), because the wiring on dip and din keeps the tail current flowing for the whole evaluation phase and the clock, latch and ready nets carry 12 to 35 fF each. A decision at 1 mV of overdrive takes 11.3 ns at tt_1v80_27, 17.5 ns at ss_1v71_m40 and 8.5 ns at ff_1v89_85 from the clk_comp edge on the extraction. The whole-converter benches were not rerun with the extracted comparator. With the resized comparator, the adc bench at tt_1v80_27 (`signoff sim`, schematic) gave dc_error 1 LSB, where the CI run above gave 0: the ten inputs below -0.65 V read one code low, from the larger gain and the +0.59 mV trip point together. It also gave 35.1 µW and data settled 19.0 ns before eoc. The other corners of the adc bench were not rerun. `make dac-sigma` printed these relative sigmas for the bit halves (percent), against the kit's matching law for the unit's area:
 
 | Bit | Units | Sigma (%) | Area law (%) |
 |---|---|---|---|
