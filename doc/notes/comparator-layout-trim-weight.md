@@ -45,7 +45,7 @@ The ratio of the steps at ff_1v89_85 and ss_1v71_m40 stays near 1.5 with every u
 
 ## Results on the extracted layout
 
-These figures come from `signoff sim signoff/hydrotrim.toml trim_steps --corner C` with the comparator's layout in hydrotrim.toml (make layout at the commit that adds this note). The DAC load in the deck is the ht_cdac schematic, because that block is not drawn yet, so signoff labels the rows "on the schematic". The comparator in the deck is its extraction.
+These figures come from `signoff sim signoff/hydrotrim.toml BENCH --corner C` with the comparator's layout in hydrotrim.toml (make layout at bf29c32, 739 fF of wiring, 8677 µm²), 20 seeds for the trim bench. The trip points at code 16 are those of `signoff run signoff/ht_comparator.toml` (cmp_trip). The DAC load in the deck is the ht_cdac schematic, because that block is not drawn yet, so signoff labels the rows "on the schematic". The comparator in the deck is its extraction.
 
 | Corner | Smallest step (mV) | Largest step (mV) | Middle step (mV) | Reach, smaller side (mV) | Trip point at code 16 (mV) | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -53,4 +53,14 @@ These figures come from `signoff sim signoff/hydrotrim.toml trim_steps --corner 
 | tt_1v80_27 | 1.044 | 1.067 | 1.067 | 15.83 | +0.76 | 260.5 |
 | ff_1v89_85 | 1.270 | 1.309 | 1.302 | 19.28 | +0.93 | 254.4 |
 
+| Corner | Offset after trim, worst seed (mV) | Offset sigma (mV) | Power (µW) | ready after outp or outn (ns) | Noise (µV rms) | trim CPU per seed (s) |
+|---|---|---|---|---|---|---|
+| ss_1v71_m40 | 0.77 | 4.92 | 13.1 | 6.23 | 69 | 41 to 54 |
+| tt_1v80_27 | 0.89 | 4.89 | 18.1 | 4.67 | 98 | 33 to 42 |
+| ff_1v89_85 | 1.27 | 4.99 | 24.1 | 3.63 | 124 | 43 to 55 |
+
 The trim_step row is met at every corner. The trim_reach row is missed at ss_1v71_m40 by 1.27 mV, and it can't be met together with trim_step while the step spreads 1.5 times over the corners. To meet both, the step's temperature dependence must fall, for example with a pair in stronger inversion or an integration capacitance that falls with temperature.
+
+## Power on the extracted layout
+
+The comparator_power row is missed on the extraction at tt_1v80_27 and ff_1v89_85. The cmp_timing deck at tt_1v80_27 with the supply of each group split out (a copy of the deck, not kept) drew 0.45 pC through the tail, 0.10 pC each through the ready chain's long inverters, the latch precharge and the clock inverter, and 0.05 pC through the ready driver, out of 0.91 pC a cycle. The schematic draws 0.47 pC in all. The tail's 0.45 pC is its full current for the 20 ns evaluation phase, because dip and din, with about 43 fF of wiring each, no longer reach the top of their swing before the phase ends. The other nets carry 12 to 35 fF of wiring each (clkb 35 fF, rd1 and rdyb 16 fF). Shrinking MCDP and MCDN by the 38 fF of dip and din wiring would save at most about a fifth of the tail charge, which is not enough. To meet 15 µW at ff_1v89_85 you need a more compact layout and a tail that stops once the latch has decided.
