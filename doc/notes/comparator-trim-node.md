@@ -51,3 +51,7 @@ The trim_steps bench on the schematic, every code bisected without mismatch, gav
 | ff_1v89_85 | 1.32 | 1.29 | 19.53 |
 
 The largest step over the smallest mean step is now 1.35 times.
+
+## Driven plates
+
+The layout showed that a floating plate loses most of the step to its own wiring, so the idle plates are now pulled to vss and the unit is a pfet_01v8 of W = 0.84 µm, L = 0.15 µm, sized on the extraction. With driven plates the step spreads about 1.5 times from ss_1v71_m40 to ff_1v89_85 (see the design note on the trim weight on the extracted comparator).

@@ -11,3 +11,7 @@ Two budgets of the comparator are missed at once. The offset sigma over the 20 s
 ## Fix
 
 The trim step now spreads 1.35 times over the corners instead of 1.75 (see the design note on the comparator trim node), and the units are sized so that the smallest step, 0.97 mV at ss_1v71_m40, still gives a reach of 14.66 mV while the largest, 1.32 mV at ff_1v89_85, stays under 1.35 mV. The larger input pair brings the offset sigma over the 20 seeds to 5.08 mV at tt_1v80_27, 5.26 mV at ss_1v71_m40 and 4.99 mV at ff_1v89_85, and the largest offset before trim to 12.03 mV. The trim bench then left at most 1.14 mV at tt_1v80_27, 0.86 mV at ss_1v71_m40 and 1.30 mV at ff_1v89_85 after trim, so trim_offset is met on the schematic. The reach is still under 4 sigma, because the sigma can't reach 3.5 mV (see the design note on the comparator offset), so a seed beyond about 2.8 sigma would again end outside the reach.
+
+## On the extracted layout
+
+With driven plates and the unit sized on the extraction, the largest step at ff_1v89_85 is 1.31 mV and the reach at ss_1v71_m40 is 12.73 mV, so trim_reach is missed there (see the design note on the trim weight on the extracted comparator). The largest offset before trim over the 20 seeds at ss_1v71_m40 was +12.97 mV, which lies inside the 13.58 mV reach on the side that it needs, and the trim bench left at most 0.77 mV there.
