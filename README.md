@@ -118,8 +118,8 @@ Most transistors of the whole-converter transient are in the logic's kit cells. 
 | metastable | trip deck, then 2 to 5 runs of 1.82 µs | 3 | 7 to 18 | 8.4 / 8.9 / 8.2 (2 runs each) |
 | startup | 5.8 µs | 3 | 11 | 10.7 / 11.9 / 9.4 |
 | shortclock | 3.8 µs | 1 | 7 | 8.0 |
-| trim | 20 seeds of 40 (tt_1v80_27) or 53 comparator decisions | 3 | 20 × 0.5 | 6.3 / 8.5 / 8.8 (`signoff sim`, resized comparator) |
-| trim_steps | 277 comparator decisions | 3 | 2.5 | 2.4 / 2.5 / 2.4 (`signoff sim`, resized comparator) |
+| trim | 20 seeds of 40 (tt_1v80_27) or 53 comparator decisions | 3 | 20 × 0.5 | 12.6 / 16.1 / 16.6 (`signoff sim`, extracted comparator) |
+| trim_steps | 277 comparator decisions | 3 | 2.5 | 4.3 / 4.3 / 4.2 (`signoff sim`, extracted comparator) |
 | cmp_timing | 17 transients of 30 to 50 ns | 3 | 0.5 | 0.45 / 0.41 / 0.43 (ngspice rerun of the `signoff sim` deck) |
 | cputime (`make cputime`, not in CI) | 2.8 µs | 0 | 5.5 | not run; its own run gave 5.4 at tt and 5.5 at ss |
 
