@@ -25,7 +25,9 @@ xlogic ready outp track rst_n dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd vss ht_sar_logic
 
 * estimated wire loads
-* These stand for routing until the blocks are drawn, so they are plain capacitors rather than kit devices.
+* These stand for the routing between the blocks, which is not drawn yet, so they are plain capacitors
+* rather than kit devices. The comparator's extraction holds only the wiring inside its own cell, so the
+* runs to its pins stay here.
 * Each top plate runs about 150 um of met2 from the array to the switch and the comparator (about 0.07 fF/um).
 cwire_top_p top_p vss 10f
 cwire_top_n top_n vss 10f

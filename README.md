@@ -2,7 +2,7 @@
 
 hydrotrim is a 10-bit, 1 MS/s asynchronous SAR ADC hard macro for the sky130A 1.8 V devices. Two bootstrapped switches sample a differential input on the top plates of a split binary capacitor DAC, a two-stage dynamic comparator makes ten decisions timed by its own loop clock, and a self-timed track-clock generator starts tracking only after the conversion has ended. The only clock is the 1 MHz clk input, whose falling edge samples. A slow, near-metastable LSB decision therefore borrows time from the next track phase instead of losing the bit. The comparator offset is trimmed once on the production tester through five trim pins.
 
-This release is the first whole circuit at transistor level. Every analog block is an xschem schematic, and the conversion logic is synthesized to sky130_fd_sc_hd cells that run at transistor level in every whole-converter transient. Nothing is drawn yet.
+Every analog block is an xschem schematic, and the conversion logic is synthesized to sky130_fd_sc_hd cells that run at transistor level in every whole-converter transient. The comparator is also drawn, by one Magic script, and its extraction (capacitance only) takes the place of its schematic in every converter and comparator bench. The other blocks are still simulated as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ This release is the first whole circuit at transistor level. Every analog block 
 |---|---|---|
 | Sampling switch, one per input | ht_sample_switch | xschem/ht_sample_switch.sch |
 | Capacitor DAC | ht_cdac | xschem/ht_cdac.sch, typed out by xschem/gen_cdac.py |
-| Comparator with trim bank | ht_comparator | xschem/ht_comparator.sch |
+| Comparator with trim bank | ht_comparator | xschem/ht_comparator.sch, drawn by layout/ht_comparator.tcl |
 | Loop clock | ht_loop_clock | xschem/ht_loop_clock.sch |
 | Track-clock generator | ht_track_clock | xschem/ht_track_clock.sch |
 | Conversion logic | ht_sar_logic | rtl/ht_sar_logic.sv, synthesized by flow/synth.tcl |
