@@ -132,8 +132,9 @@ def main():
     trip = read_trip(corner.folder / "trip.log")
     print(f"comparator trip point {trip * 1e6:.1f} uV at trim code 16")
 
-    # Secant search on the input until the LSB residue sits on the comparator deck's trip point
-    level = (TARGET_CODE + 1) * measure.lsb_volts(corner.vref) - corner.vref
+    # Secant search on the input until the LSB residue sits on the comparator deck's trip point,
+    # starting from the code boundary moved by the trip point, since the residue follows the input
+    level = (TARGET_CODE + 1) * measure.lsb_volts(corner.vref) - corner.vref + trip
     runs = []
     slope = 1.0
     while len(runs) < SECANT_RUNS:
@@ -148,13 +149,11 @@ def main():
         level = level - error / slope
 
     # Bisect on the LSB bit itself, because the trip point after nine decisions differs from the
-    # comparator deck's by tens of microvolts. The first run sits a whole LSB away, so
-    # widen the search from the last secant run instead.
+    # comparator deck's by tens of microvolts
     step = STEP
     while True:
-        near = runs[1:] if len(runs) > 1 else runs
-        zeros = [run for run in near if run["bit"] == 0]
-        ones = [run for run in near if run["bit"] == 1]
+        zeros = [run for run in runs if run["bit"] == 0]
+        ones = [run for run in runs if run["bit"] == 1]
         if zeros and ones:
             below = max(zeros, key=lambda run: run["level"])
             above = min(ones, key=lambda run: run["level"])
@@ -164,7 +163,7 @@ def main():
                 break
             level = 0.5 * (below["level"] + above["level"])
         else:
-            level = near[-1]["level"] + (-step if near[-1]["bit"] else step) / slope
+            level = runs[-1]["level"] + (-step if runs[-1]["bit"] else step) / slope
             step *= 2
         if len(runs) == MAX_RUNS:
             raise measure.MeasurementError(f"the trip point was not bracketed within {BRACKET * 1e6:.0f} uV "
