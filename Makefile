@@ -6,9 +6,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ht_sample_switch ht_cdac ht_comparator ht_loop_clock ht_track_clock
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt_1v80_27
+CROSSINGS := ss_1v71_m40,ff_1v71_85,ss_1v89_m40,ff_1v89_85_rc_high,ss_1v71_m40_rc_low
 SEED ?= 1
 
-.PHONY: all netlists logic check-corner adc-typ trim dac-sigma cputime test signoff check clean
+.PHONY: all netlists logic check-corner adc-typ trim dac-sigma cputime clocks crossings test signoff check clean
 
 all: netlists logic
 
@@ -60,6 +61,21 @@ dac-sigma: all
 cputime: all
 	signoff sim signoff/hydrotrim.toml cputime --corner tt_1v80_27,ss_1v71_m40 -j 2 --out build/cputime
 	@for corner in tt_1v80_27 ss_1v71_m40; do echo "== $$corner"; cat build/cputime/spec/cputime/$$corner/command.log; done
+
+# loop clock, track clock and logic at one corner of benches/crossings.toml
+clocks: all
+	@mkdir -p build
+	@status=0; signoff sim benches/crossings.toml clocks --corner $(CORNER) --out build/clocks-$(CORNER) \
+	  >build/clocks-$(CORNER).log 2>&1 || status=1; cat build/clocks-$(CORNER).log; exit $$status
+
+# block benches once at each crossing of the supply, temperature and passive ranges
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; for bench in switch_settle dac_caps dac_settle clocks; do \
+	  echo "== $$bench at $(CROSSINGS)"; \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench \
+	    >build/crossings/$$bench.log 2>&1 || status=1; cat build/crossings/$$bench.log; \
+	done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

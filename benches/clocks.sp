@@ -28,12 +28,16 @@ xtrack clk rst_n clk_comp ready done track stop vdd_clocks 0 ht_track_clock
 xlogic ready outp track rst_n dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + done data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd_logic 0 ht_sar_logic
 
-* comparator stand-in: decision 1.1 ns after clk_comp, ready about 1.2 ns later
+* comparator stand-in: the decision two delay cells after clk_comp, ready four cells later
+* Two cells between decision and ready left only 0.3 ns of setup at ss_1v71_m40, and the SAR
+* flops missed every decision; the comparator delays ready by at least 1 ns for this reason.
 xdly1 clk_comp 0 0 vdd vdd cmp_d1 sky130_fd_sc_hd__dlygate4sd3_1
 xdly2 cmp_d1 0 0 vdd vdd decide sky130_fd_sc_hd__dlygate4sd3_1
 xdly3 decide 0 0 vdd vdd cmp_d3 sky130_fd_sc_hd__dlygate4sd3_1
 xdly4 cmp_d3 0 0 vdd vdd cmp_d4 sky130_fd_sc_hd__dlygate4sd3_1
-xrdy cmp_d4 0 0 vdd vdd ready sky130_fd_sc_hd__buf_4
+xdly5 cmp_d4 0 0 vdd vdd cmp_d5 sky130_fd_sc_hd__dlygate4sd3_1
+xdly6 cmp_d5 0 0 vdd vdd cmp_d6 sky130_fd_sc_hd__dlygate4sd3_1
+xrdy cmp_d6 0 0 vdd vdd ready sky130_fd_sc_hd__buf_4
 
 * bit under decision, taken from the DAC state
 xo8 dp8 dn8 0 0 vdd vdd step8 sky130_fd_sc_hd__or2_1
@@ -110,13 +114,15 @@ cd1 data1 0 10f
 cd0 data0 0 10f
 ceoc eoc 0 10f
 
-* Default trtol lets a ready edge fall inside one step and the SAR flops miss it.
-.options trtol=1
+* Keep reltol at 1e-5, because at 1e-3 the logic flip-flops and the track-clock latches flipped
+* with no clock edge. Default trtol lets a ready edge fall inside one step and the SAR flops miss it.
+* KLU and bypass halve the time with the same codes, as on the whole converter.
+.options reltol=1e-5 trtol=1 klu bypass=1
 .tran 1n 3900n
 
 .control
 set num_threads=1
-save clk rst_n track stop clk_comp ready done eoc data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 vdd i(vclocks) i(vlogic)
+save clk rst_n track stop clk_comp ready outp done eoc step8 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 vdd i(vclocks) i(vlogic)
 run
 
 let half = mean(v(vdd)) / 2
@@ -161,6 +167,16 @@ echo "ready_to_clk_comp_ns = $&ready_to_clk_comp_ns"
 meas tran cmp_lead trig v(clk_comp) val=half td=1540n rise=1 targ v(ready) val=half td=1540n rise=1
 let clk_comp_to_ready_ns = cmp_lead * 1e9
 echo "clk_comp_to_ready_ns = $&clk_comp_to_ready_ns"
+meas tran setup_lead trig v(outp) val=half td=1540n rise=1 targ v(ready) val=half td=1540n rise=1
+let outp_to_ready_ns = setup_lead * 1e9
+echo "outp_to_ready_ns = $&outp_to_ready_ns"
+
+* time left for the DAC once the register has moved a bit; step8 adds one OR gate to the register's delay
+meas tran bit_lead trig v(ready) val=half td=1540n rise=1 targ v(step8) val=half td=1540n rise=1
+let ready_to_bit_ns = bit_lead * 1e9
+let dac_window_ns = ready_to_clk_comp_ns - ready_to_bit_ns
+echo "ready_to_bit_ns = $&ready_to_bit_ns"
+echo "dac_window_ns = $&dac_window_ns"
 
 * sampling edge
 meas tran clk_track trig v(clk) val=half td=1500n fall=1 targ v(track) val=half td=1500n fall=1
@@ -172,7 +188,7 @@ echo "first_clk_comp_ns = $&first_clk_comp_ns"
 
 * end of conversion and track phase
 meas tran conv_end when v(track)=half td=1540n rise=1
-meas tran track_next when v(track)=half td=1540n fall=1
+meas tran track_next when v(track)=half td=2540n fall=1
 meas tran sample when v(clk)=half td=1500n fall=1
 let conversion_ns = (conv_end - sample) * 1e9
 let track_phase_ns = (track_next - conv_end) * 1e9
