@@ -21,9 +21,9 @@ Rtrack track_src track 50
 XMhp top_p track cm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMhn top_n track cm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* comparator input stand-in and wire estimate on each plate
-XMcp vdd top_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMcn vdd top_n vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+* comparator in reset at trim code 16, and the wire estimate on each plate
+Vcmp_clock cmp_clock 0 0
+Xcmp top_p top_n cmp_clock vdd cmp_clock cmp_clock cmp_clock cmp_clock cmp_outp cmp_outn cmp_ready vdd 0 ht_comparator
 Cwire_p top_p 0 10f
 Cwire_n top_n 0 10f
 

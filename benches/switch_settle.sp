@@ -20,11 +20,11 @@ Rtrack track_src track 50
 Xswp vinp top_p track vdd_sw 0 ht_sample_switch
 Xswn vinn top_n track vdd_sw 0 ht_sample_switch
 
-* DAC at rest, comparator input stand-in and wire estimate
+* DAC at rest, comparator in reset at trim code 16, and the wire estimate
 Vrest rest 0 0
 Xdac top_p top_n rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest vref vdd 0 ht_cdac
-XMcp vdd top_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMcn vdd top_n vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Vcmp_clock cmp_clock 0 0
+Xcmp top_p top_n cmp_clock vdd cmp_clock cmp_clock cmp_clock cmp_clock cmp_outp cmp_outn cmp_ready vdd 0 ht_comparator
 Cwire_p top_p 0 10f
 Cwire_n top_n 0 10f
 
