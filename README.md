@@ -106,6 +106,8 @@ On the extracted comparator the trip point at trim code 16 without mismatch is +
 | 1 | 2 | 0.1183 | 0.1209 |
 | 0 | 1 | 0.1484 | 0.1709 |
 
+`make shortclock-sweep` put the early clk falling edge 10, 65, 120, 175 and 230 ns after a sampling edge at ss_1v71_m40, where a conversion takes about 290 ns. Each time the edge was ignored, eoc skipped one period, the two conversions after it read 319 and 831 for inputs of -0.45 V and +0.75 V (ideal 320 and 832, both inputs on a code boundary), and the track phase before the next sampling edges was 711 ns. That run was made on the schematic comparator before its resizing, with 266 to 313 CPU seconds per place.
+
 Every row that is not met stands in signoff/pending with its figure and reason, and `make check` prints that list.
 
 ## CPU time
@@ -136,10 +138,35 @@ You need ngspice, xschem, Yosys with read_slang, Python 3 with numpy and pytest,
 | `make trim CORNER=ss_1v71_m40 SEED=7` | trims one mismatch seed at one corner |
 | `make dac-sigma` | runs the DAC over 20 mismatch seeds and prints each bit's relative sigma |
 | `make cputime` | times the two-conversion run at tt_1v80_27 and ss_1v71_m40 |
+| `make layout` | draws the comparator with Magic into build/layout/ht_comparator.gds (`make` does it too) |
+| `make tolerance-case` | converts code 513 twice with the converter's simulator settings |
+| `make shortclock-sweep` | puts an early clk falling edge at five places across a conversion at ss_1v71_m40 |
+| `make clocks CORNER=...` | runs the loop clock and track-clock bench at one corner of benches/crossings.toml |
+| `make crossings` | runs the switch, DAC and clock benches at the five crossings of supply, temperature and passives |
 | `make test` | runs the unit tests |
 | `make check` | runs the unit tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 Start with `make adc-typ`, then run `make check`, which is also what CI runs (.ci/run).
+
+## Benches
+
+| Bench | Kind | Runs in | What it shows |
+|---|---|---|---|
+| adc | whole converter, 4 decks | CI, every corner | 32 DC codes, power, comparator cycles, data settled before eoc |
+| metastable | whole converter | CI, every corner | an LSB decision within 16 µV of its trip point resolves, and the track phase after it |
+| startup | whole converter | CI, every corner | conversions after a supply ramp and reset release |
+| shortclock | whole converter | CI at tt_1v80_27, `make shortclock-sweep` | an early clk falling edge during a conversion |
+| tolerance | whole converter | `make tolerance-case` | the simulator settings on a code that looser settings got wrong |
+| cputime | whole converter | `make cputime` | CPU time of two conversions |
+| trim | comparator with the DAC as load | CI, 20 seeds at every corner | the tester's trim search, offset before and after, drift of a 27 C trim |
+| trim_steps | comparator with the DAC as load | CI, every corner | every trim step, the reach and the offset over common mode, without mismatch |
+| cmp_timing | comparator | CI, every corner | power, ready delay, input capacitance |
+| noise | comparator | CI, every corner | input-referred noise from .noise |
+| cmp_trip | comparator | CI, signoff/ht_comparator.toml | offset at trim code 16 on the drawn comparator |
+| dac_caps | DAC | CI, 20 seeds | capacitance of every bit half |
+| dac_settle | DAC with its drivers and the comparator | CI, every corner | step settling, gain and reference energy |
+| switch_settle | sampling switches into the DAC | CI, every corner | settling, device stress, hold droop and well bias |
+| clocks | loop clock, track-clock generator and logic | `make clocks`, `make crossings` | loop step, clk to track and track phase against the plan's budgets |
 
 ## Deviations from the architecture
 
