@@ -22,9 +22,13 @@ MIM_FORMAT = "@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF
 
 
 def driver_widths(bit):
-    """Bottom-plate inverter widths (PMOS, NMOS) in um, scaled with the bit."""
+    """Bottom-plate inverter widths (PMOS, NMOS) in um, scaled with the bit.
+
+    The PMOS has only vref of gate drive, so its settling does not speed up with vdd as the loop
+    clock does; 40 um settles the MSB within the loop's window at ss devices and 1.89 V.
+    """
     scale = 2.0 ** (bit - 8)
-    return max(0.42, round(24 * scale, 2)), max(0.42, round(6 * scale, 2))
+    return max(0.42, round(40 * scale, 2)), max(0.42, round(6 * scale, 2))
 
 
 def buffer_widths(bit):
