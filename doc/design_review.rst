@@ -169,13 +169,18 @@ reading of the next work found two more cases (G1, G3).
        sign search leaves up to one whole step, which was 1.75 mV at
        ff_1v89_85.
      - high
-     - The input pair is 16 um by 0.5 um per device near weak inversion,
-       the tail limits the current, and the trim units stay inverted up to
-       the decision. Every step is at most 1.35 mV and the reach at least
-       14 mV at every corner. The offset sigma is about 5 mV, because a
-       larger pair would load the DAC top plates beyond the gain rule.
-     - rows trim_offset, trim_step, trim_reach and offset_sigma; the last
-       stands unmet in ``signoff/pending``.
+     - The input pair is 16 um by 0.5 um per device near weak inversion and
+       the tail limits the current. The drawn comparator showed that an idle
+       trim unit with a floating plate lost most of its weight to the plate's
+       own wiring, so idle plates are now driven to vss and the unit was
+       sized on the extraction. There trim_offset is met at every corner over
+       20 seeds and every step is at most 1.31 mV, but the step still spreads
+       1.5 times from ss_1v71_m40 to ff_1v89_85, so the reach at
+       ss_1v71_m40 is 12.7 mV against 14 mV. The offset sigma is about 5 mV,
+       because a larger pair would load the DAC top plates beyond the gain
+       rule.
+     - rows trim_offset and trim_step (met), trim_reach and offset_sigma
+       (unmet, in ``signoff/pending``), all on the extracted comparator.
    * - F3. 2.09 V to 2.14 V across one pair of a switch device.
      - high
      - See the second reading of the plan above.
@@ -185,7 +190,8 @@ reading of the next work found two more cases (G1, G3).
      - medium
      - The schematic is drawn by hand in groups joined by wires, with the
        reason for each size beside the device, and the writer is gone.
-     - ``make`` netlists it; LVS of the drawn comparator against it.
+     - ``make`` netlists it, and the drawn comparator matches it in LVS
+       (``signoff/ht_comparator.toml``).
    * - F5. The hold droop and the well junction's forward bias were printed
        but held by no row.
      - medium
@@ -211,7 +217,8 @@ reading of the next work found two more cases (G1, G3).
    * - F8. Four design decks ran from no target.
      - low
      - cmp_offset.sp became the bench cmp_timing (rows comparator_power and
-       ready_delay), cmp_span.sp was folded into the trim_steps bench, and
-       clocks.sp and dac_settle.sp run from make targets. The README lists
-       every bench.
+       ready_delay), cmp_span.sp was folded into the trim_steps bench,
+       dac_settle.sp became a CI bench (rows dac_gain and dac_vref_energy),
+       and clocks.sp runs from ``make clocks`` and ``make crossings``. The
+       README lists every bench.
      - the bench entries in ``signoff/hydrotrim.toml`` and the Makefile.

@@ -172,9 +172,10 @@ Start with `make adc-typ`, then run `make check`, which is also what CI runs (.c
 
 | Item | Architecture | This design | Reason |
 |---|---|---|---|
-| Trim bank | capacitors on the latch nodes | capacitors on the preamplifier outputs | The trim step spread by almost five times over the corners on the latch nodes (doc/notes/comparator-trim-node.md). |
+| Trim bank | capacitors on the latch nodes | capacitors on the preamplifier outputs, idle plates driven to vss | The trim step spread by almost five times over the corners on the latch nodes (design note on the comparator trim node), and a floating idle plate lost most of the unit's weight to its own wiring on the drawn comparator (design note on the trim weight on the extracted comparator). |
+| Estimated wire loads | leave the top level once the comparator is drawn | the loads of the runs between blocks stay | The comparator's extraction holds only the wiring inside its cell, and the top level is not drawn. |
 | eoc | two clock-to-Q delays after the LSB decision | raised by the valid cycle's ready | data[9:0] is then settled well before eoc rises. |
-| Terminating capacitor | the remainder of one LSB | none | The switch junctions, the comparator input and the wiring already supply it. |
+| Terminating capacitor | the remainder of one LSB | none | The switch junctions, the comparator input and the wiring supply it, and on the extracted comparator about 1.5 units more (row dac_gain). |
 
 ## Design notes
 
