@@ -161,7 +161,10 @@ reading of the next work found two more cases (G1, G3).
        513 came out 513 and 513 in 169 CPU seconds against 270. The trim
        span is measured once per corner, without mismatch, in the trim_steps
        bench. The trim decks keep the sparse solver, because KLU and bypass
-       moved single trip points there by up to 0.4 mV.
+       moved single trip points there by up to 0.4 mV. The extracted
+       comparator then made every converter run about 1.7 times dearer, so
+       CI still took 462 CPU minutes, over the plan's 300 (row ci_cpu in
+       ``signoff/pending``).
      - ``make tolerance-case``; the CPU table in the README, which .ci/run
        prints from every bench's ``cpu_s`` with its total.
    * - F2, G3. The offset sigma was 6.8 to 7.1 mV and the trim step 0.86 mV

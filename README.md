@@ -60,39 +60,44 @@ The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the commo
 
 ## Results
 
-Every figure below comes from the schematic: the five xschem blocks and the logic's kit cells at transistor level, with the estimated wire loads of the top level. The whole-converter and block figures are those of `signoff run signoff/hydrotrim.toml` as .ci/run ran it on a clean clone on 2026-12-25 (verdict SIGNOFF OPEN, every failed row on the pending list). The same figures came out of the single-corner runs of `signoff sim`. The comparator was resized and drawn after that run. Its rows (trim, trim_steps, cmp_timing and noise) come from `signoff sim` runs at each corner on its extracted layout (capacitance only), 20 seeds for the trim bench, and are marked (extracted). The DAC in those benches is still its schematic. The DAC bit spread is from `make dac-sigma`.
+The figures below come from `signoff run` as .ci/run ran it on a clean clone of commit 7370043 on 2026-12-25. Every converter and comparator bench there simulates the comparator's extraction (capacitance only, marked ext), with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. That run ended SIGNOFF FAIL for one reason outside the pending list: the metastable bench overran its 45-minute time-out at all three corners while every other bench ran beside it. The time-out is now 120 minutes. Before it was cut off, the CI run had bracketed the LSB trip point within 50 µV at each corner with every decision resolved and at least 557 ns of tracking after it. On the comparator's schematic, before its resizing, the same bench gave 10.97, 12.49 and 12.39 µV with 812, 710 and 865 ns of tracking at tt_1v80_27, ss_1v71_m40 and ff_1v89_85 (`signoff sim`, one run per corner). The DAC bit spread is from the same CI run (dac_caps, 20 seeds).
 
 | Row | Limit | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | Bench | Status |
 |---|---|---|---|---|---|---|
-| DC error, 32 inputs, typical | at most 1 LSB | 0 | | | adc | met |
-| DC error, 32 inputs, every corner | at most 2 LSB | 0 | 0 | 1 | adc | met |
-| Power, vdd and vref | at most 100 µW | 35.4 (17.8 + 17.6) | 35.5 | 40.2 | adc | met |
-| Comparator cycles per conversion | exactly 11 | 11 | 11 | 11 | adc | met |
-| data settled before eoc rises | at least 2 ns | 17.4 | 27.2 | 12.3 | adc | met |
-| LSB decision input from the trip point | at most 20 µV | 0.29 | 0.33 | 0.23 | metastable | met |
-| That decision resolves | 1 | 1 | 1 | 1 | metastable | met |
-| Track phase after it | at least 150 ns | 812 | 710 | 865 | metastable | met |
-| Bad conversions after start-up | 0 | 0 | 0 | 0 | startup | met |
-| Tracking before the first clk rise | 0 ns | 0 | 0 | 0 | startup | met |
-| Offset after trim, worst of 20 seeds | at most 1.5 mV | 0.89 | 0.77 | 1.27 | trim (extracted) | met |
-| Offset before trim, sigma of 20 seeds | at most 3.5 mV | 4.89 | 4.92 | 4.99 | trim (extracted) | unmet |
-| Offset drift of a 27 C trim at -40 C | reported | -1.17 to 1.58 | -1.27 to 1.64 | -1.23 to 1.61 | trim (extracted) | stretch |
-| Offset drift of a 27 C trim at 85 C | reported | -1.20 to 1.08 | -1.14 to 0.92 | -1.14 to 1.30 | trim (extracted) | stretch |
-| Largest single trim step, no mismatch | at most 1.35 mV | 1.07 | 0.86 | 1.31 | trim_steps (extracted) | met |
-| Trim reach from code 16, smaller side | at least 14 mV | 15.83 | 12.73 | 19.28 | trim_steps (extracted) | unmet |
-| Offset change over 0.55 V to 0.65 V common mode | at most 1 mV | 0.008 | 0.008 | 0.016 | trim_steps (extracted) | met |
-| Comparator power, 11 decisions per µs | at most 15 µW | 18.1 | 13.1 | 24.1 | cmp_timing (extracted) | unmet |
-| ready after outp or outn | at least 1 ns at ss_1v71_m40 | 4.67 | 6.23 | 3.63 | cmp_timing (extracted) | met |
-| Comparator noise, estimate from .noise | at most 500 µV rms | 98 | 69 | 124 | noise (extracted) | met (stretch) |
+| DC error, 32 inputs, typical (ext) | at most 1 LSB | 1 | | | adc | met |
+| DC error, 32 inputs, every corner (ext) | at most 2 LSB | 1 | 1 | 2 | adc | met |
+| Power, vdd and vref (ext) | at most 100 µW | 46.2 (28.5 + 17.6) | 45.0 | 54.0 | adc | met |
+| Comparator cycles per conversion (ext) | exactly 11 | 11 | 11 | 11 | adc | met |
+| data settled before eoc rises (ext) | at least 2 ns | 28.9 | 41.7 | 21.5 | adc | met |
+| LSB decision input from the trip point (ext) | at most 20 µV | | | | metastable | not measured, time-out |
+| That decision resolves (ext) | 1 | | | | metastable | not measured, time-out |
+| Track phase after it (ext) | at least 150 ns | | | | metastable | not measured, time-out |
+| Bad conversions after start-up (ext) | 0 | 0 | 0 | 0 | startup | met |
+| Tracking before the first clk rise (ext) | 0 ns | 0 | 0 | 0 | startup | met |
+| Error after one short clock period (ext) | at most 2 LSB | 1 | | | shortclock | met |
+| Offset after trim, worst of 20 seeds (ext) | at most 1.5 mV | 0.89 | 0.77 | 1.27 | trim | met |
+| Offset before trim, sigma of 20 seeds (ext) | at most 3.5 mV | 4.89 | 4.92 | 4.99 | trim | unmet |
+| Offset drift of a 27 C trim at -40 C (ext) | reported | -1.17 to 1.58 | -1.27 to 1.64 | -1.23 to 1.61 | trim | stretch |
+| Offset drift of a 27 C trim at 85 C (ext) | reported | -1.20 to 1.08 | -1.14 to 0.92 | -1.14 to 1.30 | trim | stretch |
+| Largest single trim step, no mismatch (ext) | at most 1.35 mV | 1.07 | 0.86 | 1.31 | trim_steps | met |
+| Trim reach from code 16, smaller side (ext) | at least 14 mV | 15.83 | 12.73 | 19.28 | trim_steps | unmet at ss_1v71_m40 |
+| Offset change over 0.55 V to 0.65 V common mode (ext) | at most 1 mV | 0.008 | 0.008 | 0.016 | trim_steps | met |
+| Comparator power, 11 decisions per µs (ext) | at most 15 µW | 18.1 | 13.1 | 24.1 | cmp_timing | unmet at tt_1v80_27 and ff_1v89_85 |
+| ready after outp or outn (ext) | at least 1 ns at ss_1v71_m40 | | 6.23 | | cmp_timing | met |
+| Comparator noise, estimate from .noise (ext) | at most 500 µV rms | 98 | 69 | 124 | noise | met (stretch) |
+| Offset at trim code 16, no mismatch (ext) | within ±1.5 mV | 0.76 | 0.62 | 0.93 | cmp_trip (signoff/ht_comparator.toml) | met |
 | Switch settling, 1.2 V step, 150 ns | at most 0.25 LSB | 0.002 | 0.002 | 0.002 | switch_settle | met |
-| Largest pair voltage of a switch device | at most 1.95 V | 2.14 | 2.12 | 2.09 | switch_settle | unmet |
+| Largest pair voltage of a switch device | at most 1.95 V | 1.82 | 1.74 | 1.91 | switch_settle | met |
+| Hold droop over 1 µs | at most 586 µV | 124 | 106 | 68 | switch_settle | met |
+| p-well forward bias | at most 0.25 V | 0.092 | 0.079 | 0.078 | switch_settle | met |
+| DAC MSB step against vref 256/512 (ext comparator on the plates) | within ±0.1 % | -0.078 | -0.063 | -0.126 | dac_settle | unmet at ff_1v89_85 |
+| DAC reference energy per conversion | at most 20 pJ | 19.97 | | | dac_settle | met |
 | Relative sigma of the 1-unit bit half | at most 0.26 % | 0.171 % | | | dac_caps, 20 seeds | met |
 | Relative sigma of the 256-unit bit half | at most 0.016 % | 0.0119 % | | | dac_caps, 20 seeds | met |
-| Error after one short clock period | at most 2 LSB | 1 | | | shortclock | met |
 | Model rows (agreement, SNDR, DNL, missing codes) | | | | | | not built |
 | Logic bench, reset test and flow | | | | | | not built |
 
-On the extracted comparator the trip point at trim code 16 without mismatch is +0.76 mV at tt_1v80_27, +0.62 mV at ss_1v71_m40 and +0.93 mV at ff_1v89_85. Each trim code adds 0.84 to 0.86 mV at ss_1v71_m40, 1.04 to 1.07 mV at tt_1v80_27 and 1.27 to 1.31 mV at ff_1v89_85. The step spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (see the design note on the trim weight on the extracted comparator). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (see the design note on the comparator offset). Its differential input capacitance in reset, which cmp_timing prints as cin_reset_ff, is 30.5 fF at tt_1v80_27 (35.6 fF at ss_1v71_m40, 29.7 fF at ff_1v89_85) on the extraction, against 20.6 fF on the schematic, because the input wiring adds about 7.5 fF on each side. The comparator power on the extraction is about twice the schematic's (9.2 µW at tt_1v80_27), because the wiring on dip and din keeps the tail current flowing for the whole evaluation phase and the clock, latch and ready nets carry 12 to 35 fF each. A decision at 1 mV of overdrive takes 11.3 ns at tt_1v80_27, 17.5 ns at ss_1v71_m40 and 8.5 ns at ff_1v89_85 from the clk_comp edge on the extraction. The whole-converter benches were not rerun with the extracted comparator. With the resized comparator, the adc bench at tt_1v80_27 (`signoff sim`, schematic) gave dc_error 1 LSB, where the CI run above gave 0: the ten inputs below -0.65 V read one code low, from the larger gain and the +0.59 mV trip point together. It also gave 35.1 µW and data settled 19.0 ns before eoc. The other corners of the adc bench were not rerun. `make dac-sigma` printed these relative sigmas for the bit halves (percent), against the kit's matching law for the unit's area:
+The comparator layout passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/ht_comparator.toml, SIGNOFF PASS in the same CI run). It is 57.5 µm by 151.0 µm, and its extraction holds about 739 fF of wiring. On the extraction the trip point at trim code 16 without mismatch is +0.76 mV at tt_1v80_27, +0.62 mV at ss_1v71_m40 and +0.93 mV at ff_1v89_85, and each trim code adds 0.84 to 0.86 mV at ss_1v71_m40, 1.04 to 1.07 mV at tt_1v80_27 and 1.27 to 1.31 mV at ff_1v89_85. The step spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (design note on the trim weight on the extracted comparator). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (design note on the comparator offset). The extracted comparator's input capacitance in reset is about 30 fF on each side, which makes the DAC about 0.08 % to 0.13 % short of its ideal gain (row dac_gain). Together with the +0.76 mV trip point, that is why the adc bench reads some of the lower inputs one code low and some of the top ones one code high, and the two lowest inputs two codes low at ff_1v89_85. Its power on the extraction is about twice the schematic's (9.2 µW at tt_1v80_27), because the wiring on dip and din keeps the tail current flowing for the whole evaluation phase. A decision at 1 mV of overdrive takes 11.3 ns at tt_1v80_27, 17.5 ns at ss_1v71_m40 and 8.5 ns at ff_1v89_85 from the clk_comp edge. An earlier run of `make dac-sigma` (schematic, 20 seeds) printed these relative sigmas for the bit halves in percent, against the kit's matching law for the unit's area. The capacitors have not changed since, and the CI run gave the same 0.171 % and 0.0119 % for bits 0 and 8:
 
 | Bit | Units | Sigma (%) | Area law (%) |
 |---|---|---|---|
@@ -106,26 +111,25 @@ On the extracted comparator the trip point at trim code 16 without mismatch is +
 | 1 | 2 | 0.1183 | 0.1209 |
 | 0 | 1 | 0.1484 | 0.1709 |
 
-`make shortclock-sweep` put the early clk falling edge 10, 65, 120, 175 and 230 ns after a sampling edge at ss_1v71_m40, where a conversion takes about 290 ns. Each time the edge was ignored, eoc skipped one period, the two conversions after it read 319 and 831 for inputs of -0.45 V and +0.75 V (ideal 320 and 832, both inputs on a code boundary), and the track phase before the next sampling edges was 711 ns. That run was made on the schematic comparator before its resizing, with 266 to 313 CPU seconds per place.
+`make shortclock-sweep` put the early clk falling edge 10, 65, 120, 175 and 230 ns after a sampling edge at ss_1v71_m40, where a conversion takes about 290 ns. Each time the edge was ignored, eoc skipped one period, the two conversions after it read 319 and 831 for inputs of -0.45 V and +0.75 V (ideal 320 and 832, both inputs on a code boundary), and the track phase before the next sampling edges was 711 ns. That run was made on commit fe6907e, before the comparator's resizing and drawing and before the switch's new release circuit, with 266 to 313 CPU seconds per place.
 
 Every row that is not met stands in signoff/pending with its figure and reason, and `make check` prints that list.
 
 ## CPU time
 
-Most transistors of the whole-converter transient are in the logic's kit cells. The transient runs at reltol 1e-5 with a 2 ns step cap (see the note on transient tolerance in doc/notes). The two-conversion run of `make cputime` (2.8 µs simulated, one ngspice thread) took 321.7 CPU s at tt_1v80_27 and 329.0 CPU s at ss_1v71_m40, about 115 CPU s for each simulated microsecond. The benches were sized from it:
+Most transistors of the whole-converter transient are in the logic's kit cells. The transient runs at reltol 1e-5 with a 2 ns step cap, KLU and bypass (design note on transient tolerance). Bypass and KLU halved the adc bench's CPU time on the schematic comparator (2,548 CPU seconds at tt_1v80_27 against about 5,500, the same 32 codes), but the extracted comparator then made every converter run about 1.7 times dearer again: `make tolerance-case` took 327 CPU seconds on the extraction against 189 on the comparator's schematic. The clean-clone CI run of commit 7370043 printed these CPU times (`cpu_s` of each command bench, one ngspice thread per run, every bench running at once on 8 cores):
 
-| Bench | Simulated per corner | Corners in CI | Estimate per corner (CPU min) | CI run, tt / ss / ff (CPU min) |
-|---|---|---|---|---|
-| adc | 4 parallel decks of 9.8 µs | 3 | 4 × 19 | 115 / 122 / 108 |
-| metastable | trip deck, then 2 to 5 runs of 1.82 µs | 3 | 7 to 18 | 8.4 / 8.9 / 8.2 (2 runs each) |
-| startup | 5.8 µs | 3 | 11 | 10.7 / 11.9 / 9.4 |
-| shortclock | 3.8 µs | 1 | 7 | 8.0 |
-| trim | 20 seeds of 40 (tt_1v80_27) or 53 comparator decisions | 3 | 20 × 0.5 | 12.6 / 16.1 / 16.6 (`signoff sim`, extracted comparator) |
-| trim_steps | 277 comparator decisions | 3 | 2.5 | 4.3 / 4.3 / 4.2 (`signoff sim`, extracted comparator) |
-| cmp_timing | 17 transients of 30 to 50 ns | 3 | 0.5 | 0.45 / 0.41 / 0.43 (ngspice rerun of the `signoff sim` deck) |
-| cputime (`make cputime`, not in CI) | 2.8 µs | 0 | 5.5 | not run; its own run gave 5.4 at tt and 5.5 at ss |
+| Bench | Runs per corner | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | CPU min |
+|---|---|---|---|---|---|
+| adc | 4 parallel decks of 9.8 µs | 98.0 | 103.7 | 92.8 | 294.5 |
+| metastable | trip deck, then up to 10 runs of 1.82 µs | | | | not printed, overran its time-out |
+| startup | 5.8 µs | 9.1 | 9.8 | 8.2 | 27.1 |
+| shortclock | 3.8 µs, tt_1v80_27 only | 6.1 | | | 6.1 |
+| trim | 20 seeds of 40 to 53 comparator decisions | 16.6 | 19.5 | 17.5 | 53.6 |
+| trim_steps | about 280 comparator decisions | 4.1 | 4.2 | 4.3 | 12.6 |
+| plain decks (cmp_timing, noise, dac_caps, dac_settle, switch_settle, cmp_trip) | | | | | not printed, about a minute each |
 
-The whole CI run took about 530 CPU minutes, and its specification check ran for 73 minutes on 8 cores. That is inside the 100-minute bound of CI but more than twice its 30-minute aim. The tighter reltol that the converter needs costs about 1.5 times, and the adc decks take 25 to 30 CPU minutes each with every core busy, against the 19 minutes that the two-conversion run predicted. Each run prints its own `cpu_s`.
+.ci/run printed a total of 462.1 CPU minutes for every process it started, and it ran for 66 minutes on 8 cores. That is over the plan's bound of 300 CPU minutes, and a 2-core machine would not finish it within CI's 120 minutes. The row ci_cpu in signoff/pending says so. The metastable bench alone took more than 45 minutes of wall time per corner beside the adc decks, since each of its runs then took about 5 minutes.
 
 ## Using it
 
