@@ -42,13 +42,13 @@ Every analog block is an xschem schematic, and the conversion logic is synthesiz
 | rst_n | input | active low, stops the loop, opens the switches and clears data and eoc |
 | trim[4:0] | input | static comparator trim code, 16 at mid-range; the offset, V(vinp) - V(vinn) at the 511/512 transition, rises with the code |
 | data[9:0] | output | offset binary code, held until the next conversion's code is loaded |
-| eoc | output | rises when data[9:0] holds a new code, at least 12 ns after data settles (12.3 ns at ff_1v89_85, adc bench, schematic), falls at the next sampling edge |
+| eoc | output | rises when data[9:0] holds a new code, at least 12 ns after data settles (21.5 ns at ff_1v89_85, adc bench in the CI run, extracted comparator), falls at the next sampling edge |
 
 The ideal code is floor(1024 (V(vinp) - V(vinn) + 1.2 V) / 2.4 V), clipped to 0 and 1023, so 1 LSB is 2.344 mV. Every DC figure below is held against this ideal code, so gain and offset errors count.
 
 ## Operation
 
-While track is high, both switches follow the inputs and the SAR state is held in reset. The clk falling edge drops track, and the loop clock then raises clk_comp for the first decision, which compares the sampled inputs with no DAC step. Each ready pulse of the comparator clocks the SAR registers, which lower the higher side and raise the lower side of the DAC by the same step, so the comparator stays at the input common mode. The tenth decision sets the internal done flag and loads data[9:0]. The next comparator cycle is the valid cycle: its ready raises eoc and track, and tracking starts. A conversion at 1 MS/s takes about 200 ns at tt_1v80_27, which leaves about 800 ns of tracking.
+While track is high, both switches follow the inputs and the SAR state is held in reset. The clk falling edge drops track, and the loop clock then raises clk_comp for the first decision, which compares the sampled inputs with no DAC step. Each ready pulse of the comparator clocks the SAR registers, which lower the higher side and raise the lower side of the DAC by the same step, so the comparator stays at the input common mode. The tenth decision sets the internal done flag and loads data[9:0]. The next comparator cycle is the valid cycle: its ready raises eoc and track, and tracking starts. With the extracted comparator a conversion takes about 310 ns at tt_1v80_27 and 440 ns at ss_1v71_m40, which leaves about 690 ns and 560 ns of tracking at 1 MS/s (metastable bench in the CI run).
 
 A clk falling edge that arrives while track is low is ignored. The conversion in progress finishes and the next falling edge samples, so eoc skips one period and no code is corrupted.
 
