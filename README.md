@@ -60,7 +60,7 @@ The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the commo
 
 ## Results
 
-The figures below come from `signoff run` as .ci/run ran it on a clean clone of commit 7370043 on 2026-12-25. Every converter and comparator bench there simulates the comparator's extraction (capacitance only, marked ext), with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. That run ended SIGNOFF FAIL for one reason outside the pending list: the metastable bench overran its 45-minute time-out at all three corners while every other bench ran beside it. The time-out is now 120 minutes. Before it was cut off, the CI run had bracketed the LSB trip point within 50 µV at each corner with every decision resolved and at least 557 ns of tracking after it. On the comparator's schematic, before its resizing, the same bench gave 10.97, 12.49 and 12.39 µV with 812, 710 and 865 ns of tracking at tt_1v80_27, ss_1v71_m40 and ff_1v89_85 (`signoff sim`, one run per corner). The DAC bit spread is from the same CI run (dac_caps, 20 seeds).
+The figures below come from `signoff run` as .ci/run ran it on a clean clone of commit 7370043 on 2026-12-25. Every converter and comparator bench there simulates the comparator's extraction (capacitance only, marked ext), with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. That run ended SIGNOFF FAIL for one reason outside the pending list: the metastable bench overran its 45-minute time-out at all three corners while every other bench ran beside it. The time-out is now 120 minutes. Before it was cut off, the CI run had bracketed the LSB trip point within 50 µV at each corner with every decision resolved and at least 557 ns of tracking after it. On the comparator's schematic, before its resizing, the same bench gave 10.97, 12.49 and 12.39 µV with 812, 710 and 865 ns of tracking at tt_1v80_27, ss_1v71_m40 and ff_1v89_85 (`signoff sim`, one run per corner). The two DAC sigma rows are from the same CI run (dac_caps, 20 seeds).
 
 | Row | Limit | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | Bench | Status |
 |---|---|---|---|---|---|---|
