@@ -60,7 +60,7 @@ The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the commo
 
 ## Results
 
-The figures below come from `signoff run` as .ci/run ran it on a clean clone of commit 7370043 on 2026-12-25. Every converter and comparator bench there simulates the comparator's extraction (capacitance only, marked ext), with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. That run ended SIGNOFF FAIL for one reason outside the pending list: the metastable bench overran its 45-minute time-out at all three corners while every other bench ran beside it. The time-out is now 120 minutes. Before it was cut off, the CI run had bracketed the LSB trip point within 50 µV at each corner with every decision resolved and at least 557 ns of tracking after it. On the comparator's schematic, before its resizing, the same bench gave 10.97, 12.49 and 12.39 µV with 812, 710 and 865 ns of tracking at tt_1v80_27, ss_1v71_m40 and ff_1v89_85 (`signoff sim`, one run per corner). The two DAC sigma rows are from the same CI run (dac_caps, 20 seeds).
+The figures below come from `signoff run` as .ci/run ran it on a clean clone of commit 7370043 on 2026-12-25. Every converter and comparator bench there simulates the comparator's extraction (capacitance only, marked ext), with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. That run ended SIGNOFF FAIL for one reason outside the pending list: the metastable bench overran its 45-minute time-out at all three corners while every other bench ran beside it. The time-out is now 120 minutes, and the metastable rows below come from `signoff sim` of the three corners side by side on commit 40e4005, which differs from the CI run's commit only in its time-outs and a design note. Inside the converter the LSB trip point lay 106, 56 and 144 µV below the comparator deck's at tt_1v80_27, ss_1v71_m40 and ff_1v89_85, and the LSB decision took 15.4, 23.9 and 11.7 ns against a median of 13.9, 19.5 and 10.6 ns for the other nine. The two DAC sigma rows are from the same CI run (dac_caps, 20 seeds).
 
 | Row | Limit | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -69,9 +69,9 @@ The figures below come from `signoff run` as .ci/run ran it on a clean clone of 
 | Power, vdd and vref (ext) | at most 100 µW | 46.2 (28.5 + 17.6) | 45.0 | 54.0 | adc | met |
 | Comparator cycles per conversion (ext) | exactly 11 | 11 | 11 | 11 | adc | met |
 | data settled before eoc rises (ext) | at least 2 ns | 28.9 | 41.7 | 21.5 | adc | met |
-| LSB decision input from the trip point (ext) | at most 20 µV | | | | metastable | not measured, time-out |
-| That decision resolves (ext) | 1 | | | | metastable | not measured, time-out |
-| Track phase after it (ext) | at least 150 ns | | | | metastable | not measured, time-out |
+| LSB decision input from the trip point (ext) | at most 20 µV | 12.6 | 12.4 | 12.6 | metastable | met |
+| That decision resolves (ext) | 1 | 1 | 1 | 1 | metastable | met |
+| Track phase after it (ext) | at least 150 ns | 693 | 557 | 770 | metastable | met |
 | Bad conversions after start-up (ext) | 0 | 0 | 0 | 0 | startup | met |
 | Tracking before the first clk rise (ext) | 0 ns | 0 | 0 | 0 | startup | met |
 | Error after one short clock period (ext) | at most 2 LSB | 1 | | | shortclock | met |
@@ -122,7 +122,7 @@ Most transistors of the whole-converter transient are in the logic's kit cells. 
 | Bench | Runs per corner | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | CPU min |
 |---|---|---|---|---|---|
 | adc | 4 parallel decks of 9.8 µs | 98.0 | 103.7 | 92.8 | 294.5 |
-| metastable | trip deck, then up to 10 runs of 1.82 µs | | | | not printed, overran its time-out |
+| metastable | trip deck, then up to 10 runs of 1.82 µs (8, 6 and 8 runs) | 18.5 | 14.7 | 17.7 | 50.9, from the `signoff sim` run of 40e4005; the CI run overran its time-out |
 | startup | 5.8 µs | 9.1 | 9.8 | 8.2 | 27.1 |
 | shortclock | 3.8 µs, tt_1v80_27 only | 6.1 | | | 6.1 |
 | trim | 20 seeds of 40 to 53 comparator decisions | 16.6 | 19.5 | 17.5 | 53.6 |
