@@ -39,8 +39,11 @@ def main():
     for (bench, corner), seconds in sorted(table.items()):
         print(f"{bench:<14} {corner:<14} {runs[bench, corner]:>5} {seconds / 60:>8.1f}")
     print(f"{'printed':<14} {'':<14} {sum(runs.values()):>5} {sum(table.values()) / 60:>8.1f}")
-    if quiet - {bench for bench, _ in table}:
-        print("no cpu_s printed (plain decks): " + ", ".join(sorted(quiet - {bench for bench, _ in table})))
+
+    # Name the benches with no cpu_s line: plain decks, and command benches that did not finish
+    silent = sorted(quiet - {bench for bench, _ in table})
+    if silent:
+        print("no cpu_s printed (plain decks, or a command that did not finish): " + ", ".join(silent))
 
 
 if __name__ == "__main__":
