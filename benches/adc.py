@@ -57,6 +57,7 @@ def main():
     corner = converter.Corner()
     decks = read_decks()
     texts = {}
+    # Lead each deck with one settling conversion of its first code
     for number, codes in enumerate(decks):
         levels = [measure.code_centre(code, corner.vref) for code in [codes[0]] + codes]
         stop = converter.sample_time(len(codes) + 1)

@@ -113,11 +113,12 @@ rrst rst_source rst_n 100
 xdut vinp vinn clk rst_n {" ".join(TRIM)} {" ".join(DATA)} eoc vref vdd 0 hydrotrim
 {chr(10).join(f"cload_{name} {name} 0 10f" for name in DATA + ["eoc"])}
 
-* Tighten reltol to 1e-5, because the floating top plates integrate every current residue and the
-* latch's first moments decide on a few millivolts; at 1e-4 the latch took the wrong side of a
-* 3.5 mV input. The 2 ns step cap only keeps the idle time cheap. KLU and bypass gave the same
-* codes, power and time points about twice as fast.
-.options reltol=1e-5 klu bypass=1 {options}
+* Keep reltol at 2e-5 and trtol at 20, because the floating top plates integrate every current
+* residue and the latch's first moments decide on a few millivolts. The code-513 case came out
+* right up to reltol 3e-5 with trtol 20 and wrong at 3e-5 with trtol 50; at 1e-4 with gear the
+* latch took the wrong side of a 3.5 mV input. The 2 ns step cap only keeps the idle time cheap.
+* KLU and bypass gave the same codes, power and time points about twice as fast.
+.options reltol=2e-5 trtol=20 klu bypass=1 {options}
 .tran 0.1n {stop_time:.12g} 0 2n{" uic" if start_uic else ""}
 .save {" ".join(vectors)}
 .control
@@ -165,23 +166,21 @@ def vector_names(saves=()):
 
 
 def run_decks(folder, decks):
-    # Run every deck at once, one ngspice thread each.
-    processes = []
+    # Run the decks one after another, one ngspice thread each. signoff already keeps every core
+    # busy with other benches and corners, and running the decks side by side on top of that
+    # doubled the CPU seconds of each simulated microsecond in CI.
+    failed = []
     for name, text in decks.items():
         path = folder / f"{name}.sp"
         path.write_text(text)
-        log = open(folder / f"{name}.log", "w")
         print(f"starting ngspice on {path.name}", flush=True)
-        processes.append((name, log, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
-                                                       stdout=log, stderr=subprocess.STDOUT)))
-    failed = []
-    for name, log, process in processes:
-        process.wait()
-        log.close()
+        with open(folder / f"{name}.log", "w") as log:
+            returncode = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                        stderr=subprocess.STDOUT).returncode
         text = (folder / f"{name}.log").read_text(errors="replace")
-        if process.returncode != 0 or "simulation interrupted" in text or "Error:" in text \
+        if returncode != 0 or "simulation interrupted" in text or "Error:" in text \
                 or "doAnalyses: TRAN" in text:
-            failed.append(f"{name} (exit {process.returncode}, see {folder / (name + '.log')})")
+            failed.append(f"{name} (exit {returncode}, see {folder / (name + '.log')})")
         else:
             print(f"finished {name}", flush=True)
     if failed:

@@ -1,0 +1,34 @@
+# CI CPU time on the extracted comparator
+
+## What failed
+
+The clean-clone CI run of commit 7370043 printed 462.1 CPU minutes, against the plan's bound of 300. The adc bench alone took 294.5 CPU minutes, 5,882 CPU seconds at tt_1v80_27 for its four decks of 9.8 µs, which is 150 CPU seconds for each simulated microsecond.
+
+## Cause
+
+Two causes were found, and the extracted comparator was the smaller one. The two-conversion deck of the tolerance bench (code 513 twice, 2.8 µs, tt_1v80_27, extracted comparator) was copied out of a run folder and run with ngspice alone, three to six copies at once on the 8-core machine. The base deck took 214 CPU seconds, 76 CPU seconds a microsecond, half the rate in CI. Copies with the comparator's 62 parallel trim devices merged into one device per group took 197 CPU seconds, and copies with all 333 extracted capacitors removed took 185, so the extraction costs about 15 % (three copies at once).
+
+In CI, signoff keeps one bench per core busy, and the adc bench then started its four decks side by side. At the start of the run 17 ngspice processes shared the 8 cores (three adc benches of four decks, three metastable and two startup runs), and every simulated microsecond cost about twice the CPU seconds that the same deck takes on a core of its own.
+
+The other part is the transient tolerance. The same deck with other options gave these results, all on the extracted comparator:
+
+| Options beside klu and bypass | Codes (ideal 513) | Time points | CPU (s) |
+|---|---|---|---|
+| reltol 1e-5 (the previous setting) | 513, 513 | 9,131 | 214 |
+| reltol 1e-5, method gear | 513, 513 | 12,292 | 239 |
+| reltol 1e-5, vntol 1e-5, abstol 1e-11 | 513, 513 | 9,141 | 200 |
+| reltol 1e-5, trtol 20 | 513, 513 | 6,564 | 172 |
+| reltol 1e-5, trtol 50 | 513, 513 | 4,928 | 134 |
+| reltol 5e-5 | 513, 513 | 5,533 | 136 |
+| reltol 3e-5 | 513, 513 | 6,455 | 163 |
+| reltol 2e-5, trtol 20 | 513, 513 | 5,299 | 126 |
+| reltol 3e-5, trtol 20 | 513, 513 | 4,661 | 123 |
+| reltol 3e-5, trtol 50 | 514, 513 | 3,317 | 115 |
+
+The time-step error bound scales with the product of reltol and trtol. The first conversion went wrong at 1.5e-3 and stayed right at 6e-4 and below.
+
+## Fix
+
+Every whole-converter deck now sets reltol 2e-5 and trtol 20 (a product of 4e-4, a factor 3.75 inside the first wrong code), and `converter.run_decks` runs its decks one after another. The adc bench converts its 32 codes in one deck after one settling conversion, which saves three resets and three settling conversions a corner.
+
+The adc bench at tt_1v80_27 with the new tolerance, still as four decks side by side on four cores of their own (`signoff sim` at commit 09262df with the option change), gave the same 32 codes as the CI run and 46.26 µW against 46.16 µW, in 2,450 CPU seconds against 5,882. The startup bench at tt_1v80_27 took 184 CPU seconds against 546 in CI, with the same results, and the tolerance bench gave 513 and 513 in 122 CPU seconds.
