@@ -4,7 +4,7 @@
 import pathlib
 
 BITS = range(8, -1, -1)
-HALF_UNIT_UM = 2.75
+HALF_UNIT_UM = 2.6
 OUTPUT = pathlib.Path(__file__).with_name("ht_cdac.sch")
 
 NFET = "sky130_fd_pr/nfet_01v8.sym"
