@@ -4,7 +4,8 @@
 import pathlib
 
 BITS = range(8, -1, -1)
-HALF_UNIT_UM = 2.6
+HALF_UNIT_UM = 2.9
+SHARED_BITS = range(8, 5, -1)
 OUTPUT = pathlib.Path(__file__).with_name("ht_cdac.sch")
 
 NFET = "sky130_fd_pr/nfet_01v8.sym"
@@ -25,10 +26,15 @@ def driver_widths(bit):
     """Bottom-plate inverter widths (PMOS, NMOS) in um, scaled with the bit.
 
     The PMOS has only vref of gate drive, so its settling does not speed up with vdd as the loop
-    clock does; 40 um settles the MSB within the loop's window at ss devices and 1.89 V.
+    clock does; 48 um settles the MSB within the loop's window at ss devices and 1.89 V.
     """
     scale = 2.0 ** (bit - 8)
-    return max(0.42, round(40 * scale, 2)), max(0.42, round(6 * scale, 2))
+    return max(0.42, round(48 * scale, 2)), max(0.42, round(7.2 * scale, 2))
+
+
+def share_width(bit):
+    """Width in um of the switch that joins a bit's two moved halves at reset."""
+    return max(0.42, round(8 * 2.0 ** (bit - 8), 2))
 
 
 def buffer_widths(bit):
@@ -63,6 +69,22 @@ class Sheet:
     def inverter(self, name, x, y, source, output, supply, pmos_width, nmos_width):
         self.mos(PFET, f"M{name}P", x, y, output, source, supply, supply, pmos_width)
         self.mos(NFET, f"M{name}N", x, y + 100, output, source, "vss", "vss", nmos_width)
+
+    def nand(self, name, x, y, first, second, output, pmos_width, nmos_width):
+        self.mos(PFET, f"M{name}PA", x, y, output, first, "vdd", "vdd", pmos_width)
+        self.mos(PFET, f"M{name}PB", x + 100, y, output, second, "vdd", "vdd", pmos_width)
+        self.mos(NFET, f"M{name}NA", x, y + 100, output, first, f"{name.lower()}mid", "vss", nmos_width)
+        self.mos(NFET, f"M{name}NB", x + 100, y + 100, f"{name.lower()}mid", second, "vss", "vss", nmos_width)
+
+    def nor(self, name, x, y, first, second, output, pmos_width, nmos_width):
+        self.mos(PFET, f"M{name}PA", x, y, f"{name.lower()}mid", first, "vdd", "vdd", pmos_width)
+        self.mos(PFET, f"M{name}PB", x + 100, y, output, second, f"{name.lower()}mid", "vdd", pmos_width)
+        self.mos(NFET, f"M{name}NA", x, y + 100, output, first, "vss", "vss", nmos_width)
+        self.mos(NFET, f"M{name}NB", x + 100, y + 100, output, second, "vss", "vss", nmos_width)
+
+    def slow_inverter(self, name, x, y, source, output):
+        self.mos(PFET, f"M{name}P", x, y, output, source, "vdd", "vdd", 0.84, length=3)
+        self.mos(NFET, f"M{name}N", x, y + 100, output, source, "vss", "vss", 0.42, length=3)
 
     def mim(self, name, x, y, top, bottom, units):
         self.lines.append(
@@ -105,12 +127,38 @@ def build():
         for side, other in (("p", "n"), ("n", "p")):
             row = -200 if side == "p" else 800
             step = f"d{side}"
-            # own vref half drops to vss on its own step bit
-            sheet.inverter(f"R{side}{bit}", x + 300, row, f"{step}u{bit}", f"b{side}r{bit}", "vref",
-                           pmos_width, nmos_width)
-            # other side's vss half rises to vref on this step bit
-            sheet.inverter(f"S{other}{bit}", x + 450, row, f"{step}b{bit}", f"b{other}s{bit}", "vref",
-                           pmos_width, nmos_width)
+            if bit not in SHARED_BITS:
+                # own vref half drops to vss on its own step bit
+                sheet.inverter(f"R{side}{bit}", x + 300, row, f"{step}u{bit}", f"b{side}r{bit}", "vref",
+                               pmos_width, nmos_width)
+                # other side's vss half rises to vref on this step bit
+                sheet.inverter(f"S{other}{bit}", x + 450, row, f"{step}b{bit}", f"b{other}s{bit}", "vref",
+                               pmos_width, nmos_width)
+                continue
+
+            # split drivers, so both moved halves float while they share
+            own, moved = f"b{side}r{bit}", f"b{other}s{bit}"
+            rise, fall, share = f"{step}rise{bit}", f"{step}fall{bit}", f"{step}share{bit}"
+            sheet.mos(PFET, f"MR{side}{bit}P", x + 300, row, own, rise, "vref", "vref", pmos_width)
+            sheet.mos(NFET, f"MR{side}{bit}N", x + 300, row + 100, own, f"{step}u{bit}", "vss", "vss", nmos_width)
+            sheet.mos(PFET, f"MS{other}{bit}P", x + 450, row, moved, f"{step}b{bit}", "vref", "vref", pmos_width)
+            sheet.mos(NFET, f"MS{other}{bit}N", x + 450, row + 100, moved, fall, "vss", "vss", nmos_width)
+
+            # delay the reset edge of the step by two long inverters
+            # Small short inverters square up the slow ramp before it reaches the gates, to avoid
+            # crowbar current in the wider gates.
+            top = -1700 if side == "p" else 1500
+            late, early = f"{step}late{bit}", f"{step}lateb{bit}"
+            sheet.slow_inverter(f"D{side}{bit}a", x, top, f"{step}u{bit}", f"{step}slow{bit}")
+            sheet.slow_inverter(f"D{side}{bit}b", x + 150, top, f"{step}slow{bit}", f"{step}ramp{bit}")
+            sheet.inverter(f"D{side}{bit}c", x + 300, top, f"{step}ramp{bit}", early, "vdd", 0.84, 0.42)
+            sheet.inverter(f"D{side}{bit}d", x + 600, top, early, late, "vdd", 0.84, 0.42)
+
+            # vref half waits for the delayed edge, vss half too, and the switch joins them until then
+            sheet.nand(f"G{side}{bit}r", x, top + 300, f"{step}b{bit}", early, rise, buffer_p, buffer_p)
+            sheet.nor(f"G{side}{bit}f", x + 250, top + 300, f"{step}{bit}", late, fall, 2, 1)
+            sheet.nor(f"G{side}{bit}s", x + 500, top + 300, f"{step}{bit}", early, share, 2, 1)
+            sheet.mos(NFET, f"MJ{side}{bit}", x + 450, top, own, share, moved, "vss", share_width(bit))
         for side in ("p", "n"):
             row = 100 if side == "p" else 1100
             sheet.mim(f"C{side}r{bit}", x + 300, row, f"top_{side}", f"b{side}r{bit}", units)
