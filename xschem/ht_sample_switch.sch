@@ -50,8 +50,8 @@ C {lab_pin.sym} 20 -400 0 0 {name=l_M2_3 sig_type=std_logic lab=vdd}
 T {track inverter} 40 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 0 {name=M3
 L=0.15
-W=10
-nf=2
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
