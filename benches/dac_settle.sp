@@ -14,12 +14,13 @@ Rref vref_src vref_board 10
 Cboard vref_board 0 100n
 Vref_sense vref_board vref 0
 
-* plates held at the common mode while tracking
+* plates sampled at the common mode by the converter's own switches
+* track starts low so that the boot capacitors charge before the plates track.
 Vcm cm 0 {vcm}
-Vtrack track_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0 {treset} 0 {treset+tedge} {vdd})
+Vtrack track_src 0 pwl(0 0 20n 0 {20n+tedge} {vdd} {trelease} {vdd} {trelease+tedge} 0 {treset} 0 {treset+tedge} {vdd})
 Rtrack track_src track 50
-XMhp top_p track cm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMhn top_n track cm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xswp cm top_p track vdd 0 ht_sample_switch
+Xswn cm top_n track vdd 0 ht_sample_switch
 
 * comparator in reset at trim code 16, and the wire estimate on each plate
 Vcmp_clock cmp_clock 0 0
