@@ -8,7 +8,7 @@ import sys
 import numpy
 
 RUNS = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/hydrotrim.sim.dac_caps/spec/dac_caps")
-HALF_UNIT_AREA_UM2 = (2.9 + 0.15) ** 2
+HALF_UNIT_AREA_UM2 = (2.98 + 0.15) ** 2
 MIM_MATCHING_PCT = 0.47
 FIGURE = re.compile(r"^cap_([pn][rs])(\d)_ff = ([-+0-9.eE]+)", re.M)
 

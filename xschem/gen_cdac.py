@@ -4,8 +4,8 @@
 import pathlib
 
 BITS = range(8, -1, -1)
-HALF_UNIT_UM = 2.9
-SHARED_BITS = range(8, 5, -1)
+HALF_UNIT_UM = 2.98
+SHARED_BITS = range(8, 3, -1)
 OUTPUT = pathlib.Path(__file__).with_name("ht_cdac.sch")
 
 NFET = "sky130_fd_pr/nfet_01v8.sym"
@@ -32,6 +32,11 @@ def driver_widths(bit):
     return max(0.42, round(48 * scale, 2)), max(0.42, round(7.2 * scale, 2))
 
 
+def fingers(width):
+    """Two fingers on a wide bottom-plate device, so the plate sees one shared drain."""
+    return 2 if width >= 4 else 1
+
+
 def share_width(bit):
     """Width in um of the switch that joins a bit's two moved halves at reset."""
     return max(0.42, round(8 * 2.0 ** (bit - 8), 2))
@@ -54,10 +59,10 @@ class Sheet:
     def text(self, x, y, words):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}\n")
 
-    def mos(self, symbol, name, x, y, drain, gate, source, body, width, length=0.15):
+    def mos(self, symbol, name, x, y, drain, gate, source, body, width, length=0.15, fingers=1):
         model = "nfet_01v8" if "nfet" in symbol else "pfet_01v8"
         self.lines.append(
-            f"C {{{symbol}}} {x} {y} 0 0 {{name={name}\nL={length}\nW={width}\nnf=1\nmult=1\n"
+            f"C {{{symbol}}} {x} {y} 0 0 {{name={name}\nL={length}\nW={width}\nnf={fingers}\nmult=1\n"
             f"{MOS_PROPERTIES}model={model}\nspiceprefix=X\n}}\n")
         # PMOS symbols have the source on top
         top, bottom = (source, drain) if "pfet" in symbol else (drain, source)
@@ -102,8 +107,10 @@ def build():
         "G {}\nK {}\nV {}\nS {}\nE {}\n")
     sheet.text(0, -900, "Split capacitor DAC")
     sheet.text(0, -860, "Each bit half is one cap_mim_m3_1 with m = mult = its unit count, so the model scales\n"
-                        "its mismatch by the unit count. One half unit is 2.6 um square (15.1 fF). The switch\n"
-                        "junctions, comparator input and wiring stand in for the terminating unit.")
+                        "its mismatch by the unit count. One half unit is 2.98 um square (19.6 fF). The switch\n"
+                        "junctions, comparator input and wiring stand in for the terminating unit, so the unit is\n"
+                        "sized for the DAC gain. At reset the two halves that a step of bits 8 to 4 moved are\n"
+                        "joined for a few ns before their drivers return them, which halves their vref charge.")
 
     # add pins in subcircuit order
     pins = ["top_p", "top_n"] + [f"dp{bit}" for bit in BITS] + [f"dn{bit}" for bit in BITS] + ["vref", "vdd", "vss"]
@@ -139,10 +146,14 @@ def build():
             # split drivers, so both moved halves float while they share
             own, moved = f"b{side}r{bit}", f"b{other}s{bit}"
             rise, fall, share = f"{step}rise{bit}", f"{step}fall{bit}", f"{step}share{bit}"
-            sheet.mos(PFET, f"MR{side}{bit}P", x + 300, row, own, rise, "vref", "vref", pmos_width)
-            sheet.mos(NFET, f"MR{side}{bit}N", x + 300, row + 100, own, f"{step}u{bit}", "vss", "vss", nmos_width)
-            sheet.mos(PFET, f"MS{other}{bit}P", x + 450, row, moved, f"{step}b{bit}", "vref", "vref", pmos_width)
-            sheet.mos(NFET, f"MS{other}{bit}N", x + 450, row + 100, moved, fall, "vss", "vss", nmos_width)
+            pmos_fingers, nmos_fingers = fingers(pmos_width), fingers(nmos_width)
+            sheet.mos(PFET, f"MR{side}{bit}P", x + 300, row, own, rise, "vref", "vref", pmos_width, fingers=pmos_fingers)
+            sheet.mos(NFET, f"MR{side}{bit}N", x + 300, row + 100, own, f"{step}u{bit}", "vss", "vss", nmos_width,
+                      fingers=nmos_fingers)
+            sheet.mos(PFET, f"MS{other}{bit}P", x + 450, row, moved, f"{step}b{bit}", "vref", "vref", pmos_width,
+                      fingers=pmos_fingers)
+            sheet.mos(NFET, f"MS{other}{bit}N", x + 450, row + 100, moved, fall, "vss", "vss", nmos_width,
+                      fingers=nmos_fingers)
 
             # delay the reset edge of the step by two long inverters
             # Small short inverters square up the slow ramp before it reaches the gates, to avoid
@@ -158,7 +169,8 @@ def build():
             sheet.nand(f"G{side}{bit}r", x, top + 300, f"{step}b{bit}", early, rise, buffer_p, buffer_p)
             sheet.nor(f"G{side}{bit}f", x + 250, top + 300, f"{step}{bit}", late, fall, 2, 1)
             sheet.nor(f"G{side}{bit}s", x + 500, top + 300, f"{step}{bit}", early, share, 2, 1)
-            sheet.mos(NFET, f"MJ{side}{bit}", x + 450, top, own, share, moved, "vss", share_width(bit))
+            sheet.mos(NFET, f"MJ{side}{bit}", x + 450, top, own, share, moved, "vss", share_width(bit),
+                      fingers=fingers(share_width(bit)))
         for side in ("p", "n"):
             row = 100 if side == "p" else 1100
             sheet.mim(f"C{side}r{bit}", x + 300, row, f"top_{side}", f"b{side}r{bit}", units)
