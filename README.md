@@ -97,7 +97,7 @@ The figures below come from `signoff run` as .ci/run ran it on a clean clone of 
 | Model rows (agreement, SNDR, DNL, missing codes) | | | | | | not built |
 | Logic bench, reset test and flow | | | | | | not built |
 
-The comparator layout passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/ht_comparator.toml, SIGNOFF PASS in the same CI run). It is 57.5 µm by 151.0 µm, and its extraction holds about 739 fF of wiring. On the extraction the trip point at trim code 16 without mismatch is +0.76 mV at tt_1v80_27, +0.62 mV at ss_1v71_m40 and +0.93 mV at ff_1v89_85, and each trim code adds 0.84 to 0.86 mV at ss_1v71_m40, 1.04 to 1.07 mV at tt_1v80_27 and 1.27 to 1.31 mV at ff_1v89_85. The step spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (design note on the trim weight on the extracted comparator). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (design note on the comparator offset). The extracted comparator's input capacitance in reset is about 30 fF on each side, which makes the DAC about 0.08 % to 0.13 % short of its ideal gain (row dac_gain). Together with the +0.76 mV trip point, that is why the adc bench reads some of the lower inputs one code low and some of the top ones one code high, and the two lowest inputs two codes low at ff_1v89_85. Its power on the extraction is about twice the schematic's (9.2 µW at tt_1v80_27), because the wiring on dip and din keeps the tail current flowing for the whole evaluation phase. A decision at 1 mV of overdrive takes 11.3 ns at tt_1v80_27, 17.5 ns at ss_1v71_m40 and 8.5 ns at ff_1v89_85 from the clk_comp edge. An earlier run of `make dac-sigma` (schematic, 20 seeds) printed these relative sigmas for the bit halves in percent, against the kit's matching law for the unit's area. The capacitors have not changed since, and the CI run gave the same 0.171 % and 0.0119 % for bits 0 and 8:
+The comparator layout passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/ht_comparator.toml, SIGNOFF PASS in the same CI run). It is 57.5 µm by 151.0 µm, and its extraction holds about 739 fF of wiring. On the extraction the trip point at trim code 16 without mismatch is +0.76 mV at tt_1v80_27, +0.62 mV at ss_1v71_m40 and +0.93 mV at ff_1v89_85, and each trim code adds 0.84 to 0.86 mV at ss_1v71_m40, 1.04 to 1.07 mV at tt_1v80_27 and 1.27 to 1.31 mV at ff_1v89_85. The step spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (design note on the trim weight on the extracted comparator). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (design note on the comparator offset). The extracted comparator's input capacitance in reset is about 30 fF on each side, which makes the DAC about 0.08 % to 0.13 % short of its ideal gain (row dac_gain). Together with the +0.76 mV trip point, that is why the adc bench reads some of the lower inputs one code low and some of the top ones one code high, and the two lowest inputs two codes low at ff_1v89_85. Its power on the extraction is about twice the schematic's (9.2 µW at tt_1v80_27), because the wiring on dip and din keeps the tail current flowing for the whole evaluation phase. A decision at 1 mV of overdrive takes 11.3 ns at tt_1v80_27, 17.5 ns at ss_1v71_m40 and 8.5 ns at ff_1v89_85 from the clk_comp edge. An earlier run of `make dac-sigma` (schematic, 20 seeds) printed these relative sigmas for the bit halves in percent, against the kit's matching law for the unit's area. They are for the former 2.6 µm half unit, for which the CI run gave the same 0.171 % and 0.0119 % for bits 0 and 8:
 
 | Bit | Units | Sigma (%) | Area law (%) |
 |---|---|---|---|
@@ -110,6 +110,8 @@ The comparator layout passes DRC in the kit's KLayout deck and Magic's full rule
 | 2 | 4 | 0.0768 | 0.0855 |
 | 1 | 2 | 0.1183 | 0.1209 |
 | 0 | 1 | 0.1484 | 0.1709 |
+
+The DAC was changed after that CI run, so its four rows in the table above are out of date. dac_settle now samples the plates through the converter's own switches instead of a 2 µm stand-in, the half unit is 2.98 µm, and bits 8 to 4 join their moved halves at reset. `signoff sim` of commit 7401836 (schematic DAC and switches, extracted comparator) gives a gain error of -0.060 %, -0.029 % and -0.095 % at tt_1v80_27, ss_1v71_m40 and ff_1v89_85, 19.45 pJ of reference energy at tt_1v80_27, and relative sigmas of 0.100 % and 0.0084 % for the 1-unit and 256-unit halves (dac_caps, 20 seeds). The whole-converter benches have not been run on this DAC (design note on the DAC gain against the top-plate parasitic).
 
 `make shortclock-sweep` put the early clk falling edge 10, 65, 120, 175 and 230 ns after a sampling edge at ss_1v71_m40, where a conversion takes about 290 ns. Each time the edge was ignored, eoc skipped one period, the two conversions after it read 319 and 831 for inputs of -0.45 V and +0.75 V (ideal 320 and 832, both inputs on a code boundary), and the track phase before the next sampling edges was 711 ns. That run was made on commit fe6907e, before the comparator's resizing and drawing and before the switch's new release circuit, with 266 to 313 CPU seconds per place.
 
@@ -179,7 +181,8 @@ Start with `make adc-typ`, then run `make check`, which is also what CI runs (.c
 | Trim bank | capacitors on the latch nodes | capacitors on the preamplifier outputs, idle plates driven to vss | The trim step spread by almost five times over the corners on the latch nodes (design note on the comparator trim node), and a floating idle plate lost most of the unit's weight to its own wiring on the drawn comparator (design note on the trim weight on the extracted comparator). |
 | Estimated wire loads | leave the top level once the comparator is drawn | the loads of the runs between blocks stay | The comparator's extraction holds only the wiring inside its cell, and the top level is not drawn. |
 | eoc | two clock-to-Q delays after the LSB decision | raised by the valid cycle's ready | data[9:0] is then settled well before eoc rises. |
-| Terminating capacitor | the remainder of one LSB | none | The switch junctions, the comparator input and the wiring supply it, and on the extracted comparator about 1.5 units more (row dac_gain). |
+| Terminating capacitor | the remainder of one LSB | none | The switch junctions, the comparator input and the wiring supply it. At ff_1v89_85 they are about 0.97 units more than the two units that they replace, and the half unit is 2.98 µm so that this stays under the one unit that the row dac_gain allows. |
+| DAC reset | bottom-plate inverters between vref and vss | for bits 8 to 4, the two halves that a step moved are joined for about 10 ns before the inverters return them | This halves the reset's charge from vref, which paid for the larger unit (design note on the DAC gain against the top-plate parasitic). |
 
 ## Design notes
 

@@ -16,29 +16,29 @@ The slow and cold crossing is the CI corner ss_1v71_m40 itself and is listed so 
 
 `make crossings` runs switch_settle, dac_caps, dac_settle and clocks at the five corners, two runs at a time, and leaves each bench's runs and spec/values.csv under build/crossings. It took 81 CPU minutes (49 minutes on two cores), almost all of it in the clock bench, which takes 16 to 20 CPU minutes a corner. `make clocks CORNER=ss_1v89_m40` runs the clock bench alone at any corner of benches/crossings.toml, the three CI corners included.
 
-`signoff sim` judges every row of a bench at each corner that it runs, also a row that CI holds at one corner only. dac_vref_energy, a budget of the typical corner, therefore prints as missed at the three crossings with high capacitors (23.7 pJ to 23.8 pJ against 20 pJ), and `make crossings` exits with an error for that reason alone. `signoff run` holds the row at tt_1v80_27 only.
+`signoff sim` judges every row of a bench at each corner that it runs, also a row that CI holds at one corner only. dac_vref_energy, a budget of the typical corner, therefore prints as missed at the three crossings with high capacitors (22.7 pJ to 23.0 pJ against 20 pJ). `signoff run` holds the row at tt_1v80_27 only. `make crossings` exits with an error for that reason, and because dac_gain is missed at ss_1v71_m40_rc_low (see below).
 
 ## Results
 
-Every figure comes from the schematic, one run per corner, and dac_caps from 20 mismatch seeds. The clock bench contains neither the switch nor the DAC, so its runs stand for the final circuit, and the other three benches were run again after the DAC drivers were widened (see below). Met means that every row of the bench is met at that corner (dac_vref_energy aside, as explained above), that the DAC settles within the clock bench's window at the same corner, and for the clock bench that the plan's budgets that benches/crossings.toml holds as rows are met: 11 cycles in every conversion, no wrong code, a loop step of at most 25 ns with fast devices and 45 ns with slow ones, clk to track under 1 ns, the first clk_comp at least 1 ns after track falls, and a track phase of at least 150 ns.
+Every figure comes from the schematic, one run per corner, and dac_caps from 20 mismatch seeds. The comparator on the top plates is its extraction. The clock bench contains neither the switch nor the DAC, so its runs stand for the final circuit. The switch, DAC and dac_caps rows come from `signoff sim` of commit 7401836, after the DAC's unit was widened and its reset was changed (design note on the DAC gain against the top-plate parasitic). Met means that every row of the bench is met at that corner (dac_vref_energy aside, as explained above), that the DAC settles within the clock bench's window at the same corner, and for the clock bench that the plan's budgets that benches/crossings.toml holds as rows are met: 11 cycles in every conversion, no wrong code, a loop step of at most 25 ns with fast devices and 45 ns with slow ones, clk to track under 1 ns, the first clk_comp at least 1 ns after track falls, and a track phase of at least 150 ns.
 
 | Block | Bench | Process | Supply (V) | Temperature (C) | Res/cap | Figures | Met |
 |---|---|---|---|---|---|---|---|
-| Sampling switch | switch_settle | ss | 1.71 | -40 | high | vmax_pair 1.74 V, settle_err_lsb 0.0017, hold_droop_uv 16.6, well_forward_v 0.08, switch_power_uw 0.411 | yes |
-| Sampling switch | switch_settle | ff | 1.71 | 85 | low | vmax_pair 1.73 V, settle_err_lsb 0.0021, hold_droop_uv 69, well_forward_v 0.049, switch_power_uw 0.697 | yes |
-| Sampling switch | switch_settle | ss | 1.89 | -40 | high | vmax_pair 1.92 V, settle_err_lsb 0.0017, hold_droop_uv 16.6, well_forward_v 0.12, switch_power_uw 0.557 | yes |
-| Sampling switch | switch_settle | ff | 1.89 | 85 | high | vmax_pair 1.91 V, settle_err_lsb 0.0026, hold_droop_uv 56, well_forward_v 0.059, switch_power_uw 1.09 | yes |
-| Sampling switch | switch_settle | ss | 1.71 | -40 | low | vmax_pair 1.74 V, settle_err_lsb 0.0017, hold_droop_uv 12, well_forward_v 0.14, switch_power_uw 0.406 | yes |
-| Capacitor DAC | dac_caps | ss | 1.71 | -40 | high | 1-unit half 18.05 fF, unit sigma 0.165 %, 256-unit sigma 0.0115 % | yes |
-| Capacitor DAC | dac_caps | ff | 1.71 | 85 | low | 1-unit half 12.55 fF, unit sigma 0.177 %, 256-unit sigma 0.0123 % | yes |
-| Capacitor DAC | dac_caps | ss | 1.89 | -40 | high | 1-unit half 18.05 fF, unit sigma 0.165 %, 256-unit sigma 0.0115 % | yes |
-| Capacitor DAC | dac_caps | ff | 1.89 | 85 | high | 1-unit half 18.05 fF, unit sigma 0.165 %, 256-unit sigma 0.0115 % | yes |
-| Capacitor DAC | dac_caps | ss | 1.71 | -40 | low | 1-unit half 12.55 fF, unit sigma 0.177 %, 256-unit sigma 0.0123 % | yes |
-| Capacitor DAC | dac_settle | ss | 1.71 | -40 | high | settle_ns 9.15 (window 16.5 ns), gain_err8_pct 0.055, gain_err0_pct 0.13, vref_energy_pj 23.7 | yes |
-| Capacitor DAC | dac_settle | ff | 1.71 | 85 | low | settle_ns 2.53 (window 10.9 ns), gain_err8_pct -0.013, gain_err0_pct 0.044, vref_energy_pj 16.6 | yes |
-| Capacitor DAC | dac_settle | ss | 1.89 | -40 | high | settle_ns 9.15 (window 11.3 ns), gain_err8_pct 0.05, gain_err0_pct 0.13, vref_energy_pj 23.8 | yes |
-| Capacitor DAC | dac_settle | ff | 1.89 | 85 | high | settle_ns 3.34 (window 10.4 ns), gain_err8_pct 0.05, gain_err0_pct 0.13, vref_energy_pj 23.8 | yes |
-| Capacitor DAC | dac_settle | ss | 1.71 | -40 | low | settle_ns 6.46 (window 13.1 ns), gain_err8_pct -0.0062, gain_err0_pct 0.052, vref_energy_pj 16.6 | yes |
+| Sampling switch | switch_settle | ss | 1.71 | -40 | high | vmax_pair 1.74 V, settle_err_lsb 0.0026, hold_droop_uv 92, well_forward_v 0.045, switch_power_uw 0.411 | yes |
+| Sampling switch | switch_settle | ff | 1.71 | 85 | low | vmax_pair 1.73 V, settle_err_lsb 0.0021, hold_droop_uv 57, well_forward_v 0.039, switch_power_uw 0.702 | yes |
+| Sampling switch | switch_settle | ss | 1.89 | -40 | high | vmax_pair 1.92 V, settle_err_lsb 0.0021, hold_droop_uv 91, well_forward_v 0.060, switch_power_uw 0.557 | yes |
+| Sampling switch | switch_settle | ff | 1.89 | 85 | high | vmax_pair 1.91 V, settle_err_lsb 0.0026, hold_droop_uv 50, well_forward_v 0.10, switch_power_uw 1.09 | yes |
+| Sampling switch | switch_settle | ss | 1.71 | -40 | low | vmax_pair 1.74 V, settle_err_lsb 0.0026, hold_droop_uv 113, well_forward_v 0.042, switch_power_uw 0.406 | yes |
+| Capacitor DAC | dac_caps | ss | 1.71 | -40 | high | 1-unit half 23.18 fF, unit sigma 0.097 %, 256-unit sigma 0.0082 % | yes |
+| Capacitor DAC | dac_caps | ff | 1.71 | 85 | low | 1-unit half 16.38 fF, unit sigma 0.103 %, 256-unit sigma 0.0087 % | yes |
+| Capacitor DAC | dac_caps | ss | 1.89 | -40 | high | 1-unit half 23.18 fF, unit sigma 0.097 %, 256-unit sigma 0.0082 % | yes |
+| Capacitor DAC | dac_caps | ff | 1.89 | 85 | high | 1-unit half 23.18 fF, unit sigma 0.097 %, 256-unit sigma 0.0082 % | yes |
+| Capacitor DAC | dac_caps | ss | 1.71 | -40 | low | 1-unit half 16.38 fF, unit sigma 0.103 %, 256-unit sigma 0.0087 % | yes |
+| Capacitor DAC | dac_settle | ss | 1.71 | -40 | high | settle_ns 9.77 (window 16.5 ns), gain_err8_pct -0.029, gain_err0_pct -0.037, vref_energy_pj 22.7 | yes |
+| Capacitor DAC | dac_settle | ff | 1.71 | 85 | low | settle_ns 2.29 (window 10.9 ns), gain_err8_pct -0.095, gain_err0_pct -0.12, vref_energy_pj 16.4 | yes |
+| Capacitor DAC | dac_settle | ss | 1.89 | -40 | high | settle_ns 9.75 (window 11.3 ns), gain_err8_pct -0.028, gain_err0_pct -0.037, vref_energy_pj 22.8 | yes |
+| Capacitor DAC | dac_settle | ff | 1.89 | 85 | high | settle_ns 3.03 (window 10.4 ns), gain_err8_pct -0.010, gain_err0_pct -0.018, vref_energy_pj 23.0 | yes |
+| Capacitor DAC | dac_settle | ss | 1.71 | -40 | low | settle_ns 7.01 (window 13.1 ns), gain_err8_pct -0.122, gain_err0_pct -0.13, vref_energy_pj 16.1 | no, dac_gain |
 | Loop clock, track clock | clocks | ss | 1.71 | -40 | high | cycles 11 and 11 after the short clock, code_errors 0, loop_step_ns 18.9, dac_window_ns 16.5, clk_to_track_ns 0.66, first_clk_comp_ns 2.8, track_phase_ns 806, outp_to_ready_ns 0.86, clocks_power_uw 3.36 | yes |
 | Loop clock, track clock | clocks | ff | 1.71 | 85 | low | cycles 11 and 11 after the short clock, code_errors 0, loop_step_ns 13.7, dac_window_ns 10.9, clk_to_track_ns 0.39, first_clk_comp_ns 1.6, track_phase_ns 859, outp_to_ready_ns 1.4, clocks_power_uw 3.93 | yes |
 | Loop clock, track clock | clocks | ss | 1.89 | -40 | high | cycles 11 and 11 after the short clock, code_errors 0, loop_step_ns 13.3, dac_window_ns 11.3, clk_to_track_ns 0.54, first_clk_comp_ns 1.9, track_phase_ns 864, outp_to_ready_ns 0.7, clocks_power_uw 4.17 | yes |
@@ -51,6 +51,6 @@ The DAC missed the loop's window at ss_1v89_m40. Before its drivers were widened
 
 The sampling switch meets its four rows at every crossing. Its largest pair is 1.92 V at ss_1v89_m40, where the gate falls 33 mV below vss just after sampling (the gate against vdd on M8 and M13), and 1.91 V at ff_1v89_85_rc_high.
 
-The DAC's gain error (the MSB step, gain_err8_pct) stays within 0.1 % at every crossing. It follows the capacitor corner and not the transistors, because the top-plate parasitics that stand in for the terminating capacitance do not scale with the MIM capacitors. The gain is 0.05 % high with high capacitors and about 0.01 % low with low ones. The LSB step is 0.13 % large with high capacitors, which is 0.003 LSB. The reference energy scales with the capacitors too. The 20 µW budget holds at the typical corner only, where dac_settle gives 19.97 pJ, so it has less than 0.2 % of margin.
+The DAC's gain error (the MSB step, gain_err8_pct) is missed at ss_1v71_m40_rc_low with -0.122 %. The top-plate parasitics that stand in for the terminating capacitance do not scale with the MIM capacitors, and the extracted comparator's input is largest when cold, so the gain is lowest with cold devices and low capacitors. It stays within 0.1 % at the other crossings, with -0.095 % at ff_1v71_85 the closest. The case is listed here and in the design note on the DAC gain, and is not a row. The reference energy scales with the capacitors. The 20 µW budget holds at the typical corner only, where dac_settle gives 19.45 pJ.
 
 The loop clock and the track-clock generator meet every budget at every crossing. The clock bench itself first failed at ff_1v89_85 and ss_1v71_m40, through the simulator's tolerance and its comparator stand-in (design note: clock bench loses conversions at ff_1v89_85 and ss_1v71_m40).
