@@ -110,7 +110,7 @@ def build():
                         "its mismatch by the unit count. One half unit is 2.98 um square (19.6 fF). The switch\n"
                         "junctions, comparator input and wiring stand in for the terminating unit, so the unit is\n"
                         "sized for the DAC gain. At reset the two halves that a step of bits 8 to 4 moved are\n"
-                        "joined for a few ns before their drivers return them, which halves their vref charge.")
+                        "joined for about 10 ns before their drivers return them, which halves their vref charge.")
 
     # add pins in subcircuit order
     pins = ["top_p", "top_n"] + [f"dp{bit}" for bit in BITS] + [f"dn{bit}" for bit in BITS] + ["vref", "vdd", "vss"]
@@ -143,7 +143,7 @@ def build():
                                pmos_width, nmos_width)
                 continue
 
-            # split drivers, so both moved halves float while they share
+            # split the drivers so that both moved halves can float while they share
             own, moved = f"b{side}r{bit}", f"b{other}s{bit}"
             rise, fall, share = f"{step}rise{bit}", f"{step}fall{bit}", f"{step}share{bit}"
             pmos_fingers, nmos_fingers = fingers(pmos_width), fingers(nmos_width)
@@ -159,16 +159,18 @@ def build():
             # Small short inverters square up the slow ramp before it reaches the gates, to avoid
             # crowbar current in the wider gates.
             top = -1700 if side == "p" else 1500
-            late, early = f"{step}late{bit}", f"{step}lateb{bit}"
+            sheet.text(x, top - 150, f"reset share of the {step}{bit} step: {share_width(bit)} um switch joins the halves\n"
+                                     "in about 3 ns, L = 3 um inverters hold the drivers off for about 10 ns")
+            late, late_inverted = f"{step}late{bit}", f"{step}lateb{bit}"
             sheet.slow_inverter(f"D{side}{bit}a", x, top, f"{step}u{bit}", f"{step}slow{bit}")
             sheet.slow_inverter(f"D{side}{bit}b", x + 150, top, f"{step}slow{bit}", f"{step}ramp{bit}")
-            sheet.inverter(f"D{side}{bit}c", x + 300, top, f"{step}ramp{bit}", early, "vdd", 0.84, 0.42)
-            sheet.inverter(f"D{side}{bit}d", x + 600, top, early, late, "vdd", 0.84, 0.42)
+            sheet.inverter(f"D{side}{bit}c", x + 300, top, f"{step}ramp{bit}", late_inverted, "vdd", 0.84, 0.42)
+            sheet.inverter(f"D{side}{bit}d", x + 600, top, late_inverted, late, "vdd", 0.84, 0.42)
 
-            # vref half waits for the delayed edge, vss half too, and the switch joins them until then
-            sheet.nand(f"G{side}{bit}r", x, top + 300, f"{step}b{bit}", early, rise, buffer_p, buffer_p)
+            # hold both drivers off until the delayed edge and join the halves until then
+            sheet.nand(f"G{side}{bit}r", x, top + 300, f"{step}b{bit}", late_inverted, rise, buffer_p, buffer_p)
             sheet.nor(f"G{side}{bit}f", x + 250, top + 300, f"{step}{bit}", late, fall, 2, 1)
-            sheet.nor(f"G{side}{bit}s", x + 500, top + 300, f"{step}{bit}", early, share, 2, 1)
+            sheet.nor(f"G{side}{bit}s", x + 500, top + 300, f"{step}{bit}", late_inverted, share, 2, 1)
             sheet.mos(NFET, f"MJ{side}{bit}", x + 450, top, own, share, moved, "vss", share_width(bit),
                       fingers=fingers(share_width(bit)))
         for side in ("p", "n"):
