@@ -31,8 +31,12 @@ The first two conversions of that deck (a repeated code 513) were then run with 
 | 1 ns | 1e-5 | 513, 513 | clean | 311 |
 | 2 ns | 1e-5 | 513, 513 | clean | 270 |
 
-Every whole-converter deck now sets reltol=1e-5 and caps the step at 2 ns, so the simulator still takes long steps while the converter idles. These figures come from the schematic. Keep reltol at 1e-5 in any deck whose result hangs on a comparator decision of a few millivolts.
+Every whole-converter deck then set reltol=1e-5 and capped the step at 2 ns, so the simulator still takes long steps while the converter idles. These figures come from the schematic.
 
 ## KLU and bypass
 
 The decks also set `.options klu bypass=1`. Bypass skips the model evaluation of devices whose terminals did not move, which suits the logic's kit cells that idle for most of a conversion. `make tolerance-case` repeats the two conversions of code 513 above with these options, at reltol 1e-5 and a 2 ns step cap: both came out 513, in 168.7 CPU seconds against 270 without them (tolerance bench at tt_1v80_27, schematic).
+
+## Looser setting on the extracted comparator
+
+The decks now set reltol 2e-5 and trtol 20. The time-step error bound follows the product of the two, and on the extracted comparator the first conversion of code 513 went wrong at a product of 1.5e-3 and stayed right at 6e-4 and below. The setting of 4e-4 gave 513 and 513 in 126 CPU seconds against 214 at reltol 1e-5 (design note on CI CPU time on the extracted comparator, which holds the whole table). Keep the product at 4e-4 or below in any deck whose result hangs on a comparator decision of a few millivolts.
