@@ -42,6 +42,11 @@ vholdp holdp vss dc {vhold}
 vholdn holdn vss dc {vhold}
 hsense sense vss poly(2) vholdp vholdn 0 1 -1
 
+* Hold rdyb high for .noise too, because a latch that settles in the operating point would
+* otherwise stop the tail as it does after a decision.
+rholdr xdut.rdyb holdr {rhold} noisy=0
+vholdr holdr vss dc {vdd}
+
 .control
 set num_threads=1
 

@@ -10,7 +10,9 @@ set trim_l 0.15
 #   name   model    w          l          nf  count  drain     gate      source  body
 set devices [subst {
     MCKP   pfet     1          0.15       2   1      clkb      clk_comp  vdd     vdd
-    MCKN   nfet     0.5        0.15       2   1      clkb      clk_comp  vss     vss
+    MCKQ   pfet     0.5        0.15       2   2      clkb      rdyb      vdd     vdd
+    MCKN   nfet     0.5        0.15       2   1      clkb      clk_comp  ck1     vss
+    MCKM   nfet     0.5        0.15       2   2      ck1       rdyb      vss     vss
     MTAIL  pfet     0.5        1          2   1      tail      clkb      vdd     vdd
     MINP   pfet_lvt 2          0.5        4   2      dip       inp       tail    tail
     MINN   pfet_lvt 2          0.5        4   2      din       inn       tail    tail
@@ -35,12 +37,12 @@ set devices [subst {
     MNOP2  pfet     0.84       0.15       1   1      rdyb      outn      nor1    vdd
     MNON1  nfet     0.42       0.15       1   1      rdyb      outp      vss     vss
     MNON2  nfet     0.42       0.15       1   1      rdyb      outn      vss     vss
-    MD1P   pfet     0.42       1          1   1      rd1       rdyb      vdd     vdd
-    MD1N   nfet     0.42       1          1   1      rd1       rdyb      vss     vss
-    MD2P   pfet     0.42       1          1   1      rd2       rd1       vdd     vdd
-    MD2N   nfet     0.42       1          1   1      rd2       rd1       vss     vss
-    MRDP   pfet     2          0.15       1   1      ready     rd2       vdd     vdd
-    MRDN   nfet     1          0.15       1   1      ready     rd2       vss     vss
+    MD1P   pfet     0.42       0.3          1   1      rd1       rdyb      vdd     vdd
+    MD1N   nfet     0.42       0.3          1   1      rd1       rdyb      vss     vss
+    MD2P   pfet     0.42       0.3          1   1      rd2       rd1       vdd     vdd
+    MD2N   nfet     0.42       0.3          1   1      rd2       rd1       vss     vss
+    MRDP   pfet     1          0.15       1   1      ready     rd2       vdd     vdd
+    MRDN   nfet     0.5        0.15       1   1      ready     rd2       vss     vss
     MTIP4  pfet     0.42       0.15       1   1      trimb4    trim4     vdd     vdd
     MTIN4  nfet     0.42       0.15       1   1      trimb4    trim4     vss     vss
     MTIP3  pfet     0.42       0.15       1   1      trimb3    trim3     vdd     vdd
@@ -108,8 +110,8 @@ set rows [list \
     [list preamp 0 {MCDP} {MTAIL} {MCDN}] \
     [list pair_a 1 {MINP MDUM} {} {MINN MDUM}] \
     [list pair_b 0 {MINN MDUM} {} {MINP MDUM}] \
-    [list latch_p 0 {MXPP MRXP MONP} {MCKP} {MXPN MRXN MOPP}] \
-    [list latch_n 1 {MXNP MLIP MRSP MONN} {MCKN} {MXNN MLIN MRSN MOPN}] \
+    [list latch_p 0 {MXPP MRXP MONP} {MCKQ MCKP MCKQ} {MXPN MRXN MOPP}] \
+    [list latch_n 1 {MXNP MLIP MRSP MONN} {MCKM MCKN MCKM} {MXNN MLIN MRSN MOPN}] \
     [list logic_p 0 {MNOP1 MNOP2 MD1P MD2P MRDP} {} {MTIP0 MTIP1 MTIP2 MTIP3 MTIP4}] \
     [list logic_n 1 {MNON1 MNON2 MD1N MD2N MRDN} {} {MTIN0 MTIN1 MTIN2 MTIN3 MTIN4}] \
 ]

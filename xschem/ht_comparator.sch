@@ -20,9 +20,21 @@ C {opin.sym} -1200 -480 0 0 {name=p11 lab=ready}
 C {iopin.sym} -1200 -440 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -1200 -400 0 0 {name=p13 lab=vss}
 T {clock} -940 -580 0 0 0.4 0.4 {}
-T {clkb low runs the preamplifier} -940 -550 0 0 0.2 0.2 {layer=4}
+T {clkb low runs the preamplifier until the latch decides} -940 -550 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -460 0 0 {name=MCKP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -380 0 0 {name=MCKN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -640 -460 0 0 {name=MCKQ L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 -290 0 0 {name=MCKM L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {rdyb low stops the tail and clears dip and din once outp or outn rises} -700 -520 0 0 0.18 0.18 {layer=4}
+C {lab_pin.sym} -660 -460 0 0 {name=l209 lab=rdyb}
+C {lab_pin.sym} -620 -490 2 0 {name=l210 lab=vdd}
+C {lab_pin.sym} -620 -460 2 0 {name=l211 lab=vdd}
+C {lab_pin.sym} -620 -430 2 0 {name=l212 lab=clkb}
+C {lab_pin.sym} -820 -290 0 0 {name=l213 lab=rdyb}
+C {lab_pin.sym} -780 -320 2 0 {name=l214 lab=ck1}
+C {lab_pin.sym} -780 -290 2 0 {name=l215 lab=vss}
+C {lab_pin.sym} -780 -260 2 0 {name=l216 lab=vss}
+T {series with MCKN} -750 -250 0 0 0.18 0.18 {layer=4}
 T {drives MTAIL and the resets} -750 -500 0 0 0.18 0.18 {layer=4}
 T {fast tail turn-on} -750 -360 0 0 0.18 0.18 {layer=4}
 N -780 -430 -780 -420 {lab=clkb}
@@ -37,7 +49,7 @@ C {lab_pin.sym} -900 -420 0 0 {name=l1 lab=clk_comp}
 C {lab_pin.sym} -700 -420 2 0 {name=l2 lab=clkb}
 C {lab_pin.sym} -780 -490 2 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -780 -460 2 0 {name=l4 lab=vdd}
-C {lab_pin.sym} -780 -350 2 0 {name=l5 lab=vss}
+C {lab_pin.sym} -780 -350 2 0 {name=l5 lab=ck1}
 C {lab_pin.sym} -780 -380 2 0 {name=l6 lab=vss}
 T {preamplifier} -300 -440 0 0 0.4 0.4 {}
 T {dip and din integrate up from 0 V while clk_comp is high} -300 -410 0 0 0.2 0.2 {layer=4}
@@ -224,10 +236,10 @@ C {lab_pin.sym} 1320 -160 2 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1320 -190 2 0 {name=l68 lab=vss}
 C {lab_pin.sym} 1440 -160 2 0 {name=l69 lab=vss}
 C {lab_pin.sym} 1440 -190 2 0 {name=l70 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -280 0 0 {name=MD1P L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MD1N L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 -280 0 0 {name=MD2P L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -200 0 0 {name=MD2N L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -280 0 0 {name=MD1P L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MD1N L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -280 0 0 {name=MD2P L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -200 0 0 {name=MD2N L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {long L gives ready 1.5 ns behind outp and outn at ss_1v71_m40} 1560 -340 0 0 0.18 0.18 {layer=4}
 N 1580 -280 1560 -280 {lab=rdyb}
 N 1560 -280 1560 -240 {lab=rdyb}
@@ -255,8 +267,8 @@ C {lab_pin.sym} 1780 -310 2 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1780 -280 2 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 1780 -170 2 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1780 -200 2 0 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 -280 0 0 {name=MRDP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 -200 0 0 {name=MRDN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -280 0 0 {name=MRDP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 -200 0 0 {name=MRDN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {drives the register clock tree} 1960 -340 0 0 0.18 0.18 {layer=4}
 N 1900 -280 1880 -280 {lab=rd2}
 N 1880 -280 1880 -240 {lab=rd2}
