@@ -115,16 +115,19 @@ class Session:
         return code
 
 
-def main():
+# Write the bench's deck in the run folder and start ngspice on it
+def start(name):
     corner = os.environ["SIGNOFF_CORNER"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
     directory = Path(os.environ["SIGNOFF_DIR"])
-    deck = directory / "trim.sp"
+    deck = directory / f"{name}.sp"
     write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vcm)
-    print(f"trim bench at {corner}, seed {os.environ.get('SIGNOFF_SEED', '-')}", flush=True)
+    return corner, temperature, vcm, Session(deck, directory / f"{name}.log")
 
-    session = Session(deck, directory / "trim.log")
+def main():
+    corner, temperature, _, session = start("trim")
+    print(f"trim bench at {corner}, seed {os.environ.get('SIGNOFF_SEED', '-')}", flush=True)
     try:
         def probes(at):
             def decide(code):

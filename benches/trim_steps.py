@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Comparator trim steps and common-mode shift
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from hydrotrim.trim import MIDDLE, TrimError, bisect_near, offset_table, step_figures  # noqa: E402
-from trim import BRACKET, BISECTION_STEPS, Session, write_deck  # noqa: E402
+from trim import BRACKET, BISECTION_STEPS, start  # noqa: E402
 
 # Each code after the middle one is bisected in a 4 mV window around the neighbour's prediction.
 WINDOW = 0.002
@@ -19,15 +18,8 @@ COMMON_MODES = (0.55, 0.65)
 
 
 def main():
-    corner = os.environ["SIGNOFF_CORNER"]
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
-    directory = Path(os.environ["SIGNOFF_DIR"])
-    deck = directory / "trim_steps.sp"
-    write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vcm)
+    corner, temperature, vcm, session = start("trim_steps")
     print(f"trim steps at {corner}", flush=True)
-
-    session = Session(deck, directory / "trim_steps.log")
     try:
         # Trip point of every code at the nominal common mode
         def trip(code, common=vcm):
