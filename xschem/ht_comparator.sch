@@ -204,7 +204,7 @@ C {lab_pin.sym} 1080 -150 2 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 1080 -40 2 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1080 -70 2 0 {name=l58 lab=vss}
 T {ready delay} 1220 -480 0 0 0.4 0.4 {}
-T {ready is the NOR of the decisions, inverted twice through long-L inverters, so the registers see data first} 1220 -450 0 0 0.2 0.2 {layer=4}
+T {ready is the NOR of the decisions, inverted through two L 0.3 inverters and a driver, so the registers see data first} 1220 -450 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -360 0 0 {name=MNOP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -280 0 0 {name=MNOP2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -190 0 0 {name=MNON1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -240,7 +240,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1600 -280 0 0 {name=MD1P L=0.3 W=0.42 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MD1N L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 -280 0 0 {name=MD2P L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 -200 0 0 {name=MD2N L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {long L gives ready 1.5 ns behind outp and outn at ss_1v71_m40} 1560 -340 0 0 0.18 0.18 {layer=4}
+T {L 0.3 gives ready 2.7 ns behind outp and outn at ss_1v71_m40, 1 ns needed} 1560 -340 0 0 0.18 0.18 {layer=4}
 N 1580 -280 1560 -280 {lab=rdyb}
 N 1560 -280 1560 -240 {lab=rdyb}
 N 1560 -240 1560 -200 {lab=rdyb}
