@@ -96,7 +96,7 @@ clocks: all
 # block benches once at each crossing of the supply, temperature and passive ranges
 crossings: all
 	@mkdir -p build/crossings
-	@status=0; for bench in switch_settle dac_caps dac_settle clocks; do \
+	@status=0; for bench in switch_settle dac_caps dac_settle cmp_timing trim_steps clocks; do \
 	  echo "== $$bench at $(CROSSINGS)"; \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench \
 	    >build/crossings/$$bench.log 2>&1 || status=1; cat build/crossings/$$bench.log; \

@@ -63,4 +63,4 @@ The trim_step row is met at every corner. The trim_reach row is missed at ss_1v7
 
 ## Power on the extracted layout
 
-The comparator_power row is missed on the extraction at tt_1v80_27 and ff_1v89_85. The cmp_timing deck at tt_1v80_27 with the supply of each group split out (a copy of the deck, not kept) drew 0.45 pC through the tail, 0.10 pC each through the ready chain's long inverters, the latch precharge and the clock inverter, and 0.05 pC through the ready driver, out of 0.91 pC a cycle. The schematic draws 0.47 pC in all. The tail's 0.45 pC is its full current for the 20 ns evaluation phase, because dip and din, with about 43 fF of wiring each, no longer reach the top of their swing before the phase ends. The other nets carry 12 to 35 fF of wiring each (clkb 35 fF, rd1 and rdyb 16 fF). Shrinking MCDP and MCDN by the 38 fF of dip and din wiring would save at most about a fifth of the tail charge, which is not enough. To meet 15 µW at ff_1v89_85 you need a more compact layout and a tail that stops once the latch has decided.
+The comparator_power row was missed on this extraction at tt_1v80_27 and ff_1v89_85, because the tail ran for the whole evaluation phase. The design note on comparator power gives the cause, the fix and the figures since.

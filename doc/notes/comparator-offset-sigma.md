@@ -22,3 +22,17 @@ The pair's share follows its area alone, so it can only fall with a larger pair.
 ## Fix
 
 The pair is now W = 16 µm, L = 0.5 µm (8 µm² per device), which gives 20.6 fF of input capacitance at tt_1v80_27 (20.8 fF at ss_1v71_m40, 21.6 fF at ff_1v89_85). The top-plate parasitic rises to 41.8 fF, 11.6 fF above the two units. The DAC's bit weights then shrink by 0.075 %, which moves a full-scale code by 0.38 LSB. The larger preamplifier gain also cuts the latch pair's share. The trim bench over 20 seeds gave an offset sigma of 5.08 mV at tt_1v80_27, 5.26 mV at ss_1v71_m40 and 4.99 mV at ff_1v89_85 (schematic), close to the 5.5 mV sum of the shares. The offset_sigma row is therefore not met. It can't be met with a pfet_01v8_lvt pair inside the DAC gain rule, because sigma times the square root of the input capacitance is fixed by the device, and it stays in signoff/pending with these figures.
+
+## Attempts
+
+Every figure is the sigma of the offset before trim over the 20 seeds of the trim bench. The DAC gain is the dac_gain row at ff_1v89_85, where the top-plate load weighs most.
+
+| Attempt | Comparator | tt_1v80_27 (mV) | ss_1v71_m40 (mV) | ff_1v89_85 (mV) | DAC gain, ff_1v89_85 |
+|---|---|---|---|---|---|
+| First sizes | schematic | 7.1 | 6.8 | not run | not run |
+| Pair 16 µm by 0.5 µm | schematic | 5.08 | 5.26 | 4.99 | not run |
+| Pair 16 µm by 0.5 µm (make layout at bf29c32) | extraction | 4.89 | 4.92 | 4.99 | -0.126 % with the 2.6 µm half unit |
+| Pair 16 µm by 0.5 µm, tail stopped at the decision (caac229) | extraction | 5.17 | 5.16 | 5.45 | -0.095 % with the 2.98 µm half unit |
+| Pair 16 µm by 0.9 µm, n-well and dummies on vdd (09aadb4) | extraction | 4.38 | not run | not run | -0.108 % |
+
+An 18 µm by 0.8 µm pair (d19975e) was drawn but not run, because its input capacitance was larger than that of the 16 µm by 0.9 µm pair, which already broke the dac_gain row. The tail stop added devices to the comparator, so every seed draws a different set of threshold shifts from the kit's mismatch model, and the change from 4.89 mV to 5.17 mV at tt_1v80_27 is within the spread of a sigma taken from 20 seeds (about 16 %). The 16 µm by 0.9 µm pair also lowered the trim reach at ss_1v71_m40 to 11.38 mV. The kept design is the fourth row, and offset_sigma stays in signoff/pending with 5.17 mV, 5.16 mV and 5.45 mV. trim_offset is met at every corner with it, with at most 1.02 mV, 0.83 mV and 1.08 mV left after trim.

@@ -15,3 +15,17 @@ The trim step now spreads 1.35 times over the corners instead of 1.75 (see the d
 ## On the extracted layout
 
 With driven plates and the unit sized on the extraction, the largest step at ff_1v89_85 is 1.31 mV and the reach at ss_1v71_m40 is 12.73 mV, so trim_reach is missed there (see the design note on the trim weight on the extracted comparator). The largest offset before trim over the 20 seeds at ss_1v71_m40 was +12.97 mV, which lies inside the 13.58 mV reach on the side that it needs, and the trim bench left at most 0.77 mV there.
+
+## Attempts
+
+Every row below is one trim_steps run per corner without mismatch. The largest step is the trim_step row at ff_1v89_85, which the reach at ss_1v71_m40 trades against.
+
+| Attempt | Comparator | Reach, ss_1v71_m40 (mV) | Largest step, ff_1v89_85 (mV) |
+|---|---|---|---|
+| Banks on the preamplifier outputs, pair in strong inversion | schematic | 12.75 | 1.50 (mean) |
+| Pair near weak inversion, hvt integration capacitors, lvt units | schematic | 14.66 | 1.32 |
+| Driven plates, pfet_01v8 unit 0.84 µm by 0.15 µm (make layout at bf29c32) | extraction | 12.73 | 1.31 |
+| Tail stopped at the decision (caac229) | extraction | 12.56 | 1.29 |
+| As above, input pair 16 µm by 0.9 µm, n-well on vdd (09aadb4) | extraction | 11.38 | not run |
+
+Only the second attempt met both rows, and it did so on the schematic. On the extraction the step spreads about 1.5 times from ss_1v71_m40 to ff_1v89_85, while the two rows together allow 1.45 times, so trim_reach stays in signoff/pending with 12.56 mV at ss_1v71_m40. trim_offset, the row that the reach serves, is met at every corner over the 20 seeds.
