@@ -127,6 +127,7 @@ set ports {inp inn clk_comp trim4 trim3 trim2 trim1 trim0 outp outn ready vdd vs
 # nets drawn as mirror images of each other, and nets drawn symmetric about the centre line
 set mirrored {dip din xp xn sp sn inp inn outp outn tn0 tp0 tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4}
 set centred {tail clkb clk_comp vdd vss}
+set single {clkb}
 
 # routing pitches (um)
 set track_pitch 0.7
@@ -452,16 +453,26 @@ foreach net $centred {
     lassign [net_span $net] count first last
     if {$count < 2} continue
     set x [spine_place [expr {$spine_pitch / 2.0}] $first $last 1]
-    dict set spines $net [list [list $x $first $last both] [list [expr {-$x}] $first $last both]]
+    if {$net in $single} {
+        set both {}
+        foreach segment [dict get $segments $net] {
+            if {[pin_side $net [lindex $segment 0]] eq "both"} {lappend both [lindex $segment 0]}
+        }
+        set both [lsort -integer $both]
+        dict set spines $net [list [list $x $first $last both] [list [expr {-$x}] [lindex $both 0] [lindex $both end] both]]
+    } else {
+        dict set spines $net [list [list $x $first $last both] [list [expr {-$x}] $first $last both]]
+    }
 }
 
 # extent of a net's track in a sub-channel, reaching the spines on its side
 proc track_extent {net channel points} {
-    global spines
+    global spines single
     set side [pin_side $net $channel]
     if {[dict exists $spines $net]} {
         foreach spine [dict get $spines $net] {
             if {[lindex $spine 3] eq "both" || [lindex $spine 3] eq $side} {lappend points [lindex $spine 0]}
+            if {$net in $single} {lappend points [expr {-[lindex $spine 0]}]}
         }
     }
     set low [expr {[tcl::mathfunc::min {*}$points] - 0.25}]
@@ -792,6 +803,7 @@ foreach net [dict keys $spines] {
         lassign $spine x first last side
         set ys {}
         foreach channel [dict keys $extents] {
+            if {$channel < $first || $channel > $last} continue
             if {[dict exists $extents $channel $net] && ($side eq "both" || [pin_side $net $channel] eq $side)} {
                 lappend ys [dict get $track_y $channel $net]
             }
