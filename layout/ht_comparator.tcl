@@ -112,8 +112,8 @@ set rows [list \
     [list pair_b 0 {MINN MDUM} {} {MINP MDUM}] \
     [list latch_p 0 {MXPP MRXP MONP} {MCKQ MCKP MCKQ} {MXPN MRXN MOPP}] \
     [list latch_n 1 {MXNP MLIP MRSP MONN} {MCKM MCKN MCKM} {MXNN MLIN MRSN MOPN}] \
-    [list logic_p 0 {MNOP1 MNOP2 MD1P MD2P MRDP} {} {MTIP0 MTIP1 MTIP2 MTIP3 MTIP4}] \
-    [list logic_n 1 {MNON1 MNON2 MD1N MD2N MRDN} {} {MTIN0 MTIN1 MTIN2 MTIN3 MTIN4}] \
+    [list logic_p 0 {MNOP1 MNOP2} {} {MD1P MD2P MRDP MTIP0 MTIP1 MTIP2 MTIP3 MTIP4}] \
+    [list logic_n 1 {MNON1 MNON2} {} {MD1N MD2N MRDN MTIN0 MTIN1 MTIN2 MTIN3 MTIN4}] \
 ]
 
 # Each trim capacitor row takes its plates straight from the switch row that it faces,
@@ -128,6 +128,7 @@ set ports {inp inn clk_comp trim4 trim3 trim2 trim1 trim0 outp outn ready vdd vs
 set mirrored {dip din xp xn sp sn inp inn outp outn tn0 tp0 tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4}
 set centred {tail clkb clk_comp vdd vss}
 set single {clkb}
+set local {rd1 rd2 ready}
 
 # routing pitches (um)
 set track_pitch 0.7
@@ -518,7 +519,9 @@ foreach net [dict keys $segments] {
         if {[dict exists $reach $channel]} {set clear [expr {max($clear, [dict get $reach $channel] + 0.5)}]}
     }
     set side [expr {$middle < 0 ? -1 : 1}]
-    if {abs($middle) < $clear} {
+    if {$net in $local} {
+        set x [spine_place $middle $first $last]
+    } elseif {abs($middle) < $clear} {
         set x [spine_place [expr {$side * $clear}] $first $last 0 1]
     } else {
         set x [spine_place $middle $first $last]
