@@ -127,8 +127,17 @@ set ports {inp inn clk_comp trim4 trim3 trim2 trim1 trim0 outp outn ready vdd vs
 # nets drawn as mirror images of each other, and nets drawn symmetric about the centre line
 set mirrored {dip din xp xn sp sn inp inn outp outn tn0 tp0 tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4}
 set centred {tail clkb clk_comp vdd vss}
+
+# clkb swings every decision, so it takes one spine where the other centred nets take two
 set single {clkb}
+
+# The ready chain switches only after the decision. Its stage nets therefore take spines
+# beside their own devices, even across outp and outn, and tracks next to the rows.
 set local {rd1 rd2 ready}
+
+# rdyb leaves its outer spine at this sub-channel and drops to the ready chain on a spine
+# beside the NOR, so that its logic-row tracks stay short.
+set handover {rdyb 19}
 
 # routing pitches (um)
 set track_pitch 0.7
@@ -355,8 +364,9 @@ foreach data $rowdata {
 
 # Spines on metal 4 join a net's tracks across sub-channels. A mirror pair gets mirrored
 # spines, each on its own side of the centre line, and a centred net gets one on each
-# side. The other nets keep their spines out beyond the tracks of these, so that every
-# spine beside a latch-side net has its mirror image beside the other side.
+# side, or one on the right if it is single. The other nets keep their spines out beyond
+# the tracks of these, so that every spine beside a latch-side net has its mirror image
+# beside the other side.
 proc net_span {net} {
     global segments
     set channels {}
@@ -453,28 +463,58 @@ foreach net $centred {
     if {![dict exists $segments $net]} continue
     lassign [net_span $net] count first last
     if {$count < 2} continue
+    if {$net in $single} continue
     set x [spine_place [expr {$spine_pitch / 2.0}] $first $last 1]
-    if {$net in $single} {
-        set both {}
-        foreach segment [dict get $segments $net] {
-            if {[pin_side $net [lindex $segment 0]] eq "both"} {lappend both [lindex $segment 0]}
-        }
-        set both [lsort -integer $both]
-        dict set spines $net [list [list $x $first $last both] [list [expr {-$x}] [lindex $both 0] [lindex $both end] both]]
-    } else {
-        dict set spines $net [list [list $x $first $last both] [list [expr {-$x}] $first $last both]]
-    }
+    dict set spines $net [list [list $x $first $last both] [list [expr {-$x}] $first $last both]]
+}
+
+# single spines, two free slots beyond the latch-side spines
+set edge 0.0
+foreach net [dict keys $spines] {
+    foreach spine [dict get $spines $net] {set edge [expr {max($edge, abs([lindex $spine 0]))}]}
+}
+foreach net $single {
+    if {![dict exists $segments $net]} continue
+    lassign [net_span $net] count first last
+    if {$count < 2} continue
+    set x [spine_place [expr {$edge + 3 * $spine_pitch}] $first $last 0 1]
+    dict set spines $net [list [list $x $first $last both]]
 }
 
 # extent of a net's track in a sub-channel, reaching the spines on its side
 proc track_extent {net channel points} {
-    global spines single
+    global spines single centred mirrored segments
     set side [pin_side $net $channel]
     if {[dict exists $spines $net]} {
         foreach spine [dict get $spines $net] {
-            if {[lindex $spine 3] eq "both" || [lindex $spine 3] eq $side} {lappend points [lindex $spine 0]}
-            if {$net in $single} {lappend points [expr {-[lindex $spine 0]}]}
+            lassign $spine x first last
+            if {$channel < $first || $channel > $last} continue
+            if {[lindex $spine 3] eq "both" || [lindex $spine 3] eq $side} {lappend points $x}
         }
+    }
+
+    # Where a one-spine net is the only centred net, the mirror pairs' shared track lies
+    # next to it. Draw it then 1 um past the pairs' tracks on both sides, so that it
+    # loads the two sides alike.
+    if {$net in $single} {
+        set alone 1
+        foreach other $centred {
+            if {$other eq $net || ![dict exists $segments $other]} continue
+            foreach segment [dict get $segments $other] {
+                if {[lindex $segment 0] == $channel} {set alone 0}
+            }
+        }
+        set far 0.0
+        foreach other $mirrored {
+            if {!$alone || ![dict exists $segments $other]} continue
+            set xs {}
+            foreach segment [dict get $segments $other] {
+                if {[lindex $segment 0] == $channel} {lappend xs [lindex $segment 1]}
+            }
+            if {[llength $xs] == 0} continue
+            foreach end [track_extent $other $channel $xs] {set far [expr {max($far, abs($end) + 1.0)}]}
+        }
+        lappend points -$far $far
     }
     set low [expr {[tcl::mathfunc::min {*}$points] - 0.25}]
     return [list $low [expr {max([tcl::mathfunc::max {*}$points] + 0.25, $low + 1.0)}]]
@@ -496,6 +536,7 @@ foreach net [concat $mirrored $centred] {
     if {!($net in {vdd vss})} {lappend sensitive $net}
 }
 set reach {}
+set taken {}
 foreach net $sensitive {
     if {![dict exists $segments $net]} continue
     set xs [net_points $net]
@@ -503,10 +544,12 @@ foreach net $sensitive {
         lassign [track_extent $net $channel [dict get $xs $channel]] low high
         set far [expr {max(abs($low), abs($high))}]
         if {![dict exists $reach $channel] || [dict get $reach $channel] < $far} {dict set reach $channel $far}
+        dict lappend taken $channel [list $low $high]
     }
 }
 set core 0.0
 foreach net [dict keys $spines] {
+    if {$net in $single} continue
     foreach spine [dict get $spines $net] {set core [expr {max($core, abs([lindex $spine 0]))}]}
 }
 set core [expr {$core + 2 * $spine_pitch}]
@@ -514,6 +557,31 @@ foreach net [dict keys $segments] {
     if {$net in $mirrored || $net in $centred} continue
     lassign [net_span $net] count first last middle
     if {$count < 2} continue
+
+    # lower spine of a handed-over net, clear of the sensitive tracks below the hand-over
+    set lower {}
+    if {[dict exists $handover $net]} {
+        set split [dict get $handover $net]
+        set xs {}
+        foreach segment [dict get $segments $net] {
+            if {[lindex $segment 0] > $split} {lappend xs [lindex $segment 1]}
+        }
+        set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        for {set step 0} {$step < 400} {incr step} {
+            set x [grid [expr {$centre + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * 0.1}]]
+            set clean [spine_free $x [expr {$split + 1}] $last]
+            for {set channel [expr {$split + 1}]} {$channel <= $last} {incr channel} {
+                if {![dict exists $taken $channel]} continue
+                foreach span [dict get $taken $channel] {
+                    if {$x > [lindex $span 0] - 0.2 && $x < [lindex $span 1] + 0.2} {set clean 0}
+                }
+            }
+            if {$clean} break
+        }
+        if {!$clean} {error "no room for the lower spine of $net"}
+        set lower [list $x $split $last both]
+        set last $split
+    }
     set clear $core
     for {set channel $first} {$channel <= $last} {incr channel} {
         if {[dict exists $reach $channel]} {set clear [expr {max($clear, [dict get $reach $channel] + 0.5)}]}
@@ -528,6 +596,7 @@ foreach net [dict keys $segments] {
         if {abs($x) < $clear} {set x [spine_place [expr {$side * $clear}] $first $last 0 1]}
     }
     dict set spines $net [list [list $x $first $last both]]
+    if {[llength $lower]} {dict lappend spines $net $lower}
 }
 puts "ht_comparator: [dict size $spines] nets on spines, [expr {[dict size $crossovers] / 2}] crossovers"
 
@@ -589,22 +658,35 @@ foreach channel [lsort -integer [dict keys $extents]] {
     foreach net [dict keys $nets] {
         if {!($net in $done)} {lappend rest [list $net {*}[dict get $nets $net]]}
     }
-    set packed {}
+
+    # fill from the row outwards, local nets first, each in the first line with room
+    set ahead {}
+    set behind {}
     foreach item [lsort -real -index 1 $rest] {
+        if {[lindex $item 0] in $local} {lappend ahead $item} else {lappend behind $item}
+    }
+    set packed {}
+    foreach item [concat $ahead $behind] {
         lassign $item net low high
         set placed 0
-        for {set k 0} {$k < [llength $packed]} {incr k} {
-            if {[lindex $packed $k 0] + 0.6 < $low} {
-                lset packed $k 0 $high
-                lset packed $k [concat [lindex $packed $k] $net]
+        for {set k 0} {$k < [llength $packed] && !$placed} {incr k} {
+            set room 1
+            foreach held [lindex $packed $k] {
+                if {[lindex $held 2] + 0.6 >= $low && $high + 0.6 >= [lindex $held 1]} {set room 0}
+            }
+            if {$room} {
+                lset packed $k [concat [lindex $packed $k] [list $item]]
                 set placed 1
-                break
             }
         }
-        if {!$placed} {lappend packed [list $high $net]}
+        if {!$placed} {lappend packed [list $item]}
     }
     set others {}
-    foreach line $packed {lappend others [lrange $line 1 end]}
+    foreach line $packed {
+        set names {}
+        foreach held $line {lappend names [lindex $held 0]}
+        lappend others $names
+    }
     set lines {}
     foreach group [list $symmetric [concat $outer $inner] $others] {
         if {[llength $group] == 0} continue
