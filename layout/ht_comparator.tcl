@@ -463,14 +463,16 @@ foreach net $centred {
     if {![dict exists $segments $net]} continue
     lassign [net_span $net] count first last
     if {$count < 2} continue
-    if {$net in $single} continue
     set x [spine_place [expr {$spine_pitch / 2.0}] $first $last 1]
     dict set spines $net [list [list $x $first $last both] [list [expr {-$x}] $first $last both]]
 }
 
-# single spines, two free slots beyond the latch-side spines
+# Move each single net's spine out to two free slots beyond the latch-side spines. It
+# takes its pair's slots first, so that the other centred spines, and the trim bank
+# tracks that run beside them, keep their places.
 set edge 0.0
 foreach net [dict keys $spines] {
+    if {$net in $single} continue
     foreach spine [dict get $spines $net] {set edge [expr {max($edge, abs([lindex $spine 0]))}]}
 }
 foreach net $single {
