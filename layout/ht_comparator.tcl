@@ -14,9 +14,9 @@ set devices [subst {
     MCKN   nfet     0.5        0.15       2   1      clkb      clk_comp  ck1     vss
     MCKM   nfet     0.5        0.15       2   2      ck1       rdyb      vss     vss
     MTAIL  pfet     0.5        1          2   1      tail      clkb      vdd     vdd
-    MINP   pfet_lvt 2.25       0.8        4   2      dip       inp       tail    vdd
-    MINN   pfet_lvt 2.25       0.8        4   2      din       inn       tail    vdd
-    MDUM   pfet_lvt 2.25       0.8        1   4      vdd       vdd       vdd     vdd
+    MINP   pfet_lvt 2          0.9        4   2      dip       inp       tail    vdd
+    MINN   pfet_lvt 2          0.9        4   2      din       inn       tail    vdd
+    MDUM   pfet_lvt 2          0.9        1   4      vdd       vdd       vdd     vdd
     MRSP   nfet     1          0.15       1   1      dip       clkb      vss     vss
     MRSN   nfet     1          0.15       1   1      din       clkb      vss     vss
     MCDP   pfet_hvt 6          1.2        1   1      vdd       dip       vdd     vdd

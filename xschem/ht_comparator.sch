@@ -65,10 +65,10 @@ C {lab_pin.sym} -60 -330 0 0 {name=l7 lab=clkb}
 C {lab_pin.sym} 120 -270 2 0 {name=l168 lab=tail}
 C {lab_pin.sym} 20 -360 2 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 20 -330 2 0 {name=l9 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=MINP L=0.8 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -220 0 1 {name=MINN L=0.8 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {low Vt for the 0.6 V common mode; W/L 22.5 holds the pair near weak inversion; the n-well on vdd leaves the
-channel depleted in reset, so WL 14.4 um2 (2.9 mV per device) loads the input no more than 8 um2 did on tail} -420 -300 0 0 0.18 0.18 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=MINP L=0.9 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -220 0 1 {name=MINN L=0.9 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low Vt for the 0.6 V common mode; the n-well on vdd leaves the channel depleted in reset, so WL 14.4 um2
+(2.9 mV per device) adds little input capacitance; W 16 um keeps the gate overlap of the 8 um2 pair} -420 -300 0 0 0.18 0.18 {layer=4}
 N -120 -220 -180 -220 {lab=inp}
 N 160 -220 220 -220 {lab=inn}
 C {lab_pin.sym} -180 -220 0 0 {name=l10 lab=inp}
