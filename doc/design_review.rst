@@ -155,16 +155,19 @@ reading of the next work found two more cases (G1, G3).
        machine finishes in CI's 120 minutes. The trim bench spent a third of
        its decisions on a per-seed trim span that no row needs.
      - high
-     - Every whole-converter deck sets ``.options klu bypass=1`` at reltol
-       1e-5. The adc bench at tt_1v80_27 gave the same 32 codes (worst error
+     - Every whole-converter deck sets ``.options klu bypass=1``. At reltol
+       1e-5 the adc bench at tt_1v80_27 gave the same 32 codes (worst error
        0) and 35.38 uW in 2,548 CPU seconds, and the two conversions of code
        513 came out 513 and 513 in 169 CPU seconds against 270. The trim
        span is measured once per corner, without mismatch, in the trim_steps
        bench. The trim decks keep the sparse solver, because KLU and bypass
        moved single trip points there by up to 0.4 mV. The extracted
-       comparator then made every converter run about 1.7 times dearer, so
-       CI still took 462 CPU minutes, over the plan's 300 (row ci_cpu in
-       ``signoff/pending``).
+       comparator made every converter run about 1.7 times dearer, so the
+       converter decks now run at reltol 2e-5 with trtol 20, which gave 513
+       and 513 again, one after another, and the adc bench converts its 32
+       codes in one deck. The clean-clone CI run of commit 5013171 printed
+       248.5 CPU minutes in 42 minutes on 8 cores, within the bound of 300
+       but over the aim of 240 (item ci_cpu in ``signoff/pending``).
      - ``make tolerance-case``; the CPU table in the README, which .ci/run
        prints from every bench's ``cpu_s`` with its total.
    * - F2, G3. The offset sigma was 6.8 to 7.1 mV and the trim step 0.86 mV
@@ -176,12 +179,13 @@ reading of the next work found two more cases (G1, G3).
        the tail limits the current. The drawn comparator showed that an idle
        trim unit with a floating plate lost most of its weight to the plate's
        own wiring, so idle plates are now driven to vss and the unit was
-       sized on the extraction. There trim_offset is met at every corner over
-       20 seeds and every step is at most 1.31 mV, but the step still spreads
-       1.5 times from ss_1v71_m40 to ff_1v89_85, so the reach at
-       ss_1v71_m40 is 12.7 mV against 14 mV. The offset sigma is about 5 mV,
-       because a larger pair would load the DAC top plates beyond the gain
-       rule.
+       sized on the extraction. In the CI run of commit 5013171 trim_offset
+       is met at every corner over 20 seeds (1.23 mV at most) and every step
+       is at most 1.29 mV, but the step still spreads 1.5 times from
+       ss_1v71_m40 to ff_1v89_85, so the reach at ss_1v71_m40 is 12.6 mV
+       against 14 mV. The offset sigma is 4.86 to 4.98 mV, because a larger
+       pair would load the DAC top plates beyond the gain rule. Each row has
+       its attempts in its design note.
      - rows trim_offset and trim_step (met), trim_reach and offset_sigma
        (unmet, in ``signoff/pending``), all on the extracted comparator.
    * - F3. 2.09 V to 2.14 V across one pair of a switch device.

@@ -42,13 +42,13 @@ Every analog block is an xschem schematic, and the conversion logic is synthesiz
 | rst_n | input | active low, stops the loop, opens the switches and clears data and eoc |
 | trim[4:0] | input | static comparator trim code, 16 at mid-range; the offset, V(vinp) - V(vinn) at the 511/512 transition, rises with the code |
 | data[9:0] | output | offset binary code, held until the next conversion's code is loaded |
-| eoc | output | rises when data[9:0] holds a new code, at least 12 ns after data settles (21.5 ns at ff_1v89_85, adc bench in the CI run, extracted comparator), falls at the next sampling edge |
+| eoc | output | rises when data[9:0] holds a new code, 15.9 ns or more after data settles (at ff_1v89_85, adc bench in the CI run, extracted comparator), falls at the next sampling edge |
 
 The ideal code is floor(1024 (V(vinp) - V(vinn) + 1.2 V) / 2.4 V), clipped to 0 and 1023, so 1 LSB is 2.344 mV. Every DC figure below is held against this ideal code, so gain and offset errors count.
 
 ## Operation
 
-While track is high, both switches follow the inputs and the SAR state is held in reset. The clk falling edge drops track, and the loop clock then raises clk_comp for the first decision, which compares the sampled inputs with no DAC step. Each ready pulse of the comparator clocks the SAR registers, which lower the higher side and raise the lower side of the DAC by the same step, so the comparator stays at the input common mode. The tenth decision sets the internal done flag and loads data[9:0]. The next comparator cycle is the valid cycle: its ready raises eoc and track, and tracking starts. With the extracted comparator a conversion takes about 310 ns at tt_1v80_27 and 440 ns at ss_1v71_m40, which leaves about 690 ns and 560 ns of tracking at 1 MS/s (metastable bench in the CI run).
+While track is high, both switches follow the inputs and the SAR state is held in reset. The clk falling edge drops track, and the loop clock then raises clk_comp for the first decision, which compares the sampled inputs with no DAC step. Each ready pulse of the comparator clocks the SAR registers, which lower the higher side and raise the lower side of the DAC by the same step, so the comparator stays at the input common mode. The tenth decision sets the internal done flag and loads data[9:0]. The next comparator cycle is the valid cycle: its ready raises eoc and track, and tracking starts. With the extracted comparator a conversion takes about 235 ns at tt_1v80_27 and 345 ns at ss_1v71_m40, which leaves about 765 ns and 655 ns of tracking at 1 MS/s (metastable bench in the CI run).
 
 A clk falling edge that arrives while track is low is ignored. The conversion in progress finishes and the next falling edge samples, so eoc skips one period and no code is corrupted.
 
@@ -60,44 +60,44 @@ The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the commo
 
 ## Results
 
-The figures below come from `signoff run` as .ci/run ran it on a clean clone of commit 7370043 on 2026-12-25. Every converter and comparator bench there simulates the comparator's extraction (capacitance only, marked ext), with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. That run ended SIGNOFF FAIL for one reason outside the pending list: the metastable bench overran its 45-minute time-out at all three corners while every other bench ran beside it. The time-out is now 120 minutes, and the metastable rows below come from `signoff sim` of the three corners side by side on commit 40e4005, which differs from the CI run's commit only in its time-outs and a design note. Inside the converter the LSB trip point lay 106, 56 and 144 µV below the comparator deck's at tt_1v80_27, ss_1v71_m40 and ff_1v89_85, and the LSB decision took 15.4, 23.9 and 11.7 ns against a median of 13.9, 19.5 and 10.6 ns for the other nine. The two DAC sigma rows are from the same CI run (dac_caps, 20 seeds).
+The figures below come from `signoff run` as .ci/run ran it on a clean clone of commit 5013171 on 2026-12-25. Every converter and comparator bench there simulates the comparator's extraction (capacitance only, marked ext), with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. The run ended SIGNOFF OPEN for hydrotrim, with every failed row in signoff/pending, and SIGNOFF PASS for the comparator's own configuration. Inside the converter the LSB trip point lay 94, 58 and 144 µV below the comparator deck's at tt_1v80_27, ss_1v71_m40 and ff_1v89_85, and the LSB decision took 11.5, 18.1 and 8.6 ns against a median of 9.9, 14.3 and 7.5 ns for the other nine.
 
 | Row | Limit | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | Bench | Status |
 |---|---|---|---|---|---|---|
 | DC error, 32 inputs, typical (ext) | at most 1 LSB | 1 | | | adc | met |
-| DC error, 32 inputs, every corner (ext) | at most 2 LSB | 1 | 1 | 2 | adc | met |
-| Power, vdd and vref (ext) | at most 100 µW | 46.2 (28.5 + 17.6) | 45.0 | 54.0 | adc | met |
+| DC error, 32 inputs, every corner (ext) | at most 2 LSB | 1 | 0 | 1 | adc | met |
+| Power, vdd and vref (ext) | at most 100 µW | 43.4 (25.5 + 17.9) | 42.9 | 54.8 | adc | met |
 | Comparator cycles per conversion (ext) | exactly 11 | 11 | 11 | 11 | adc | met |
-| data settled before eoc rises (ext) | at least 2 ns | 28.9 | 41.7 | 21.5 | adc | met |
-| LSB decision input from the trip point (ext) | at most 20 µV | 12.6 | 12.4 | 12.6 | metastable | met |
+| data settled before eoc rises (ext) | at least 2 ns | 21.9 | 32.5 | 15.9 | adc | met |
+| LSB decision input from the trip point (ext) | at most 20 µV | 12.5 | 10.2 | 12.6 | metastable | met |
 | That decision resolves (ext) | 1 | 1 | 1 | 1 | metastable | met |
-| Track phase after it (ext) | at least 150 ns | 693 | 557 | 770 | metastable | met |
+| Track phase after it (ext) | at least 150 ns | 767 | 655 | 829 | metastable | met |
 | Bad conversions after start-up (ext) | 0 | 0 | 0 | 0 | startup | met |
 | Tracking before the first clk rise (ext) | 0 ns | 0 | 0 | 0 | startup | met |
 | Error after one short clock period (ext) | at most 2 LSB | 1 | | | shortclock | met |
-| Offset after trim, worst of 20 seeds (ext) | at most 1.5 mV | 0.89 | 0.77 | 1.27 | trim | met |
-| Offset before trim, sigma of 20 seeds (ext) | at most 3.5 mV | 4.89 | 4.92 | 4.99 | trim | unmet |
-| Offset drift of a 27 C trim at -40 C (ext) | reported | -1.17 to 1.58 | -1.27 to 1.64 | -1.23 to 1.61 | trim | stretch |
-| Offset drift of a 27 C trim at 85 C (ext) | reported | -1.20 to 1.08 | -1.14 to 0.92 | -1.14 to 1.30 | trim | stretch |
-| Largest single trim step, no mismatch (ext) | at most 1.35 mV | 1.07 | 0.86 | 1.31 | trim_steps | met |
-| Trim reach from code 16, smaller side (ext) | at least 14 mV | 15.83 | 12.73 | 19.28 | trim_steps | unmet at ss_1v71_m40 |
+| Offset after trim, worst of 20 seeds (ext) | at most 1.5 mV | 0.92 | 0.83 | 1.23 | trim | met |
+| Offset before trim, sigma of 20 seeds (ext) | at most 3.5 mV | 4.86 | 4.93 | 4.98 | trim | unmet |
+| Offset drift of a 27 C trim at -40 C (ext) | reported | -1.14 to 1.52 | -1.17 to 1.58 | -1.05 to 1.58 | trim | stretch |
+| Offset drift of a 27 C trim at 85 C (ext) | reported | -1.33 to 0.86 | -1.17 to 0.77 | -1.61 to 0.83 | trim | stretch |
+| Largest single trim step, no mismatch (ext) | at most 1.35 mV | 1.06 | 0.86 | 1.29 | trim_steps | met |
+| Trim reach from code 16, smaller side (ext) | at least 14 mV | 15.72 | 12.61 | 19.14 | trim_steps | unmet at ss_1v71_m40 |
 | Offset change over 0.55 V to 0.65 V common mode (ext) | at most 1 mV | 0.008 | 0.008 | 0.016 | trim_steps | met |
-| Comparator power, 11 decisions per µs (ext) | at most 15 µW | 18.1 | 13.1 | 24.1 | cmp_timing | unmet at tt_1v80_27 and ff_1v89_85 |
-| ready after outp or outn (ext) | at least 1 ns at ss_1v71_m40 | | 6.23 | | cmp_timing | met |
-| Comparator noise, estimate from .noise (ext) | at most 500 µV rms | 98 | 69 | 124 | noise | met (stretch) |
-| Offset at trim code 16, no mismatch (ext) | within ±1.5 mV | 0.76 | 0.62 | 0.93 | cmp_trip (signoff/ht_comparator.toml) | met |
-| Switch settling, 1.2 V step, 150 ns | at most 0.25 LSB | 0.002 | 0.002 | 0.002 | switch_settle | met |
+| Comparator power, 11 decisions per µs (ext) | at most 15 µW | 12.09 | 10.88 | 14.37 | cmp_timing | met |
+| ready after outp or outn (ext) | at least 1 ns at ss_1v71_m40 | | 1.55 | | cmp_timing | met |
+| Comparator noise, estimate from .noise (ext) | at most 500 µV rms | 100 | 70 | 127 | noise | met (stretch) |
+| Offset at trim code 16, no mismatch (ext) | within ±1.5 mV | 0.71 | 0.60 | 0.88 | cmp_trip (signoff/ht_comparator.toml) | met |
+| Switch settling, 1.2 V step, 150 ns | at most 0.25 LSB | 0.002 | 0.003 | 0.002 | switch_settle | met |
 | Largest pair voltage of a switch device | at most 1.95 V | 1.82 | 1.74 | 1.91 | switch_settle | met |
-| Hold droop over 1 µs | at most 586 µV | 124 | 106 | 68 | switch_settle | met |
-| p-well forward bias | at most 0.25 V | 0.092 | 0.079 | 0.078 | switch_settle | met |
-| DAC MSB step against vref 256/512 (ext comparator on the plates) | within ±0.1 % | -0.078 | -0.063 | -0.126 | dac_settle | unmet at ff_1v89_85 |
-| DAC reference energy per conversion | at most 20 pJ | 19.97 | | | dac_settle | met |
-| Relative sigma of the 1-unit bit half | at most 0.26 % | 0.171 % | | | dac_caps, 20 seeds | met |
-| Relative sigma of the 256-unit bit half | at most 0.016 % | 0.0119 % | | | dac_caps, 20 seeds | met |
+| Hold droop over 1 µs | at most 586 µV | 103 | 92 | 58 | switch_settle | met |
+| p-well forward bias | at most 0.25 V | 0.043 | 0.045 | 0.038 | switch_settle | met |
+| DAC MSB step against vref 256/512 (ext comparator on the plates) | within ±0.1 % | -0.059 | -0.028 | -0.095 | dac_settle | met |
+| DAC reference energy per conversion | at most 20 pJ | 19.45 | | | dac_settle | met |
+| Relative sigma of the 1-unit bit half | at most 0.26 % | 0.100 % | | | dac_caps, 20 seeds | met |
+| Relative sigma of the 256-unit bit half | at most 0.016 % | 0.0084 % | | | dac_caps, 20 seeds | met |
 | Model rows (agreement, SNDR, DNL, missing codes) | | | | | | not built |
 | Logic bench, reset test and flow | | | | | | not built |
 
-The comparator layout passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/ht_comparator.toml, SIGNOFF PASS in the same CI run). It is 57.5 µm by 151.0 µm, and its extraction holds about 739 fF of wiring. On the extraction the trip point at trim code 16 without mismatch is +0.76 mV at tt_1v80_27, +0.62 mV at ss_1v71_m40 and +0.93 mV at ff_1v89_85, and each trim code adds 0.84 to 0.86 mV at ss_1v71_m40, 1.04 to 1.07 mV at tt_1v80_27 and 1.27 to 1.31 mV at ff_1v89_85. The step spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (design note on the trim weight on the extracted comparator). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (design note on the comparator offset). The extracted comparator's input capacitance in reset is about 30 fF on each side, which makes the DAC about 0.08 % to 0.13 % short of its ideal gain (row dac_gain). Together with the +0.76 mV trip point, that is why the adc bench reads some of the lower inputs one code low and some of the top ones one code high, and the two lowest inputs two codes low at ff_1v89_85. Its power on the extraction is about twice the schematic's (9.2 µW at tt_1v80_27), because the wiring on dip and din keeps the tail current flowing for the whole evaluation phase. A decision at 1 mV of overdrive takes 11.3 ns at tt_1v80_27, 17.5 ns at ss_1v71_m40 and 8.5 ns at ff_1v89_85 from the clk_comp edge. An earlier run of `make dac-sigma` (schematic, 20 seeds) printed these relative sigmas for the bit halves in percent, against the kit's matching law for the unit's area. They are for the former 2.6 µm half unit, for which the CI run gave the same 0.171 % and 0.0119 % for bits 0 and 8:
+The comparator layout passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/ht_comparator.toml, SIGNOFF PASS in the same CI run). It is 57.5 µm by 150.2 µm, and its extraction holds about 734 fF of wiring. On the extraction the trip point at trim code 16 without mismatch is +0.71 mV at tt_1v80_27, +0.60 mV at ss_1v71_m40 and +0.88 mV at ff_1v89_85, and the largest trim step is 0.86 mV at ss_1v71_m40, 1.06 mV at tt_1v80_27 and 1.29 mV at ff_1v89_85. The step spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (design notes on the trim weight on the extracted comparator and on the trim reach at the slow corner). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (design note on the comparator offset). The extracted comparator's input capacitance in reset is about 30 fF on each side at tt_1v80_27 and ff_1v89_85 and 36 fF at ss_1v71_m40, which makes the DAC 0.03 % to 0.10 % short of its ideal gain (row dac_gain). Together with the +0.71 mV trip point, that is why the adc bench reads some of the lower inputs one code low at tt_1v80_27 and ff_1v89_85. The tail stops once the latch has decided, and clkb and the ready chain are drawn short, so the comparator draws 12.1 µW at tt_1v80_27 against 18.1 µW in its first layout (design note on comparator power). A decision at 1 mV of overdrive takes 10.9 ns at tt_1v80_27, 16.8 ns at ss_1v71_m40 and 8.1 ns at ff_1v89_85 from the clk_comp edge. An earlier run of `make dac-sigma` (schematic, 20 seeds) printed these relative sigmas for the bit halves in percent, against the kit's matching law for the unit's area. They are for the former 2.6 µm half unit, for which an earlier CI run (commit 7370043) gave the same 0.171 % and 0.0119 % for bits 0 and 8. The 2.98 µm half unit gives 0.100 % and 0.0084 % (dac_caps in the CI run above):
 
 | Bit | Units | Sigma (%) | Area law (%) |
 |---|---|---|---|
@@ -111,27 +111,25 @@ The comparator layout passes DRC in the kit's KLayout deck and Magic's full rule
 | 1 | 2 | 0.1183 | 0.1209 |
 | 0 | 1 | 0.1484 | 0.1709 |
 
-The DAC was changed after that CI run, so its four rows in the table above are out of date. dac_settle now samples the plates through the converter's own switches instead of a 2 µm stand-in, the half unit is 2.98 µm, and bits 8 to 4 join their moved halves at reset. `signoff sim` of commit 7401836 (schematic DAC and switches, extracted comparator) gives a gain error of -0.060 %, -0.029 % and -0.095 % at tt_1v80_27, ss_1v71_m40 and ff_1v89_85, 19.45 pJ of reference energy at tt_1v80_27, and relative sigmas of 0.100 % and 0.0084 % for the 1-unit and 256-unit halves (dac_caps, 20 seeds). The whole-converter benches have not been run on this DAC (design note on the DAC gain against the top-plate parasitic).
-
 `make shortclock-sweep` put the early clk falling edge 10, 65, 120, 175 and 230 ns after a sampling edge at ss_1v71_m40, where a conversion takes about 290 ns. Each time the edge was ignored, eoc skipped one period, the two conversions after it read 319 and 831 for inputs of -0.45 V and +0.75 V (ideal 320 and 832, both inputs on a code boundary), and the track phase before the next sampling edges was 711 ns. That run was made on commit fe6907e, before the comparator's resizing and drawing and before the switch's new release circuit, with 266 to 313 CPU seconds per place.
 
 Every row that is not met stands in signoff/pending with its figure and reason, and `make check` prints that list.
 
 ## CPU time
 
-Most transistors of the whole-converter transient are in the logic's kit cells. The transient runs at reltol 1e-5 with a 2 ns step cap, KLU and bypass (design note on transient tolerance). Bypass and KLU halved the adc bench's CPU time on the schematic comparator (2,548 CPU seconds at tt_1v80_27 against about 5,500, the same 32 codes), but the extracted comparator then made every converter run about 1.7 times dearer again: `make tolerance-case` took 327 CPU seconds on the extraction against 189 on the comparator's schematic. The clean-clone CI run of commit 7370043 printed these CPU times (`cpu_s` of each command bench, one ngspice thread per run, every bench running at once on 8 cores):
+Most transistors of the whole-converter transient are in the logic's kit cells. Every whole-converter deck runs at reltol 2e-5 with trtol 20, a 2 ns step cap, KLU and bypass, and a bench's decks run one after another (design notes on transient tolerance and on CI CPU time). The adc bench converts its 32 codes in one deck after one settling conversion. The clean-clone CI run of commit 5013171 printed these CPU times (`cpu_s` of each command bench, one ngspice thread per run, up to eight benches at once on 8 cores):
 
 | Bench | Runs per corner | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | CPU min |
 |---|---|---|---|---|---|
-| adc | 4 parallel decks of 9.8 µs | 98.0 | 103.7 | 92.8 | 294.5 |
-| metastable | trip deck, then up to 10 runs of 1.82 µs (8, 6 and 8 runs) | 18.5 | 14.7 | 17.7 | 50.9, from the `signoff sim` run of 40e4005; the CI run overran its time-out |
-| startup | 5.8 µs | 9.1 | 9.8 | 8.2 | 27.1 |
-| shortclock | 3.8 µs, tt_1v80_27 only | 6.1 | | | 6.1 |
-| trim | 20 seeds of 40 to 53 comparator decisions | 16.6 | 19.5 | 17.5 | 53.6 |
-| trim_steps | about 280 comparator decisions | 4.1 | 4.2 | 4.3 | 12.6 |
-| plain decks (cmp_timing, noise, dac_caps, dac_settle, switch_settle, cmp_trip) | | | | | not printed, about a minute each |
+| adc | one deck, a settling conversion and 32 codes | 34.8 | 35.0 | 31.4 | 101.2 |
+| metastable | trip deck, then up to 10 runs of 1.82 µs (8, 6 and 8 runs) | 13.7 | 10.9 | 13.2 | 37.8 |
+| startup | 5.8 µs | 4.5 | 4.9 | 4.1 | 13.5 |
+| shortclock | 3.8 µs, tt_1v80_27 only | 3.1 | | | 3.1 |
+| trim | 20 seeds of the trim search, offset and drift | 18.7 | 23.2 | 23.2 | 65.1 |
+| trim_steps | about 280 comparator decisions | 5.8 | 5.7 | 5.8 | 17.3 |
+| plain decks (cmp_timing, noise, dac_caps, dac_settle, switch_settle, cmp_trip) and the faults | | | | | not printed |
 
-.ci/run printed a total of 462.1 CPU minutes for every process it started, and it ran for 66 minutes on 8 cores. That is over the plan's bound of 300 CPU minutes, and a 2-core machine would not finish it within CI's 120 minutes. The row ci_cpu in signoff/pending says so. The metastable bench alone took more than 45 minutes of wall time per corner beside the adc decks, since each of its runs then took about 5 minutes.
+.ci/run printed a total of 248.5 CPU minutes for every process that it started, and it ran for 42 minutes on 8 cores. That is within the plan's bound of 300 CPU minutes, but 8.5 over its aim of 240, and a 2-core machine would need at least 124 minutes, over CI's 120. The model_fft bench and the logic bench and flow, for which the plan keeps 40 CPU minutes, are not built yet. The item ci_cpu in signoff/pending says so. The two trim benches took more than in the previous CI run (53.6 and 12.6 CPU minutes). They changed only through the comparator, whose tail now stops and whose dip and din are cleared inside each decision's 20 ns window, but no run has split out the cause.
 
 ## Using it
 
@@ -148,7 +146,7 @@ You need ngspice, xschem, Yosys with read_slang, Python 3 with numpy and pytest,
 | `make tolerance-case` | converts code 513 twice with the converter's simulator settings |
 | `make shortclock-sweep` | puts an early clk falling edge at five places across a conversion at ss_1v71_m40 |
 | `make clocks CORNER=...` | runs the loop clock and track-clock bench at one corner of benches/crossings.toml |
-| `make crossings` | runs the switch, DAC and clock benches at the five crossings of supply, temperature and passives |
+| `make crossings` | runs the switch, DAC, comparator and clock benches at the five crossings of supply, temperature and passives |
 | `make test` | runs the unit tests |
 | `make check` | runs the unit tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
@@ -165,8 +163,8 @@ Start with `make adc-typ`, then run `make check`, which is also what CI runs (.c
 | tolerance | whole converter | `make tolerance-case` | the simulator settings on a code that looser settings got wrong |
 | cputime | whole converter | `make cputime` | CPU time of two conversions |
 | trim | comparator with the DAC as load | CI, 20 seeds at every corner | the tester's trim search, offset before and after, drift of a 27 C trim |
-| trim_steps | comparator with the DAC as load | CI, every corner | every trim step, the reach and the offset over common mode, without mismatch |
-| cmp_timing | comparator | CI, every corner | power, ready delay, input capacitance |
+| trim_steps | comparator with the DAC as load | CI, every corner, `make crossings` | every trim step, the reach and the offset over common mode, without mismatch |
+| cmp_timing | comparator | CI, every corner, `make crossings` | power, ready delay, input capacitance |
 | noise | comparator | CI, every corner | input-referred noise from .noise |
 | cmp_trip | comparator | CI, signoff/ht_comparator.toml | offset at trim code 16 on the drawn comparator |
 | dac_caps | DAC | CI, 20 seeds | capacitance of every bit half |

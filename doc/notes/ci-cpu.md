@@ -32,3 +32,18 @@ The time-step error bound scales with the product of reltol and trtol. The first
 Every whole-converter deck now sets reltol 2e-5 and trtol 20 (a product of 4e-4, a factor 3.75 inside the first wrong code), and `converter.run_decks` runs its decks one after another. The adc bench converts its 32 codes in one deck after one settling conversion, which saves three resets and three settling conversions a corner.
 
 The adc bench at tt_1v80_27 with the new tolerance, still as four decks side by side on four cores of their own (`signoff sim` at commit 09262df with the option change), gave the same 32 codes as the CI run and 46.26 µW against 46.16 µW, in 2,450 CPU seconds against 5,882. The startup bench at tt_1v80_27 took 184 CPU seconds against 546 in CI, with the same results, and the tolerance bench gave 513 and 513 in 122 CPU seconds.
+
+## Result
+
+The clean-clone CI run of commit 5013171, with these settings, the drawn comparator and both faults, printed 248.5 CPU minutes and took 42 minutes on 8 cores. The benches that print their CPU time gave these totals over the three corners:
+
+| Bench | CPU min | Previous CI run (7370043) |
+|---|---|---|
+| adc | 101.2 | 294.5 |
+| metastable | 37.8 | 50.9 (from a separate run) |
+| startup | 13.5 | 27.1 |
+| shortclock | 3.1 | 6.1 |
+| trim | 65.1 | 53.6 |
+| trim_steps | 17.3 | 12.6 |
+
+That is within the plan's bound of 300 CPU minutes but 8.5 over its aim of 240, so a 2-core machine would need at least 124 minutes against CI's 120. The model_fft bench and the logic bench and flow are still to come, with 40 CPU minutes kept for them in the plan, so the item ci_cpu stays in signoff/pending until the whole CI fits the aim.

@@ -33,6 +33,7 @@ Every figure is the sigma of the offset before trim over the 20 seeds of the tri
 | Pair 16 µm by 0.5 µm | schematic | 5.08 | 5.26 | 4.99 | not run |
 | Pair 16 µm by 0.5 µm (make layout at bf29c32) | extraction | 4.89 | 4.92 | 4.99 | -0.126 % with the 2.6 µm half unit |
 | Pair 16 µm by 0.5 µm, tail stopped at the decision (caac229) | extraction | 5.17 | 5.16 | 5.45 | -0.095 % with the 2.98 µm half unit |
+| Pair 16 µm by 0.5 µm, tail stopped, clkb and ready chain redrawn (CI run of 5013171) | extraction | 4.86 | 4.93 | 4.98 | -0.095 % |
 | Pair 16 µm by 0.9 µm, n-well and dummies on vdd (09aadb4) | extraction | 4.38 | not run | not run | -0.108 % |
 
-An 18 µm by 0.8 µm pair (d19975e) was drawn but not run, because its input capacitance was larger than that of the 16 µm by 0.9 µm pair, which already broke the dac_gain row. The tail stop added devices to the comparator, so every seed draws a different set of threshold shifts from the kit's mismatch model, and the change from 4.89 mV to 5.17 mV at tt_1v80_27 is within the spread of a sigma taken from 20 seeds (about 16 %). The 16 µm by 0.9 µm pair also lowered the trim reach at ss_1v71_m40 to 11.38 mV. The kept design is the fourth row, and offset_sigma stays in signoff/pending with 5.17 mV, 5.16 mV and 5.45 mV. trim_offset is met at every corner with it, with at most 1.02 mV, 0.83 mV and 1.08 mV left after trim.
+An 18 µm by 0.8 µm pair (d19975e) was drawn but not run, because its input capacitance was larger than that of the 16 µm by 0.9 µm pair, which already broke the dac_gain row. The tail stop added devices to the comparator, so every seed draws a different set of threshold shifts from the kit's mismatch model, and the change from 4.89 mV to 5.17 mV at tt_1v80_27 is within the spread of a sigma taken from 20 seeds (about 16 %). The 16 µm by 0.9 µm pair also lowered the trim reach at ss_1v71_m40 to 11.38 mV. The kept design is the fifth row, which moved devices in the extraction again, and offset_sigma stays in signoff/pending with 4.86 mV, 4.93 mV and 4.98 mV. trim_offset is met at every corner with it, with at most 0.92 mV, 0.83 mV and 1.23 mV left after trim.

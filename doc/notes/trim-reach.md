@@ -26,6 +26,7 @@ Every row below is one trim_steps run per corner without mismatch. The largest s
 | Pair near weak inversion, hvt integration capacitors, lvt units | schematic | 14.66 | 1.32 |
 | Driven plates, pfet_01v8 unit 0.84 µm by 0.15 µm (make layout at bf29c32) | extraction | 12.73 | 1.31 |
 | Tail stopped at the decision (caac229) | extraction | 12.56 | 1.29 |
-| As above, input pair 16 µm by 0.9 µm, n-well on vdd (09aadb4) | extraction | 11.38 | not run |
+| Tail stopped, clkb and ready chain redrawn (CI run of 5013171) | extraction | 12.61 | 1.29 |
+| Tail stopped, input pair 16 µm by 0.9 µm, n-well on vdd (09aadb4) | extraction | 11.38 | not run |
 
-Only the second attempt met both rows, and it did so on the schematic. On the extraction the step spreads about 1.5 times from ss_1v71_m40 to ff_1v89_85, while the two rows together allow 1.45 times, so trim_reach stays in signoff/pending with 12.56 mV at ss_1v71_m40. trim_offset, the row that the reach serves, is met at every corner over the 20 seeds.
+Only the second attempt met both rows, and it did so on the schematic. On the extraction the step spreads about 1.5 times from ss_1v71_m40 to ff_1v89_85, while the two rows together allow 1.45 times, so trim_reach stays in signoff/pending with 12.61 mV at ss_1v71_m40. trim_offset, the row that the reach serves, is met at every corner over the 20 seeds.
