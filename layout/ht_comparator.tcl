@@ -501,20 +501,20 @@ proc track_extent {net channel points} {
     if {$net in $single} {
         set alone 1
         foreach other $centred {
-            if {$other eq $net || ![dict exists $segments $other]} continue
-            foreach segment [dict get $segments $other] {
-                if {[lindex $segment 0] == $channel} {set alone 0}
+            if {$other ne $net && [dict exists $segments $other] && [dict exists [net_points $other] $channel]} {
+                set alone 0
             }
         }
         set far 0.0
-        foreach other $mirrored {
-            if {!$alone || ![dict exists $segments $other]} continue
-            set xs {}
-            foreach segment [dict get $segments $other] {
-                if {[lindex $segment 0] == $channel} {lappend xs [lindex $segment 1]}
+        if {$alone} {
+            foreach other $mirrored {
+                if {![dict exists $segments $other]} continue
+                set xs [net_points $other]
+                if {![dict exists $xs $channel]} continue
+                foreach end [track_extent $other $channel [dict get $xs $channel]] {
+                    set far [expr {max($far, abs($end) + 1.0)}]
+                }
             }
-            if {[llength $xs] == 0} continue
-            foreach end [track_extent $other $channel $xs] {set far [expr {max($far, abs($end) + 1.0)}]}
         }
         lappend points -$far $far
     }
