@@ -97,7 +97,7 @@ The figures below come from `signoff run` as .ci/run ran it on a clean clone of 
 | Model rows (agreement, SNDR, DNL, missing codes) | | | | | | not built |
 | Logic bench, reset test and flow | | | | | | not built |
 
-The comparator layout passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/ht_comparator.toml, SIGNOFF PASS in the same CI run). It is 57.5 µm by 150.2 µm, and its extraction holds about 734 fF of wiring. On the extraction the trip point at trim code 16 without mismatch is +0.71 mV at tt_1v80_27, +0.60 mV at ss_1v71_m40 and +0.88 mV at ff_1v89_85, and the largest trim step is 0.86 mV at ss_1v71_m40, 1.06 mV at tt_1v80_27 and 1.29 mV at ff_1v89_85. The step spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (design notes on the trim weight on the extracted comparator and on the trim reach at the slow corner). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (design note on the comparator offset). The extracted comparator's input capacitance in reset is about 30 fF on each side at tt_1v80_27 and ff_1v89_85 and 36 fF at ss_1v71_m40, which makes the DAC 0.03 % to 0.10 % short of its ideal gain (row dac_gain). Together with the +0.71 mV trip point, that is why the adc bench reads some of the lower inputs one code low at tt_1v80_27 and ff_1v89_85. The tail stops once the latch has decided, and clkb and the ready chain are drawn short, so the comparator draws 12.1 µW at tt_1v80_27 against 18.1 µW in its first layout (design note on comparator power). A decision at 1 mV of overdrive takes 10.9 ns at tt_1v80_27, 16.8 ns at ss_1v71_m40 and 8.1 ns at ff_1v89_85 from the clk_comp edge. An earlier run of `make dac-sigma` (schematic, 20 seeds) printed these relative sigmas for the bit halves in percent, against the kit's matching law for the unit's area. They are for the former 2.6 µm half unit, for which an earlier CI run (commit 7370043) gave the same 0.171 % and 0.0119 % for bits 0 and 8. The 2.98 µm half unit gives 0.100 % and 0.0084 % (dac_caps in the CI run above):
+The comparator layout passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/ht_comparator.toml, SIGNOFF PASS in the same CI run). It is 57.5 µm by 150.2 µm, and its extraction holds about 734 fF of wiring. On the extraction the trip point at trim code 16 without mismatch is +0.71 mV at tt_1v80_27, +0.60 mV at ss_1v71_m40 and +0.88 mV at ff_1v89_85, and the largest trim step is 0.86 mV at ss_1v71_m40, 1.06 mV at tt_1v80_27 and 1.29 mV at ff_1v89_85. The step spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (design notes on the trim weight on the extracted comparator and on the trim reach at the slow corner). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (design note on the comparator offset). The extracted comparator's input capacitance in reset is about 30 fF on each side at tt_1v80_27 and ff_1v89_85 and 36 fF at ss_1v71_m40, which makes the DAC 0.03 % to 0.10 % short of its ideal gain (row dac_gain). Together with the +0.71 mV trip point, that is why the adc bench reads some of the lower inputs one code low at tt_1v80_27 and ff_1v89_85. The tail stops once the latch has decided, and clkb and the ready chain are drawn short, so the comparator draws 12.1 µW at tt_1v80_27 against 18.1 µW in its first layout (extraction of bf29c32, design note on comparator power). A decision at 1 mV of overdrive takes 10.9 ns at tt_1v80_27, 16.8 ns at ss_1v71_m40 and 8.1 ns at ff_1v89_85 from the clk_comp edge. An earlier run of `make dac-sigma` (schematic, 20 seeds) printed these relative sigmas for the bit halves in percent, against the kit's matching law for the unit's area. They are for the former 2.6 µm half unit, for which an earlier CI run (commit 7370043) gave the same 0.171 % and 0.0119 % for bits 0 and 8. The 2.98 µm half unit gives 0.100 % and 0.0084 % (dac_caps in the CI run above):
 
 | Bit | Units | Sigma (%) | Area law (%) |
 |---|---|---|---|

@@ -25,7 +25,7 @@ The stop alone brought ff_1v89_85 down to 17.0 µW. The rest came from the layou
 
 clkb carried 37.9 fF of wiring, and rdyb, rd1 and rd2 coupled to the next stage's net by 6.4 fF, 5.5 fF and 2.1 fF, because the chain's spines ran side by side at the edge of the cell. With every wiring capacitor on clkb, rdyb, rd1 and rd2 set to zero the same deck drew 0.54 pC (11.3 µW). Sizing alone did not reach the row: a latch input pair twice as wide saved 2 %, trim units half as wide 4.6 %, a tail twice as long 2 %, and the pair's body on vdd 4.3 %.
 
-The layout script therefore draws clkb on one metal-4 spine outside the vss spine instead of a mirrored pair, places the ready chain (MD1, MD2, MRD) beside the NOR with short spines of its own, packs the chain's tracks next to the rows, and hands rdyb from its outer spine to a short one beside the NOR below the latch rows. Where clkb's track runs beside the dip and din track, it reaches 1 µm past that track on both sides, so the two sides see the same load. dip and din keep their wiring within 0.03 fF, and every trim plate net within 0.01 fF. clkb now carries 22.8 fF, rdyb 20.9 fF, rd1 6.2 fF and rd2 7.1 fF, and the couplings between the chain's stages are 1.2 fF, 1.9 fF and 1.0 fF.
+The layout script therefore draws clkb on one metal-4 spine outside the vss spine instead of a mirrored pair, places the ready chain (MD1, MD2, MRD) beside the NOR with short spines of its own, packs the chain's tracks next to the rows, and hands rdyb from its outer spine to a short one beside the NOR below the latch rows. Where clkb's track runs beside the dip and din track, it reaches 1 µm past that track on both sides, so the two sides see the same load. dip and din keep their wiring within 0.03 fF of the extraction of caac229, and every trim plate net within 0.01 fF. On the extraction of 4b3fb60 clkb carries 22.8 fF, rdyb 20.9 fF, rd1 6.2 fF and rd2 7.1 fF, and the couplings between the chain's stages are 1.2 fF, 1.9 fF and 1.0 fF.
 
 
 
