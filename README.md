@@ -60,7 +60,7 @@ The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the commo
 
 ## Results
 
-The figures below come from `signoff run` as .ci/run ran it on a clean clone of commit 5013171 on 2026-12-25. Every converter and comparator bench there simulates the comparator's extraction (capacitance only, marked ext), with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. The run ended SIGNOFF OPEN for hydrotrim, with every failed row in signoff/pending, and SIGNOFF PASS for the comparator's own configuration. Inside the converter the LSB trip point lay 94, 58 and 144 µV below the comparator deck's at tt_1v80_27, ss_1v71_m40 and ff_1v89_85, and the LSB decision took 11.5, 18.1 and 8.6 ns against a median of 9.9, 14.3 and 7.5 ns for the other nine.
+The figures below come from `signoff run` as .ci/run ran it on a clean clone of commit 348a04a on 2026-12-25. An earlier clean-clone run of commit 5013171, before a tidy-up of the layout script that leaves the drawn comparator identical, printed every figure the same. Every converter and comparator bench there simulates the comparator's extraction (capacitance only, marked ext), with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. The run ended SIGNOFF OPEN for hydrotrim, with every failed row in signoff/pending, and SIGNOFF PASS for the comparator's own configuration. Inside the converter the LSB trip point lay 94, 58 and 144 µV below the comparator deck's at tt_1v80_27, ss_1v71_m40 and ff_1v89_85, and the LSB decision took 11.5, 18.1 and 8.6 ns against a median of 9.9, 14.3 and 7.5 ns for the other nine.
 
 | Row | Limit | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -117,19 +117,19 @@ Every row that is not met stands in signoff/pending with its figure and reason, 
 
 ## CPU time
 
-Most transistors of the whole-converter transient are in the logic's kit cells. Every whole-converter deck runs at reltol 2e-5 with trtol 20, a 2 ns step cap, KLU and bypass, and a bench's decks run one after another (design notes on transient tolerance and on CI CPU time). The adc bench converts its 32 codes in one deck after one settling conversion. The clean-clone CI run of commit 5013171 printed these CPU times (`cpu_s` of each command bench, one ngspice thread per run, up to eight benches at once on 8 cores):
+Most transistors of the whole-converter transient are in the logic's kit cells. Every whole-converter deck runs at reltol 2e-5 with trtol 20, a 2 ns step cap, KLU and bypass, and a bench's decks run one after another (design notes on transient tolerance and on CI CPU time). The adc bench converts its 32 codes in one deck after one settling conversion. The clean-clone CI run of commit 348a04a printed these CPU times (`cpu_s` of each command bench, one ngspice thread per run, up to eight benches at once on 8 cores):
 
 | Bench | Runs per corner | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | CPU min |
 |---|---|---|---|---|---|
-| adc | one deck, a settling conversion and 32 codes | 34.8 | 35.0 | 31.4 | 101.2 |
-| metastable | trip deck, then up to 10 runs of 1.82 µs (8, 6 and 8 runs) | 13.7 | 10.9 | 13.2 | 37.8 |
-| startup | 5.8 µs | 4.5 | 4.9 | 4.1 | 13.5 |
-| shortclock | 3.8 µs, tt_1v80_27 only | 3.1 | | | 3.1 |
-| trim | 20 seeds of the trim search, offset and drift | 18.7 | 23.2 | 23.2 | 65.1 |
-| trim_steps | about 280 comparator decisions | 5.8 | 5.7 | 5.8 | 17.3 |
+| adc | one deck, a settling conversion and 32 codes | 37.6 | 38.6 | 35.2 | 111.4 |
+| metastable | trip deck, then up to 10 runs of 1.82 µs (8, 6 and 8 runs) | 12.5 | 10.1 | 12.5 | 35.1 |
+| startup | 5.8 µs | 3.8 | 4.0 | 3.6 | 11.4 |
+| shortclock | 3.8 µs, tt_1v80_27 only | 4.0 | | | 4.0 |
+| trim | 20 seeds of the trim search, offset and drift | 18.1 | 22.6 | 24.6 | 65.3 |
+| trim_steps | about 280 comparator decisions | 6.6 | 6.5 | 6.6 | 19.7 |
 | plain decks (cmp_timing, noise, dac_caps, dac_settle, switch_settle, cmp_trip) and the faults | | | | | not printed |
 
-.ci/run printed a total of 248.5 CPU minutes for every process that it started, and it ran for 42 minutes on 8 cores. That is within the plan's bound of 300 CPU minutes, but 8.5 over its aim of 240, and a 2-core machine would need at least 124 minutes, over CI's 120. The model_fft bench and the logic bench and flow, for which the plan keeps 40 CPU minutes, are not built yet. The item ci_cpu in signoff/pending says so. The two trim benches took more than in the previous CI run (53.6 and 12.6 CPU minutes). They changed only through the comparator, whose tail now stops and whose dip and din are cleared inside each decision's 20 ns window, but no run has split out the cause.
+.ci/run printed a total of 257.4 CPU minutes for every process that it started, and it ran for 40 minutes on 8 cores. The run of 5013171 printed 248.5 CPU minutes for the same benches, so the total moves by a few percent from run to run. That is within the plan's bound of 300 CPU minutes, but 17.4 over its aim of 240, and a 2-core machine would need at least 129 minutes, over CI's 120. The model_fft bench and the logic bench and flow, for which the plan keeps 40 CPU minutes, are not built yet. The item ci_cpu in signoff/pending says so. The two trim benches took more than in the previous CI run (53.6 and 12.6 CPU minutes). They changed only through the comparator, whose tail now stops and whose dip and din are cleared inside each decision's 20 ns window, but no run has split out the cause.
 
 ## Using it
 

@@ -35,15 +35,15 @@ The adc bench at tt_1v80_27 with the new tolerance, still as four decks side by 
 
 ## Result
 
-The clean-clone CI run of commit 5013171, with these settings, the drawn comparator and both faults, printed 248.5 CPU minutes and took 42 minutes on 8 cores. The benches that print their CPU time gave these totals over the three corners:
+The clean-clone CI run of commit 348a04a, with these settings, the drawn comparator and both faults, printed 257.4 CPU minutes and took 40 minutes on 8 cores. An earlier run of commit 5013171, with the same circuit and benches, printed 248.5 CPU minutes in 42 minutes. The benches that print their CPU time gave these totals over the three corners:
 
-| Bench | CPU min | Previous CI run (7370043) |
+| Bench | CPU min (348a04a) | CPU min (5013171) | CI run of 7370043 |
 |---|---|---|
-| adc | 101.2 | 294.5 |
-| metastable | 37.8 | 50.9 (from a separate run) |
-| startup | 13.5 | 27.1 |
-| shortclock | 3.1 | 6.1 |
-| trim | 65.1 | 53.6 |
-| trim_steps | 17.3 | 12.6 |
+| adc | 111.4 | 101.2 | 294.5 |
+| metastable | 35.1 | 37.8 | 50.9 (from a separate run) |
+| startup | 11.4 | 13.5 | 27.1 |
+| shortclock | 4.0 | 3.1 | 6.1 |
+| trim | 65.3 | 65.1 | 53.6 |
+| trim_steps | 19.7 | 17.3 | 12.6 |
 
-That is within the plan's bound of 300 CPU minutes but 8.5 over its aim of 240, so a 2-core machine would need at least 124 minutes against CI's 120. The model_fft bench and the logic bench and flow are still to come, with 40 CPU minutes kept for them in the plan, so the item ci_cpu stays in signoff/pending until the whole CI fits the aim.
+That is within the plan's bound of 300 CPU minutes but 8.5 to 17.4 over its aim of 240, so a 2-core machine would need at least 124 to 129 minutes against CI's 120. The model_fft bench and the logic bench and flow are still to come, with 40 CPU minutes kept for them in the plan, so the item ci_cpu stays in signoff/pending until the whole CI fits the aim.
