@@ -1,0 +1,103 @@
+// hydrotrim model testbench
+
+`timescale 1ns / 1fs
+
+module ht_model_tb;
+
+    localparam real PERIOD = 1000.0;
+    localparam real CLOCK_RISE = 300.0;
+    localparam real RESET_RELEASE = 200.0;
+    localparam real PI = 3.14159265358979;
+
+    // test settings from plusargs
+    string mode, codes_path;
+    integer samples, cycles, codes_file;
+    real amplitude, ramp_low, ramp_high;
+
+    real vin = 0.0;
+    logic clk = 1'b0, rst_n = 1'b0;
+    logic [9:0] data;
+    logic eoc;
+
+    ht_converter_model dut (.vin(vin), .clk(clk), .rst_n(rst_n), .data(data), .eoc(eoc));
+
+    function automatic real sampling_edge(integer index);
+        sampling_edge = CLOCK_RISE + PERIOD / 2.0 + index * PERIOD;
+    endfunction
+
+    // sine or ramp at a time
+    function automatic real level(real when);
+        real span;
+        span = sampling_edge(samples - 1) - sampling_edge(0);
+        if (mode == "sine")
+            level = amplitude * $sin(2.0 * PI * cycles * (when - sampling_edge(0)) / (samples * PERIOD));
+        else
+            level = ramp_low + (ramp_high - ramp_low) * (when - sampling_edge(0)) / span;
+    endfunction
+
+    initial begin
+        if (!$value$plusargs("mode=%s", mode)) mode = "sine";
+        if (!$value$plusargs("codes=%s", codes_path)) codes_path = "codes.txt";
+        if (!$value$plusargs("samples=%d", samples)) samples = 4096;
+        if (!$value$plusargs("cycles=%d", cycles)) cycles = 2007;
+        if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 1.18;
+        if (!$value$plusargs("ramp_low=%f", ramp_low)) ramp_low = -1.21;
+        if (!$value$plusargs("ramp_high=%f", ramp_high)) ramp_high = 1.21;
+        if (mode != "sine" && mode != "ramp") $fatal(1, "ht_model_tb: mode must be sine or ramp");
+        codes_file = $fopen(codes_path, "w");
+        if (codes_file == 0) $fatal(1, "ht_model_tb: cannot write %s", codes_path);
+        $display("ht_model_tb: %s, %0d samples", mode, samples);
+    end
+
+    // reset, then clk with its rising edge at 300 ns and falling edges that sample
+    initial begin
+        #(RESET_RELEASE) rst_n = 1'b1;
+    end
+
+    initial begin
+        #(CLOCK_RISE);
+        forever begin
+            clk = 1'b1;
+            #(PERIOD / 2.0);
+            clk = 1'b0;
+            #(PERIOD / 2.0);
+        end
+    end
+
+    // Update the input every 100 ns, and every 1 ns from 10 ns before each sampling edge to 5 ns
+    // after it, so that the model reads the value and slope at the switch's sampling instant.
+    initial begin : drive_input
+        real phase;
+        vin = level(0.0);
+        forever begin
+            phase = $realtime - sampling_edge(0);
+            phase = phase - PERIOD * $floor(phase / PERIOD);
+            if (mode == "ramp") #(PERIOD);
+            else if (phase >= PERIOD - 10.0 - 1.0e-6 || phase < 5.0 - 1.0e-6) #1.0;
+            else if (phase < PERIOD - 110.0) #100.0;
+            else #(PERIOD - 10.0 - phase);
+            vin = level($realtime);
+        end
+    end
+
+    // write each code as eoc rises, and stop after the last
+    integer written = 0;
+    integer edge_index;
+
+    always @(posedge eoc) begin
+        $fdisplay(codes_file, "%0d", data);
+        written = written + 1;
+        if (written == samples) begin
+            $fclose(codes_file);
+            $display("ht_model_tb: wrote %0d codes to %s", written, codes_path);
+            $finish;
+        end
+    end
+
+    // fail when a conversion goes missing
+    initial begin
+        #(sampling_edge(samples) + PERIOD);
+        $fatal(1, "ht_model_tb: %0d codes after %0d sampling edges", written, samples);
+    end
+
+endmodule
