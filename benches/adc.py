@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from hydrotrim import converter, measure  # noqa: E402
+from hydrotrim import blocks, converter, measure, model  # noqa: E402
 
 CASES = Path(__file__).resolve().parents[1] / "tests/cases/dc_codes.txt"
 
@@ -93,6 +93,20 @@ def main():
     print(f"cycles_max = {max(cycles)}")
     if setups:
         print(f"data_to_eoc_ns = {min(setups) * 1e9:.3f}")
+
+    # Convert the same inputs with the model, its figures taken from block runs at this corner and
+    # at the converter's trim code
+    figures, sources = blocks.block_figures(corner, blocks.corner_seed(), trim_code=16)
+    parameters = corner.folder / "model_params.txt"
+    blocks.write_figures(parameters, figures, sources, f"model figures at {corner.name}, trim code 16, "
+                         "written by benches/adc.py")
+    program = model.compile_model(corner.folder)
+    levels = [measure.code_centre(target, corner.vref) for targets in decks for target in targets]
+    model_codes = model.dc_codes(corner.folder, program, parameters, levels)
+    print(f"{'input V':>10} {'code':>5} {'model':>5}")
+    for level, code, model_code in zip(levels, codes, model_codes):
+        print(f"{level:10.5f} {code:5d} {model_code:5d}")
+    print(f"model_code_diff_lsb = {max(abs(a - b) for a, b in zip(codes, model_codes))}")
 
 
 if __name__ == "__main__":

@@ -103,8 +103,16 @@ module ht_analog_model (
     // The input is taken as linear between updates that come within 10 ns of each other, and as
     // held otherwise, so that a DC or stepped input gets no slope.
     real input_time = 0.0, input_value = 0.0, previous_time = -1.0e9, previous_value = 0.0;
+    real held = 0.0, track_rise_time = 0.0, track_rise_error = 0.0;
 
-    always @(vin) begin
+    always @(vin) begin : input_update
+        real plate;
+        // A held input that steps while tracking starts a new settling from where the plates stand.
+        if (track === 1'b1 && $realtime - input_time > 10.0) begin
+            plate = input_value + track_rise_error * $exp(-($realtime - track_rise_time) / switch_lag);
+            track_rise_time = $realtime;
+            track_rise_error = plate - vin;
+        end
         previous_time = input_time;
         previous_value = input_value;
         input_time = $realtime;
@@ -125,8 +133,6 @@ module ht_analog_model (
     // sampling switches
     // The plates start each track phase from the held value, since the DAC returns to rest as
     // tracking starts, and settle towards the input with the switch's time constant.
-    real held = 0.0, track_rise_time = 0.0, track_rise_error = 0.0;
-
     always @(posedge track) begin
         track_rise_time = $realtime;
         track_rise_error = held - input_at($realtime);

@@ -10,7 +10,8 @@ module ht_model_tb;
     localparam real PI = 3.14159265358979;
 
     // test settings from plusargs
-    string mode, codes_path;
+    string mode, codes_path, levels_path;
+    real levels[0:65535];
     integer samples, cycles, codes_file;
     real amplitude, ramp_low, ramp_high;
 
@@ -31,6 +32,8 @@ module ht_model_tb;
         span = sampling_edge(samples - 1) - sampling_edge(0);
         if (mode == "sine")
             level = amplitude * $sin(2.0 * PI * cycles * (when - sampling_edge(0)) / (samples * PERIOD));
+        else if (mode == "list")
+            level = levels[$rtoi($floor((when - sampling_edge(0)) / PERIOD + 0.5))];
         else
             level = ramp_low + (ramp_high - ramp_low) * (when - sampling_edge(0)) / span;
     endfunction
@@ -43,11 +46,30 @@ module ht_model_tb;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 1.18;
         if (!$value$plusargs("ramp_low=%f", ramp_low)) ramp_low = -1.21;
         if (!$value$plusargs("ramp_high=%f", ramp_high)) ramp_high = 1.21;
-        if (mode != "sine" && mode != "ramp") $fatal(1, "ht_model_tb: mode must be sine or ramp");
+        if (mode != "sine" && mode != "ramp" && mode != "list")
+            $fatal(1, "ht_model_tb: mode must be sine, ramp or list");
+        if (samples < 1 || samples > 65536) $fatal(1, "ht_model_tb: %0d samples", samples);
+        if (mode == "list") read_levels();
         codes_file = $fopen(codes_path, "w");
         if (codes_file == 0) $fatal(1, "ht_model_tb: cannot write %s", codes_path);
         $display("ht_model_tb: %s, %0d samples", mode, samples);
     end
+
+    // read one input level a line for the list mode
+    task automatic read_levels();
+        integer file, count;
+        real value;
+        if (!$value$plusargs("levels=%s", levels_path)) $fatal(1, "ht_model_tb: no +levels=FILE");
+        file = $fopen(levels_path, "r");
+        if (file == 0) $fatal(1, "ht_model_tb: cannot open %s", levels_path);
+        count = 0;
+        while ($fscanf(file, "%f", value) == 1) begin
+            if (count < samples) levels[count] = value;
+            count = count + 1;
+        end
+        $fclose(file);
+        if (count != samples) $fatal(1, "ht_model_tb: %0d levels in %s for %0d samples", count, levels_path, samples);
+    endtask
 
     // reset, then clk with its rising edge at 300 ns and falling edges that sample
     initial begin
@@ -64,16 +86,23 @@ module ht_model_tb;
         end
     end
 
-    // Update the input every 100 ns, and every 1 ns from 10 ns before each sampling edge to 5 ns
-    // after it, so that the model reads the value and slope at the switch's sampling instant.
+    // Update a sine every 100 ns, and every 1 ns from 10 ns before each sampling edge to 5 ns after it,
+    // so that the model reads its value and slope at the sampling instant. A ramp or a list of levels
+    // steps once a period, 400 ns before the edge, while the switches track.
     initial begin : drive_input
         real phase;
-        vin = level(0.0);
+        vin = (mode == "sine") ? level(0.0) : level(sampling_edge(0));
+        if (mode != "sine") begin
+            #(sampling_edge(0) - 400.0);
+            forever begin
+                vin = level($realtime + 400.0);
+                #(PERIOD);
+            end
+        end
         forever begin
             phase = $realtime - sampling_edge(0);
             phase = phase - PERIOD * $floor(phase / PERIOD);
-            if (mode == "ramp") #(PERIOD);
-            else if (phase >= PERIOD - 10.0 - 1.0e-6 || phase < 5.0 - 1.0e-6) #1.0;
+            if (phase >= PERIOD - 10.0 - 1.0e-6 || phase < 5.0 - 1.0e-6) #1.0;
             else if (phase < PERIOD - 110.0) #100.0;
             else #(PERIOD - 10.0 - phase);
             vin = level($realtime);
