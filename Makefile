@@ -9,7 +9,7 @@ CORNER ?= tt_1v80_27
 CROSSINGS := ss_1v71_m40,ff_1v71_85,ss_1v89_m40,ff_1v89_85_rc_high,ss_1v71_m40_rc_low
 SEED ?= 1
 
-.PHONY: all netlists logic layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings test signoff check clean
+.PHONY: all netlists logic layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings plots test signoff check clean
 
 all: netlists logic layout
 
@@ -101,6 +101,22 @@ crossings: all
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench \
 	    >build/crossings/$$bench.log 2>&1 || status=1; cat build/crossings/$$bench.log; \
 	done; exit $$status
+
+# datasheet plots from a run folder; MODEL_RUN=synthetic draws the model plots from an ideal record
+MODEL_RUN ?= $(RUN)
+SYNTHETIC_LABEL := synthetic ideal 10-bit record (doc/plots/synthetic_run.py), not a simulation
+plots:
+	@test -n "$(RUN)" || { echo "error: give the run folder, as in make plots RUN=build/signoff/hydrotrim"; exit 2; }
+	$(PYTHON) doc/plots/conversion.py $(RUN)
+	$(PYTHON) doc/plots/trim_offset.py $(RUN)
+ifeq ($(MODEL_RUN),synthetic)
+	$(PYTHON) doc/plots/synthetic_run.py build/plots-synthetic
+	$(PYTHON) doc/plots/spectrum.py build/plots-synthetic --label "$(SYNTHETIC_LABEL)"
+	$(PYTHON) doc/plots/linearity.py build/plots-synthetic --label "$(SYNTHETIC_LABEL)"
+else
+	$(PYTHON) doc/plots/spectrum.py $(MODEL_RUN)
+	$(PYTHON) doc/plots/linearity.py $(MODEL_RUN)
+endif
 
 test:
 	$(PYTHON) -m pytest -q tests

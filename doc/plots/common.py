@@ -1,5 +1,6 @@
 # Plot helpers
 
+import io
 import os
 import re
 import subprocess
@@ -14,6 +15,7 @@ import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image, PngImagePlugin  # noqa: E402
 
 from hydrotrim.measure import MeasurementError  # noqa: E402
 
@@ -54,10 +56,13 @@ def commit_of(run):
     try:
         head = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"],
                               capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "--no-optional-locks", "-C", str(folder), "status", "--porcelain", "--untracked-files=no"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "--no-optional-locks", "-C", str(folder), "status", "--porcelain",
+                                 "--untracked-files=no"], capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         raise PlotError(f"{run} is not inside a git checkout, so its commit is unknown; give --commit") from None
+
+    # leave out the pictures that these scripts rewrite
+    changes = [line for line in status.splitlines() if line.strip() and not line.endswith(".png")]
     return head + (" with local changes" if changes else "")
 
 
@@ -92,9 +97,15 @@ def figure():
 
 
 def save(fig, target):
+    # keep the picture small with a 64-colour palette
     target = Path(target)
-    fig.savefig(target, dpi=DPI)
+    buffer = io.BytesIO()
+    fig.savefig(buffer, dpi=DPI, format="png")
     plt.close(fig)
+    buffer.seek(0)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", f"{Path(sys.argv[0]).resolve().relative_to(ROOT)}, generated")
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(target, optimize=True, pnginfo=info)
     size = os.path.getsize(target)
     if size > LIMIT_BYTES:
         raise PlotError(f"{target} is {size} bytes, more than {LIMIT_BYTES}")
@@ -106,3 +117,29 @@ def main(body):
         body()
     except (PlotError, MeasurementError, OSError) as error:
         fail(str(error))
+
+
+def model_case(run, corner, sample):
+    folder = spec_folder(run, "model_fft")
+    case = folder / (f"{corner}_sample_{sample}" if sample else corner)
+    if not case.is_dir():
+        raise PlotError(f"no model_fft case {case}")
+    return case
+
+
+def model_caption(run, corner, sample, commit, label):
+    source = label or f"model_fft bench at {corner}" + (f", seed {sample}" if sample else "") + ", model"
+    return f"{source}\nrun {run_name(run)}, commit {commit}"
+
+
+def model_arguments(description, target):
+    import argparse
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("run", help="signoff run folder (holding spec/model_fft)")
+    parser.add_argument("--corner", default="tt_1v80_27")
+    parser.add_argument("--sample", type=int, default=1, help="mismatch seed, 0 for a run without seeds")
+    parser.add_argument("--target", default=str(ROOT / "doc" / target))
+    parser.add_argument("--commit", help="commit of the run, if its folder is not in a checkout")
+    parser.add_argument("--label", help="source line of the title, in place of the bench, corner and netlist")
+    return parser
