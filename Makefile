@@ -102,13 +102,14 @@ crossings: all
 	    >build/crossings/$$bench.log 2>&1 || status=1; cat build/crossings/$$bench.log; \
 	done; exit $$status
 
-# datasheet plots from a run folder; MODEL_RUN=synthetic draws the model plots from an ideal record
+# datasheet plots and tables from a run folder; MODEL_RUN=synthetic draws the model plots from an ideal record
 MODEL_RUN ?= $(RUN)
 SYNTHETIC_LABEL := synthetic ideal 10-bit record (doc/plots/synthetic_run.py), not a simulation
 plots:
 	@test -n "$(RUN)" || { echo "error: give the run folder, as in make plots RUN=build/signoff/hydrotrim"; exit 2; }
 	$(PYTHON) doc/plots/conversion.py $(RUN)
 	$(PYTHON) doc/plots/trim_offset.py $(RUN)
+	$(PYTHON) doc/plots/datasheet_table.py $(RUN) --output doc/datasheet_table.md
 ifeq ($(MODEL_RUN),synthetic)
 	$(PYTHON) doc/plots/synthetic_run.py build/plots-synthetic
 	$(PYTHON) doc/plots/spectrum.py build/plots-synthetic --label "$(SYNTHETIC_LABEL)"
