@@ -119,6 +119,40 @@ else
 	$(PYTHON) doc/plots/linearity.py $(MODEL_RUN)
 endif
 
+# model SNDR, SFDR, DNL and INL at typical, on the nominal circuit unless MODEL_SAMPLES is 2 or more
+MODEL_SAMPLES ?= 0
+MODEL_FIGURES := '^(block_cpu_s|sndr_db|sfdr_db|dnl_lsb|inl_lsb|missing_codes|cpu_s) = '
+model-fft: all
+	@status=0; signoff sim signoff/hydrotrim.toml model_fft --corner tt_1v80_27 --samples $(MODEL_SAMPLES) -j 1 \
+	  --out build/model-fft >build/model-fft.log 2>&1 || status=1; cat build/model-fft.log; \
+	for log in build/model-fft/spec/model_fft/*/command.log; do echo "== $$log"; grep -E $(MODEL_FIGURES) $$log; done; \
+	exit $$status
+
+# copy the project, apply a patch from tests/ and run model_fft there
+# A copy keeps the patch out of the design; the built layout and logic go along with it.
+define patched_copy
+	rm -rf $(1) && mkdir -p $(1)/build
+	git ls-files -z | tar --null -cf - -T - | tar -xf - -C $(1)
+	cp -r build/layout build/logic $(1)/build/
+	cd $(1) && patch -p1 <$(2) && $(MAKE) --no-print-directory netlists
+endef
+
+# the DAC delay halved at the slow corner over three seeds, where the sndr row must fail
+model-fft-half-delay: all
+	$(call patched_copy,build/model-half-delay,tests/cases/loop_clock_half_delay.patch)
+	@cd build/model-half-delay && status=0; signoff sim signoff/hydrotrim.toml model_fft --corner ss_1v71_m40 \
+	  --samples 3 -j 1 --out build/run >build/run.log 2>&1 || status=1; cat build/run.log; \
+	for log in build/run/spec/model_fft/*/command.log; do echo "== $$log"; \
+	  grep -E '^(loop:|DAC:)' $$log; grep -E $(MODEL_FIGURES) $$log; done; exit $$status
+
+# the planted DAC fault on the one-seed typical row, against the clean design
+model-fault: all
+	$(call patched_copy,build/model-fault,tests/faults/dac_bit_half_units.patch)
+	@cd build/model-fault && status=0; signoff sim signoff/hydrotrim.toml model_fft --corner tt_1v80_27 \
+	  --samples 0 -j 1 --out build/run >build/run.log 2>&1 || status=1; cat build/run.log; \
+	grep -E $(MODEL_FIGURES) build/run/spec/model_fft/tt_1v80_27/command.log; exit $$status
+
+
 test:
 	$(PYTHON) -m pytest -q tests
 

@@ -31,10 +31,10 @@ FIT_FLOOR = 4
 
 # sampling switch on a sine near 490 kHz
 SINE_HZ = 2007 / 4096 * 1e6
-SWITCH_SAMPLES = 21
-SWITCH_PERIOD = 105e-9
-SWITCH_HOLD = 40e-9
-SWITCH_FIRST = 100e-9
+SWITCH_SAMPLES = 13
+SWITCH_PERIOD = 650e-9
+SWITCH_HOLD = 50e-9
+SWITCH_FIRST = 650e-9
 
 # DAC step pattern
 DAC_START = 80e-9
@@ -401,7 +401,7 @@ SWITCH = """\
 * supplies
 vsupply vdd 0 {vdd}
 
-* full-scale sine near 490 kHz through 100 ohm, from its negative peak over a little more than a cycle
+* full-scale sine near 490 kHz through 100 ohm, from its negative peak
 vinp_src sinp 0 sin({vcm} {half_scale} {frequency} 0 0 -90)
 vinn_src sinn 0 sin({vcm} {minus_half_scale} {frequency} 0 0 -90)
 rinp sinp vinp 100
