@@ -1,0 +1,72 @@
+# Converter model in Icarus
+
+import pytest
+
+from hydrotrim import measure, model
+from hydrotrim.measure import MeasurementError
+
+TIMING = {
+    "seed": 3, "ktc_sigma_v": 0.0, "switch_offset_v": 0.0, "switch_gain": 0.0, "switch_square_per_v": 0.0,
+    "switch_cube_per_v2": 0.0, "switch_lag_ns": 4.0, "switch_lag_square_ns_per_v2": 0.0,
+    "comparator_trip_v": 0.0, "comparator_noise_v": 0.0, "decision_t0_ns": 11.0, "decision_tau_ns": 0.15,
+    "ready_lead_ns": 1.1, "comparator_reset_ns": 2.0, "loop_fall_ns": 0.4, "loop_settle_ns": 9.5,
+    "loop_start_ns": 1.8, "clk_to_track_ns": 0.45, "track_set_ns": 0.5, "clk_pulse_ns": 0.7,
+}
+
+
+def ideal_figures(short_bit=None, shortfall=0.0):
+    figures = dict(TIMING)
+    for bit in range(9):
+        step = 1.2 * 2**bit / 512
+        low = step - (shortfall if bit == short_bit else 0.0)
+        figures[f"dac_settled_p{bit}"] = figures[f"dac_partial_p{bit}"] = -low
+        figures[f"dac_settled_n{bit}"] = figures[f"dac_partial_n{bit}"] = step
+    return figures
+
+
+def write(path, figures):
+    path.write_text("# test figures\n" + "".join(f"{name} {value!r}\n" for name, value in figures.items()))
+    return path
+
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    return model.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def test_ideal_model_gives_the_ideal_codes(tmp_path, program):
+    levels = [-1.19, -0.6003, -0.0011, 0.0012, 0.3011, 0.9171, 1.1987]
+    codes = model.dc_codes(tmp_path, program, write(tmp_path / "figures.txt", ideal_figures()), levels)
+    assert codes == [measure.ideal_code(level) for level in levels]
+
+
+def successive_approximation(level, figures):
+    # Reference SAR: each decision compares the plates with zero and steps the higher side down.
+    plate, code = level, 0
+    for bit in range(8, -1, -1):
+        decision = plate > 0
+        plate += figures[f"dac_settled_{'p' if decision else 'n'}{bit}"]
+        code = 2 * code + decision
+    return 2 * code + (plate > 0)
+
+
+def test_a_short_dp_step_moves_the_codes_that_use_it(tmp_path, program):
+    # Bit 3 of the DAC 2 LSB short on the p side, against the reference SAR on the same weights.
+    lsb = measure.lsb_volts()
+    figures = ideal_figures(short_bit=3, shortfall=2 * lsb)
+    levels = [(index + 0.37) * lsb for index in range(-24, 24)]
+    codes = model.dc_codes(tmp_path, program, write(tmp_path / "figures.txt", figures), levels)
+    assert codes == [successive_approximation(level, figures) for level in levels]
+    moved = sum(code != measure.ideal_code(level) for code, level in zip(codes, levels))
+    assert 0 < moved < len(levels)
+
+
+def test_a_missing_figure_fails(tmp_path, program):
+    figures = ideal_figures()
+    del figures["loop_settle_ns"]
+    with pytest.raises(MeasurementError):
+        model.dc_codes(tmp_path, program, write(tmp_path / "figures.txt", figures), [0.1])
+    figures = ideal_figures()
+    figures["loop_settling"] = 1.0
+    with pytest.raises(MeasurementError):
+        model.dc_codes(tmp_path, program, write(tmp_path / "figures.txt", figures), [0.1])
