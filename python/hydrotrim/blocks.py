@@ -29,12 +29,13 @@ TIMING_OVERDRIVES = (0.002, -0.0005)
 DECISION_STOP = "25n"
 FIT_FLOOR = 4
 
-# sampling switch on a sine near 490 kHz
+# sampling switch on a sine near 490 kHz, held 250 ns after each 600 ns of tracking as in a conversion
+# The phase moves 150 degrees from one sample to the next, so nine samples fall 30 degrees apart.
 SINE_HZ = 2007 / 4096 * 1e6
-SWITCH_SAMPLES = 13
-SWITCH_PERIOD = 650e-9
-SWITCH_HOLD = 50e-9
-SWITCH_FIRST = 650e-9
+SWITCH_SAMPLES = 10
+SWITCH_PERIOD = 850e-9
+SWITCH_HOLD = 250e-9
+SWITCH_FIRST = 850e-9
 
 # DAC step pattern
 DAC_START = 80e-9
@@ -327,7 +328,7 @@ def trim_lines(corner, code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {corner.vdd if code >> bit & 1 else 0}" for bit in range(5))
 
 
-def loop_deck(corner, code, differential, stop_ns=140, done_ns=39):
+def loop_deck(corner, code, differential, stop_ns=110, done_ns=39):
     return deck_head(corner, "ht_loop_clock and ht_track_clock through two decisions") + LOOP.format(
         vdd=corner.vdd, inp=corner.vcm + differential / 2, inn=corner.vcm - differential / 2,
         load=PLATE_LOAD, trim=trim_lines(corner, code), done_ns=done_ns, done_edge_ns=done_ns + 1,
