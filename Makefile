@@ -137,10 +137,11 @@ define patched_copy
 	cd $(1) && patch -p1 <$(2) && $(MAKE) --no-print-directory netlists
 endef
 
-# the DAC delay halved at the slow corner over three seeds, where the sndr row must fail
+# the DAC delay halved over three seeds, at the slow corner unless HALF_DELAY_CORNER says otherwise
+HALF_DELAY_CORNER ?= ss_1v71_m40
 model-fft-half-delay: all
 	$(call patched_copy,build/model-half-delay,tests/cases/loop_clock_half_delay.patch)
-	@cd build/model-half-delay && status=0; signoff sim signoff/hydrotrim.toml model_fft --corner ss_1v71_m40 \
+	@cd build/model-half-delay && status=0; signoff sim signoff/hydrotrim.toml model_fft --corner $(HALF_DELAY_CORNER) \
 	  --samples 3 -j 1 --out build/run >build/run.log 2>&1 || status=1; cat build/run.log; \
 	for log in build/run/spec/model_fft/*/command.log; do echo "== $$log"; \
 	  grep -E '^(loop:|DAC:)' $$log; grep -E $(MODEL_FIGURES) $$log; done; exit $$status

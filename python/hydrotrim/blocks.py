@@ -30,7 +30,8 @@ DECISION_STOP = "25n"
 FIT_FLOOR = 4
 
 # sampling switch on a sine near 490 kHz, held 250 ns after each 600 ns of tracking as in a conversion
-# The phase moves 150 degrees from one sample to the next, so nine samples fall 30 degrees apart.
+# The phase moves 150 degrees from one sample to the next, so the nine samples after the first land on
+# nine different points of a 30-degree grid.
 SINE_HZ = 2007 / 4096 * 1e6
 SWITCH_SAMPLES = 10
 SWITCH_PERIOD = 850e-9
@@ -38,8 +39,8 @@ SWITCH_HOLD = 250e-9
 SWITCH_FIRST = 850e-9
 
 # DAC step pattern
-DAC_START = 80e-9
-DAC_REST = 40e-9
+DAC_START = 60e-9
+DAC_REST = 30e-9
 
 
 def corner_seed(environ=os.environ):
@@ -506,7 +507,7 @@ cboard vref 0 100n
 
 * plates sampled at the common mode by the converter's own switches
 vcm cm 0 {vcm}
-vtrack track_src 0 pwl(0 0 10n 0 11n {vdd} 60n {vdd} 61n 0)
+vtrack track_src 0 pwl(0 0 10n 0 11n {vdd} 40n {vdd} 41n 0)
 rtrack track_src track 50
 xswp cm top_p track vdd 0 ht_sample_switch
 xswn cm top_n track vdd 0 ht_sample_switch
@@ -532,7 +533,7 @@ xdac top_p top_n dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2
 
 {buffer}
 
-* reltol 1e-4, KLU, bypass and a 0.5 ns step cap gave every weight within 6 uV of reltol 1e-5 with a
+* reltol 1e-4, KLU, bypass and a 1 ns step cap gave every weight within 6 uV of reltol 1e-5 with a
 * 0.1 ns cap and none of them, at under a fifth of the CPU time.
 .options reltol=1e-4 method=gear klu bypass=1
 .control
@@ -545,7 +546,7 @@ let plate_n = 1/(2*pi*1e6*abs(v(top_n)))
 print plate_p plate_n
 destroy all
 save top_p top_n {pins}
-tran 0.1n {stop_ns}n 0 0.5n
+tran 0.1n {stop_ns}n 0 1n
 wrdata dac.txt top_p top_n {pins}
 .endc
 .end
