@@ -33,7 +33,7 @@ module ht_analog_model (
     initial begin : read_figures
         string path, line, name;
         real value;
-        integer file, fields, bit_index, seed_given;
+        integer file, fields, seed_given;
         seed_given = 0;
         for (int k = 0; k < 9; k++) begin
             dac_settled_p[k] = UNSET;
@@ -50,30 +50,38 @@ module ht_analog_model (
             fields = $sscanf(line, "%s %f", name, value);
             if (fields <= 0 || name.substr(0, 0) == "#") continue;
             if (fields != 2) $fatal(1, "ht_analog_model: %s: garbled line %s", path, line);
-            if ($sscanf(name, "dac_settled_p%d", bit_index) == 1) dac_settled_p[bit_index] = value;
-            else if ($sscanf(name, "dac_partial_p%d", bit_index) == 1) dac_partial_p[bit_index] = value;
-            else if ($sscanf(name, "dac_settled_n%d", bit_index) == 1) dac_settled_n[bit_index] = value;
-            else if ($sscanf(name, "dac_partial_n%d", bit_index) == 1) dac_partial_n[bit_index] = value;
-            else if (name == "seed") begin seed = $rtoi(value); seed_given = 1; end
-            else if (name == "ktc_sigma_v") ktc_sigma = value;
-            else if (name == "switch_offset_v") switch_offset = value;
-            else if (name == "switch_gain") switch_gain = value;
-            else if (name == "switch_square_per_v") switch_square = value;
-            else if (name == "switch_cube_per_v2") switch_cube = value;
-            else if (name == "switch_lag_ns") switch_lag = value;
-            else if (name == "switch_lag_square_ns_per_v2") switch_lag_square = value;
-            else if (name == "comparator_trip_v") trip = value;
-            else if (name == "comparator_noise_v") comparator_noise = value;
-            else if (name == "decision_t0_ns") decision_t0 = value;
-            else if (name == "decision_tau_ns") decision_tau = value;
-            else if (name == "ready_lead_ns") ready_lead = value;
-            else if (name == "comparator_reset_ns") comparator_reset = value;
-            else if (name == "loop_fall_ns") loop_fall = value;
-            else if (name == "loop_settle_ns") loop_settle = value;
-            else if (name == "loop_start_ns") loop_start = value;
-            else if (name == "clk_to_track_ns") clk_to_track = value;
-            else if (name == "track_set_ns") track_set = value;
-            else if (name == "clk_pulse_ns") clk_pulse = value;
+            if (dac_bit(name, "dac_settled_p") >= 0)
+                dac_settled_p[dac_bit(name, "dac_settled_p")] = fresh(dac_settled_p[dac_bit(name, "dac_settled_p")], value, name);
+            else if (dac_bit(name, "dac_partial_p") >= 0)
+                dac_partial_p[dac_bit(name, "dac_partial_p")] = fresh(dac_partial_p[dac_bit(name, "dac_partial_p")], value, name);
+            else if (dac_bit(name, "dac_settled_n") >= 0)
+                dac_settled_n[dac_bit(name, "dac_settled_n")] = fresh(dac_settled_n[dac_bit(name, "dac_settled_n")], value, name);
+            else if (dac_bit(name, "dac_partial_n") >= 0)
+                dac_partial_n[dac_bit(name, "dac_partial_n")] = fresh(dac_partial_n[dac_bit(name, "dac_partial_n")], value, name);
+            else if (name == "seed") begin
+                if (seed_given) $fatal(1, "ht_analog_model: %s: seed given twice", path);
+                seed = $rtoi(value);
+                seed_given = 1;
+            end
+            else if (name == "ktc_sigma_v") ktc_sigma = fresh(ktc_sigma, value, name);
+            else if (name == "switch_offset_v") switch_offset = fresh(switch_offset, value, name);
+            else if (name == "switch_gain") switch_gain = fresh(switch_gain, value, name);
+            else if (name == "switch_square_per_v") switch_square = fresh(switch_square, value, name);
+            else if (name == "switch_cube_per_v2") switch_cube = fresh(switch_cube, value, name);
+            else if (name == "switch_lag_ns") switch_lag = fresh(switch_lag, value, name);
+            else if (name == "switch_lag_square_ns_per_v2") switch_lag_square = fresh(switch_lag_square, value, name);
+            else if (name == "comparator_trip_v") trip = fresh(trip, value, name);
+            else if (name == "comparator_noise_v") comparator_noise = fresh(comparator_noise, value, name);
+            else if (name == "decision_t0_ns") decision_t0 = fresh(decision_t0, value, name);
+            else if (name == "decision_tau_ns") decision_tau = fresh(decision_tau, value, name);
+            else if (name == "ready_lead_ns") ready_lead = fresh(ready_lead, value, name);
+            else if (name == "comparator_reset_ns") comparator_reset = fresh(comparator_reset, value, name);
+            else if (name == "loop_fall_ns") loop_fall = fresh(loop_fall, value, name);
+            else if (name == "loop_settle_ns") loop_settle = fresh(loop_settle, value, name);
+            else if (name == "loop_start_ns") loop_start = fresh(loop_start, value, name);
+            else if (name == "clk_to_track_ns") clk_to_track = fresh(clk_to_track, value, name);
+            else if (name == "track_set_ns") track_set = fresh(track_set, value, name);
+            else if (name == "clk_pulse_ns") clk_pulse = fresh(clk_pulse, value, name);
             else $fatal(1, "ht_analog_model: %s: unknown figure %s", path, name);
         end
         $fclose(file);
@@ -94,6 +102,22 @@ module ht_analog_model (
         if (switch_lag <= 0 || decision_tau <= 0)
             $fatal(1, "ht_analog_model: %s: switch_lag_ns and decision_tau_ns must be positive", path);
     end
+
+    // bit of a DAC figure's name after its prefix, or -1 for another name
+    function automatic integer dac_bit(string name, string prefix);
+        integer index;
+        dac_bit = -1;
+        if (name.len() > prefix.len() && name.substr(0, prefix.len() - 1) == prefix) begin
+            if ($sscanf(name.substr(prefix.len(), name.len() - 1), "%d", index) != 1 || index < 0 || index > 8)
+                $fatal(1, "ht_analog_model: no DAC bit in %s", name);
+            dac_bit = index;
+        end
+    endfunction
+
+    function automatic real fresh(real current, real value, string name);
+        if (current != UNSET) $fatal(1, "ht_analog_model: %s given twice", name);
+        fresh = value;
+    endfunction
 
     function real normal();
         normal = 1.0e-6 * $dist_normal(seed, 0, 1000000);

@@ -70,3 +70,11 @@ def test_a_missing_figure_fails(tmp_path, program):
     figures["loop_settling"] = 1.0
     with pytest.raises(MeasurementError):
         model.dc_codes(tmp_path, program, write(tmp_path / "figures.txt", figures), [0.1])
+    figures = ideal_figures()
+    figures["dac_settled_p9"] = -1.2
+    with pytest.raises(MeasurementError):
+        model.dc_codes(tmp_path, program, write(tmp_path / "figures.txt", figures), [0.1])
+    text = write(tmp_path / "figures.txt", ideal_figures()).read_text() + "loop_fall_ns 0.3\n"
+    (tmp_path / "figures.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        model.dc_codes(tmp_path, program, tmp_path / "figures.txt", [0.1])

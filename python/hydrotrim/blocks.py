@@ -533,7 +533,7 @@ xdac top_p top_n dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2
 
 {buffer}
 
-* reltol 1e-4, KLU, bypass and a 1 ns step cap gave every weight within 6 uV of reltol 1e-5 with a
+* reltol 1e-4, KLU, bypass and a 1 ns step cap gave every weight within 7 uV of reltol 1e-5 with a
 * 0.1 ns cap and none of them, at under a fifth of the CPU time.
 .options reltol=1e-4 method=gear klu bypass=1
 .control
