@@ -4,16 +4,16 @@ The model reads each DAC step at the loop clock's measured DAC delay, the time f
 
 `make model-fft-half-delay` copies the project into build/model-half-delay, applies tests/cases/loop_clock_half_delay.patch and runs model_fft at ss_1v71_m40 on seeds 1 to 3 and on the nominal circuit. The patch draws the timing capacitor of the loop clock's settling delay at a quarter of its area (4 µm by 4 µm to 2 µm by 2 µm), which the loop deck of model_fft measures as a DAC delay of 8.7 to 8.9 ns in place of 17.5 to 18.1 ns. It is never applied to the design.
 
-The figures below come from model_fft at ss_1v71_m40 on commit 30d88ce (schematic DAC, switches and clocks, extracted comparator). The clean runs are `signoff sim signoff/hydrotrim.toml model_fft --corner ss_1v71_m40 --samples 3` on the same commit.
+The figures below come from model_fft at ss_1v71_m40 on commit c601ebd (schematic DAC, switches and clocks, extracted comparator). The clean runs are `signoff sim signoff/hydrotrim.toml model_fft --corner ss_1v71_m40 --samples 2` on the same commit.
 
-| Seed | DAC delay (ns) | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) | Missing codes |
+| Run | DAC delay (ns) | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) | Missing codes |
 |---|---|---|---|---|---|---|
-| 1, half delay | 8.90 | 46.86 | 47.05 | 1.31 | 1.80 | 8 |
-| 2, half delay | 8.71 | 45.55 | 45.78 | 1.88 | 2.62 | 12 |
-| 3, half delay | 8.87 | 46.98 | 47.18 | 1.88 | 2.23 | 4 |
-| nominal, half delay | 8.71 | 46.80 | 47.00 | 1.88 | 2.28 | 6 |
-| 1, clean | 18.04 | 46.87 | 47.02 | 0.19 | 0.68 | 0 |
-| 2, clean | 17.52 | 45.58 | 45.76 | 0.13 | 1.19 | 0 |
-| 3, clean | 18.08 | 47.03 | 47.18 | 0.19 | 0.64 | 0 |
+| seed 1, half delay | 8.90 | 49.78 | 50.38 | 1.31 | 2.48 | 9 |
+| seed 2, half delay | 8.71 | 48.43 | 49.22 | 1.94 | 3.66 | 14 |
+| seed 3, half delay | 8.87 | 50.00 | 50.57 | 2.00 | 2.49 | 4 |
+| nominal, half delay | 8.71 | 49.73 | 50.31 | 2.07 | 3.00 | 7 |
+| seed 1, clean | 18.04 | 49.92 | 50.42 | 0.19 | 1.39 | 0 |
+| seed 2, clean | 17.52 | 48.53 | 49.22 | 0.19 | 2.02 | 0 |
+| nominal, clean | 17.55 | 49.87 | 50.33 | 0.13 | 1.38 | 0 |
 
-The halved delay leaves the MSB step of bit 7 about 2.7 mV (1.2 LSB) short of its settled value when the next decision is clocked, so the rows sndr, dnl and missing_codes all fail on every seed. At ss_1v71_m40 the sndr row fails on the clean circuit too, because of the sampling switch (design note on switch tracking at the slow corner). There the DAC delay shows in DNL, INL and the missing codes rather than in SNDR.
+With the halved delay the step of bit 7 still lacks about 2.7 mV (1.2 LSB) of its settled value when the next decision is clocked, so the rows dnl and missing_codes fail on every seed, and so does sndr. At ss_1v71_m40 the sndr row fails on the clean circuit too, because of the sampling switch (design note on switch tracking at the slow corner), so there the DAC delay shows in DNL, INL and the missing codes rather than in SNDR. `make model-fft-half-delay HALF_DELAY_CORNER=tt_1v80_27` runs the same check at the typical corner, where the switch leaves SNDR near 58 dB.

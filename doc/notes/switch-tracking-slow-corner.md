@@ -2,14 +2,14 @@
 
 ## What failed
 
-model_fft at ss_1v71_m40 gave SNDR 45.6 to 47.0 dB and SFDR 45.8 to 47.2 dB on seeds 1 to 3 (commit 30d88ce, schematic switches and DAC, extracted comparator), against the 57 dB of the row sndr. At tt_1v80_27 and ff_1v89_85 the same bench gave about 61.5 dB and 61 dB.
+model_fft at ss_1v71_m40 gave SNDR 48.5 and 49.9 dB and SFDR 49.2 and 50.4 dB on seeds 1 and 2 (commit c601ebd, schematic switches and DAC, extracted comparator), against the 57 dB of the row sndr. At tt_1v80_27 the same runs gave 58.1 and 58.3 dB, which meets the row but not the 59 dB stretch row, and at ff_1v89_85 60.3 and 60.4 dB.
 
 ## Cause
 
-The switch deck of model_fft drives both sampling switches with a full-scale differential sine near 490 kHz through 100 Ω, with the DAC plates as capacitors, and holds it every 650 ns after a 600 ns track phase. At ss_1v71_m40 the held value lags the input by 5.5 to 9.8 ns, depending on the input level and on the direction in which the input moves, against about 4.1 ns at tt_1v80_27. The lag is not a fixed delay, so it is distortion. A sine fitted to the 12 held samples leaves 2.6 mV rms at ss_1v71_m40 (about 50 dB below the signal) and 0.12 mV rms at tt_1v80_27 (77 dB below). The same deck with a 0.1 ns step cap and without KLU and bypass gave every held value within 0.05 mV.
+The switch deck of model_fft drives both sampling switches with a full-scale differential sine near 490 kHz through 100 Ω, with the DAC plates as capacitors, and holds the plates for 250 ns after each 600 ns track phase, about as a conversion does. At ss_1v71_m40 the held value lags the input by 5.5 to 9.8 ns, depending on the input level and on the direction in which the input moves, against 3.4 to 4.3 ns at tt_1v80_27. The lag is not a fixed delay, so it is distortion. In a side run of the same deck with 12 held samples (not kept), a sine fitted to them left 2.6 mV rms at ss_1v71_m40 (about 50 dB below the signal) and 0.67 mV rms at tt_1v80_27 (62 dB below). The same deck with a 0.1 ns step cap and without KLU and bypass gave every held value within 0.05 mV.
 
-The model fits the held error with an offset, a cubic in the input and a lag that grows with the square of the input. At ss_1v71_m40 that fit leaves up to 2.9 mV, against 0.15 to 0.2 mV at tt_1v80_27, and a shorter track phase in the deck gave another pattern. So the switch holds some memory of the earlier track and hold phases that the fit does not describe, and the model's SNDR at ss_1v71_m40 is only an estimate within a few dB.
+The error grows with the track phase. With 65 ns of tracking and 40 ns of hold, the same fit left 0.12 mV rms at tt_1v80_27 (77 dB below the signal) and 1.6 mV at ss_1v71_m40, so the switch holds some memory of its earlier track and hold phases. The model fits the held error with an offset, a cubic in the input and a lag that grows with the square of the input, and that fit left up to 1.4 mV of the 12 samples at ss_1v71_m40. The bench fits nine samples, which leaves 0.59 mV at ss_1v71_m40 and 0.33 mV at tt_1v80_27 with only three to spare, so the model's SNDR at ss_1v71_m40 is an estimate within a few dB.
 
 ## Fix
 
-None yet. The row sndr stays open at ss_1v71_m40. The switch's level-dependent lag at -40 °C and 1.71 V has to be brought down before the row can be met, and a switch deck with the converter's own track and hold timing would show whether the memory comes from the p-well tie or from the boot capacitor.
+None yet. The row sndr stays open at ss_1v71_m40 and the stretch row sndr_stretch at tt_1v80_27. The switch's level-dependent lag has to come down before the rows can be met. A run that probes the boot capacitor's voltage and the p-well over a long track phase would show whether the memory comes from the boot capacitor's droop or from the p-well tie.
