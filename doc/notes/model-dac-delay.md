@@ -16,4 +16,4 @@ The figures below come from model_fft at ss_1v71_m40 on commit c601ebd (schemati
 | seed 2, clean | 17.52 | 48.53 | 49.22 | 0.19 | 2.02 | 0 |
 | nominal, clean | 17.55 | 49.87 | 50.33 | 0.13 | 1.38 | 0 |
 
-With the halved delay the step of bit 7 still lacks about 2.7 mV (1.2 LSB) of its settled value when the next decision is clocked, so the rows dnl and missing_codes fail on every seed, and so does sndr. At ss_1v71_m40 the sndr row fails on the clean circuit too, because of the sampling switch (design note on switch tracking at the slow corner), so there the DAC delay shows in DNL, INL and the missing codes rather than in SNDR. `make model-fft-half-delay HALF_DELAY_CORNER=tt_1v80_27` runs the same check at the typical corner, where the switch leaves SNDR near 58 dB.
+With the halved delay the step of bit 7 still lacks about 2.7 mV (1.2 LSB) of its settled value when the next decision is clocked, so the rows dnl and missing_codes fail on every seed, and so does sndr. At ss_1v71_m40 the sndr row fails on the clean circuit too, because of the sampling switch (design note on switch tracking at the slow corner), so there the DAC delay shows in DNL, INL and the missing codes rather than in SNDR. `make model-fft-half-delay HALF_DELAY_CORNER=tt_1v80_27` on the same commit gave a DAC delay of 5.8 to 5.9 ns and the same figures as the clean circuit within 0.1 dB (SNDR 58.07 to 58.41 dB, DNL 0.19 LSB, no missing code on seeds 1 to 3), because at the typical corner the DAC settles within that time. The check therefore runs at ss_1v71_m40, where the DAC is slowest.
