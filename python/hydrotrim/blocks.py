@@ -626,7 +626,7 @@ BOLTZMANN = 1.380649e-23
 class CpuClock:
     # CPU seconds of the simulators that have finished, for each block's share
     def __init__(self):
-        self.last = self.now()
+        self.start = self.last = self.now()
 
     @staticmethod
     def now():
@@ -694,7 +694,7 @@ def block_figures(corner, seed, trim_code=None):
         figures[f"switch_{name}"] = switch[name]
         sources[f"switch_{name}"] = (f"switch deck, fit of {SWITCH_SAMPLES - 1} held samples of a sine "
                                      f"(residual {1e6 * switch['fit_residual_v']:.1f} uV)")
-    print(f"block_cpu_s = {clock.now():.1f}")
+    print(f"block_cpu_s = {clock.now() - clock.start:.1f}")
     return figures, sources
 
 
