@@ -9,7 +9,7 @@ CORNER ?= tt_1v80_27
 CROSSINGS := ss_1v71_m40,ff_1v71_85,ss_1v89_m40,ff_1v89_85_rc_high,ss_1v71_m40_rc_low
 SEED ?= 1
 
-.PHONY: all netlists logic layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings test signoff check clean
+.PHONY: all netlists logic flow layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings test signoff check clean
 
 all: netlists logic layout
 
@@ -41,6 +41,10 @@ build/logic/ht_sar_logic.v: rtl/ht_sar_logic.sv flow/synth.tcl
 
 build/logic/ht_sar_logic.spice: build/logic/ht_sar_logic.v flow/verilog_to_spice.py
 	$(PYTHON) flow/verilog_to_spice.py $< $@
+
+# place and route the logic and time it at the slow and fast Liberty corners
+flow:
+	$(PYTHON) benches/flow.py
 
 # check a corner name against the locked list
 check-corner:
