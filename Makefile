@@ -9,7 +9,7 @@ CORNER ?= tt_1v80_27
 CROSSINGS := ss_1v71_m40,ff_1v71_85,ss_1v89_m40,ff_1v89_85_rc_high,ss_1v71_m40_rc_low
 SEED ?= 1
 
-.PHONY: all netlists logic flow layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings test signoff check clean
+.PHONY: all netlists logic flow routed-adc layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings test signoff check clean
 
 all: netlists logic layout
 
@@ -45,6 +45,23 @@ build/logic/ht_sar_logic.spice: build/logic/ht_sar_logic.v flow/verilog_to_spice
 # place and route the logic and time it at the slow and fast Liberty corners
 flow:
 	$(PYTHON) benches/flow.py
+
+# the routed logic with its wiring in place of the synthesized one, one adc run at typical
+ROUTED := build/flow/results/sky130hd/ht_sar_logic/base
+
+$(ROUTED)/6_final.v $(ROUTED)/6_final.spef: rtl/ht_sar_logic.sv flow/orfs/config.mk flow/ht_sar_logic.sdc flow/post_cts.tcl
+	$(PYTHON) benches/flow.py
+
+build/logic-routed/ht_sar_logic.spice: $(ROUTED)/6_final.v $(ROUTED)/6_final.spef flow/verilog_to_spice.py
+	$(PYTHON) flow/verilog_to_spice.py --spef $(ROUTED)/6_final.spef $(ROUTED)/6_final.v $@
+
+routed-adc: all build/logic-routed/ht_sar_logic.spice
+	@status=0; HT_LOGIC_NETLIST=$(abspath build/logic-routed/ht_sar_logic.spice) \
+	  signoff sim signoff/hydrotrim.toml adc --corner tt_1v80_27 -j 1 --out build/routed-adc \
+	  >build/routed-adc.log 2>&1 || status=1; cat build/routed-adc.log; \
+	  run=build/routed-adc/spec/adc/tt_1v80_27; \
+	  grep -q 'logic-routed/ht_sar_logic.spice' $$run/adc0.sp || { echo "error: the adc deck did not take the routed logic"; exit 1; }; \
+	  cat $$run/command.log; exit $$status
 
 # check a corner name against the locked list
 check-corner:

@@ -3,9 +3,10 @@
 current_design ht_sar_logic
 
 # loop clock
-# The registers are clocked by the comparator's ready at the shortest loop step of the corners,
-# loop_step_ns = 12.8 at ff_1v89_85_rc_high (clock bench of the crossings, schematic).
-set loop_step 12.8
+# The registers are clocked by ready at the shortest loop step of the corners, which is at ff_1v89_85:
+# 10.719 ns between ready edges in `make clocks CORNER=ff_1v89_85` (clock bench, schematic, commit
+# 17e4651). The bench's loop_step_ns there, the longest step, is 10.772 ns.
+set loop_step 10.719
 create_clock -name ready -period $loop_step [get_ports ready]
 
 # lsb_decided clocks done and done clocks data. The tree builder stops on a generated clock at a
@@ -41,10 +42,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {ready outp}]
 
 # asynchronous resets
 # track clears the SAR registers and done while high and releases them at the sampling edge. The
-# first ready follows at least one clk_comp delay later (first_clk_comp_ns = 1.6 at ff_1v89_85 in the
-# clock bench), so the release must reach every reset pin within 1.5 ns. Removal is left out because
-# the loop clock is stopped while track is high.
-set_max_delay -ignore_clock_latency 1.5 -from [get_ports track] -to [all_registers -async_pins]
+# first clk_comp follows 1.21 ns later and its ready 1.93 ns after that (first_clk_comp_ns and
+# clk_comp_to_ready_ns in the same clock bench run), so the release must reach every reset pin
+# within 1.2 ns. Removal is left out because the loop clock is stopped while track is high.
+set_max_delay -ignore_clock_latency 1.2 -from [get_ports track] -to [all_registers -async_pins]
 set_false_path -hold -from [get_ports track]
 
 # rst_n is released at least 200 ns before the first sampling edge, so its bound is one loop step,
@@ -54,7 +55,8 @@ set_false_path -hold -from [get_ports rst_n]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {track rst_n}]
 
 # outputs
-# dp and dn must reach the DAC within 3 ns of ready to leave the DAC its settling window.
+# dp and dn must reach the DAC within 3 ns of ready. The clock bench run gives the DAC 8.45 ns
+# from the bit's move (dac_window_ns), and the DAC settles in about 3 ns at the fast crossings.
 set_output_delay -clock ready -max [expr {$loop_step - 3.0}] [get_ports {dp[*] dn[*]}]
 set_output_delay -clock ready -min 0 [get_ports {dp[*] dn[*]}]
 
@@ -62,8 +64,10 @@ set_output_delay -clock ready -min 0 [get_ports {dp[*] dn[*]}]
 set_output_delay -clock ready -max 2.0 [get_ports {data[*]}]
 set_output_delay -clock ready -min 0 [get_ports {data[*]}]
 
-# done arms the valid cycle in the track-clock generator, eoc goes to the user.
-set_output_delay -clock ready -max 0 [get_ports {done eoc}]
+# done must arm the valid cycle before the next clk_comp, 8.79 ns after ready (ready_to_clk_comp_ns
+# in the clock bench run). eoc must only rise within the loop step.
+set_output_delay -clock ready -max [expr {$loop_step - 8.79}] [get_ports done]
+set_output_delay -clock ready -max 0 [get_ports eoc]
 set_output_delay -clock ready -min 0 [get_ports {done eoc}]
 set_load 0.01 [all_outputs]
 

@@ -38,10 +38,11 @@ def sample_time(index, clock_rise=CLOCK_RISE):
 
 
 def includes(corner):
+    # HT_LOGIC_NETLIST puts another netlist of the logic in place of the synthesized one (make routed-adc).
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     cells = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    files = [corner.header, corner.netlist, cells, ROOT / "build/logic/ht_sar_logic.spice",
-             ROOT / "spice/hydrotrim.spice"]
+    logic = os.environ.get("HT_LOGIC_NETLIST", ROOT / "build/logic/ht_sar_logic.spice")
+    files = [corner.header, corner.netlist, cells, logic, ROOT / "spice/hydrotrim.spice"]
     for name in files:
         if not Path(name).is_file():
             raise MeasurementError(f"missing netlist {name}; run make first")
