@@ -123,22 +123,15 @@ crossings: all
 	    >build/crossings/$$bench.log 2>&1 || status=1; cat build/crossings/$$bench.log; \
 	done; exit $$status
 
-# datasheet plots and tables from a run folder; MODEL_RUN=synthetic draws the model plots from an ideal record
+# datasheet plots and tables from a run folder, the model's too unless MODEL_RUN names another
 MODEL_RUN ?= $(RUN)
-SYNTHETIC_LABEL := synthetic ideal 10-bit record (doc/plots/synthetic_run.py), not a simulation
 plots:
 	@test -n "$(RUN)" || { echo "error: give the run folder, as in make plots RUN=build/signoff/hydrotrim"; exit 2; }
 	$(PYTHON) doc/plots/conversion.py $(RUN)
 	$(PYTHON) doc/plots/trim_offset.py $(RUN)
 	$(PYTHON) doc/plots/datasheet_table.py $(RUN) --output doc/datasheet_table.md
-ifeq ($(MODEL_RUN),synthetic)
-	$(PYTHON) doc/plots/synthetic_run.py build/plots-synthetic
-	$(PYTHON) doc/plots/spectrum.py build/plots-synthetic --label "$(SYNTHETIC_LABEL)"
-	$(PYTHON) doc/plots/linearity.py build/plots-synthetic --label "$(SYNTHETIC_LABEL)"
-else
 	$(PYTHON) doc/plots/spectrum.py $(MODEL_RUN)
 	$(PYTHON) doc/plots/linearity.py $(MODEL_RUN)
-endif
 
 # model SNDR, SFDR, DNL and INL at typical, on the nominal circuit unless MODEL_SAMPLES is 2 or more
 MODEL_SAMPLES ?= 0

@@ -13,9 +13,9 @@ from hydrotrim.trim import MIDDLE, TrimError, bisect_near, bisect_threshold, par
 
 BRACKET = 0.064
 BISECTION_STEPS = 13
-FIRST_STEPS = 11
+FIRST_STEPS = 10
 WINDOW = 0.004
-WINDOW_STEPS = 8
+WINDOW_STEPS = 7
 DONE = "@@done"
 
 # A decision is complete about 14 ns into the run at ss_1v71_m40, and a slower one still leaves its sign.
@@ -135,7 +135,8 @@ def main():
                 print(f"  {at:g} C, code {code:2d}: msb {int(msb)}", flush=True)
                 return msb
 
-            # Bisect the offset before trim to 62 uV, and near a known value to 31 uV.
+            # Bisect the offset before trim to 125 uV, and near a known value to 62 uV. Both are far
+            # finer than the spread of a sigma from 20 seeds and the 1.5 mV left after trim.
             def trip(code, guess=None):
                 def above(differential):
                     return session.decide(code, differential, at)

@@ -28,7 +28,8 @@ Every analog block is an xschem schematic, and the conversion logic is synthesiz
 | Comparator with trim bank | ht_comparator | xschem/ht_comparator.sch, drawn by layout/ht_comparator.tcl |
 | Loop clock | ht_loop_clock | xschem/ht_loop_clock.sch |
 | Track-clock generator | ht_track_clock | xschem/ht_track_clock.sch |
-| Conversion logic | ht_sar_logic | rtl/ht_sar_logic.sv, synthesized by flow/synth.tcl |
+| Conversion logic | ht_sar_logic | rtl/ht_sar_logic.sv, synthesized by flow/synth.tcl, placed and routed by flow/flow.sh |
+| Real-number model | ht_converter_model | model/ht_analog_model.sv around rtl/ht_sar_logic.sv |
 | Top level | hydrotrim | spice/hydrotrim.spice |
 
 ## Pins
@@ -133,7 +134,7 @@ Most transistors of the whole-converter transient are in the logic's kit cells. 
 
 ## Using it
 
-You need ngspice, xschem, Yosys with read_slang, Python 3 with numpy and pytest, the sky130A kit under PDK_ROOT (default /opt/pdk), and the `signoff` command. `signoff` is the project's sign-off tool. It runs the benches at every corner, holds each figure to the specification's limits and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need ngspice, xschem, Yosys with read_slang, Magic, KLayout, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, Python 3 with numpy and pytest, the sky130A kit under PDK_ROOT (default /opt/pdk), and the `signoff` command. `make plots` also needs matplotlib, which CI does not use. `signoff` is the project's sign-off tool. It runs the benches at every corner, holds each figure to the specification's limits and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -147,6 +148,12 @@ You need ngspice, xschem, Yosys with read_slang, Python 3 with numpy and pytest,
 | `make shortclock-sweep` | puts an early clk falling edge at five places across a conversion at ss_1v71_m40 |
 | `make clocks CORNER=...` | runs the loop clock and track-clock bench at one corner of benches/crossings.toml |
 | `make crossings` | runs the switch, DAC, comparator and clock benches at the five crossings of supply, temperature and passives |
+| `make model-fft` | runs the real-number model at tt_1v80_27 with its block runs and prints SNDR, SFDR, DNL and INL |
+| `make model-fft-half-delay` | runs the model at ss_1v71_m40 on a copy whose loop clock gives the DAC half its delay |
+| `make model-fault` | runs the model's one-seed typical row on a copy with the planted DAC fault |
+| `make flow` | places and routes the conversion logic with the stock OpenROAD flow and times it at the slow and fast Liberty corners |
+| `make routed-adc` | converts the 32 DC inputs at tt_1v80_27 with the routed logic and its wiring |
+| `make plots RUN=build/signoff/hydrotrim` | draws the datasheet's plots and tables from a run folder |
 | `make test` | runs the unit tests |
 | `make check` | runs the unit tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
@@ -171,6 +178,9 @@ Start with `make adc-typ`, then run `make check`, which is also what CI runs (.c
 | dac_settle | DAC with its drivers and the comparator | CI, every corner | step settling, gain and reference energy |
 | switch_settle | sampling switches into the DAC | CI, every corner | settling, device stress, hold droop and well bias |
 | clocks | loop clock, track-clock generator and logic | `make clocks`, `make crossings` | loop step, clk to track and track phase against the plan's budgets |
+| model_fft | every analog block, then the real-number model | CI, 20 seeds at every corner, and the nominal circuit at tt_1v80_27 | DAC weights, comparator offset, noise and timing, the switch's tracking error, then SNDR and SFDR on a sine near 490 kHz and DNL, INL and missing codes on a ramp |
+| logic | conversion logic around the model, Icarus | CI, once | self-checking bench with clk falls and resets injected in every state, and the reset test |
+| flow | conversion logic, OpenROAD | CI, once | routing violations, setup and hold slack at the slow and fast Liberty corners, unconstrained endpoints |
 
 ## Deviations from the architecture
 
@@ -184,4 +194,4 @@ Start with `make adc-typ`, then run `make check`, which is also what CI runs (.c
 
 ## Design notes
 
-doc/design_review.rst holds the review of the plan and the run that covers each finding. doc/notes/ holds one note for each design failure met so far, with its cause and fix.
+doc/datasheet.md is the user's datasheet. doc/model.md describes the real-number model and where each of its figures comes from, and doc/logic.md the logic's constraints, bench and flow. doc/design_review.rst holds the review of the plan and the run that covers each finding. doc/notes/ holds one note for each design failure met so far, with its cause and fix.
