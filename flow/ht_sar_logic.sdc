@@ -9,7 +9,7 @@ current_design ht_sar_logic
 set loop_step 10.719
 create_clock -name ready -period $loop_step [get_ports ready]
 
-# lsb_decided clocks done and done clocks data. The tree builder stops on a generated clock at a
+# lsb_decided clocks done and done clocks data. The tree builder crashes on a generated clock at a
 # register output, so they are created only once the tree is built (flow/post_cts.tcl and the timing runs).
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     create_generated_clock -name lsb_decided -source [get_ports ready] -divide_by 1 [get_pins {lsb_decided$*/Q}]

@@ -64,3 +64,40 @@ On commit 40c3d08 the logic bench made 98 conversions with 22 ignored clk fallin
 ## Planted fault
 
 tests/faults/eoc_clear_without_track.patch leaves track out of the asynchronous clear of eoc. done is cleared as soon as tracking starts, so eoc falls a few nanoseconds after it rises. A patched copy of commit 40c3d08 through `signoff sim` gave logic.errors = 97, one for every conversion, and the row logic_bench missed.
+
+## Routed logic in the converter
+
+`make routed-adc` turns the routed netlist (6_final.v) into the SPICE netlist of the logic, with each net's wiring from the flow's extraction (6_final.spef, coupling included) as one capacitor to vss, and runs the adc bench once at tt_1v80_27 with it in place of the synthesized netlist. The run is outside CI and takes about an hour of CPU on one core.
+
+A run on commit 5a64830 (schematic with the extracted comparator and the routed logic, 134 cells and 312 fF of wiring) gave the same 32 codes as the adc bench of the CI run of 348a04a, which has the synthesized logic (79 cells, no wiring). The figures compare as follows:
+
+| Figure | Routed logic | Synthesized logic (CI run of 348a04a) |
+|---|---|---|
+| DC error (LSB) | 1 | 1 |
+| Power, vdd and vref (µW) | 50.2 (32.4 + 17.8) | 43.4 (25.5 + 17.9) |
+| Comparator cycles per conversion | 11 | 11 |
+| data settled before eoc rises (ns) | 21.3 | 21.9 |
+| CPU (minutes) | 58.4 | 37.6 |
+
+The codes, input by input:
+
+| Input (V) | Code | Ideal | | Input (V) | Code | Ideal |
+|---|---|---|---|---|---|---|
+| -1.16133 | 15 | 16 | | -1.08633 | 47 | 48 |
+| -0.96445 | 99 | 100 | | -0.78867 | 174 | 175 |
+| -0.65977 | 230 | 230 | | -0.48398 | 305 | 305 |
+| -0.35508 | 360 | 360 | | -0.17930 | 435 | 435 |
+| -0.05039 | 490 | 490 | | 0.00117 | 512 | 512 |
+| -0.00352 | 510 | 510 | | 0.12539 | 565 | 565 |
+| -0.00117 | 511 | 511 | | 0.43008 | 695 | 695 |
+| 0.30117 | 640 | 640 | | 0.73477 | 825 | 825 |
+| 0.60586 | 770 | 770 | | 1.03945 | 955 | 955 |
+| 0.91055 | 900 | 900 | | 1.12148 | 990 | 990 |
+| 1.16133 | 1007 | 1007 | | -1.01133 | 79 | 80 |
+| -0.71836 | 205 | 205 | | -0.41367 | 335 | 335 |
+| 0.00352 | 513 | 513 | | -0.10898 | 465 | 465 |
+| 0.19570 | 595 | 595 | | 0.50039 | 725 | 725 |
+| 0.80508 | 855 | 855 | | 1.10977 | 985 | 985 |
+| -1.12852 | 29 | 30 | | 1.19180 | 1020 | 1020 |
+
+The routed logic draws 6.9 µW more from vdd. Most of it goes to the 47 buffers that the flow puts on the ports and on repaired paths, and to the wiring. The logic's share of the power budget is 30 µW, and the converter stays at half its 100 µW limit.
