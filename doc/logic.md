@@ -79,25 +79,25 @@ A run on commit 5a64830 (schematic with the extracted comparator and the routed 
 | data settled before eoc rises (ns) | 21.3 | 21.9 |
 | CPU (minutes) | 58.4 | 37.6 |
 
-The codes, input by input:
+The codes, in the bench's order:
 
 | Input (V) | Code | Ideal | | Input (V) | Code | Ideal |
 |---|---|---|---|---|---|---|
-| -1.16133 | 15 | 16 | | -1.08633 | 47 | 48 |
-| -0.96445 | 99 | 100 | | -0.78867 | 174 | 175 |
-| -0.65977 | 230 | 230 | | -0.48398 | 305 | 305 |
-| -0.35508 | 360 | 360 | | -0.17930 | 435 | 435 |
-| -0.05039 | 490 | 490 | | 0.00117 | 512 | 512 |
-| -0.00352 | 510 | 510 | | 0.12539 | 565 | 565 |
-| -0.00117 | 511 | 511 | | 0.43008 | 695 | 695 |
-| 0.30117 | 640 | 640 | | 0.73477 | 825 | 825 |
-| 0.60586 | 770 | 770 | | 1.03945 | 955 | 955 |
-| 0.91055 | 900 | 900 | | 1.12148 | 990 | 990 |
-| 1.16133 | 1007 | 1007 | | -1.01133 | 79 | 80 |
-| -0.71836 | 205 | 205 | | -0.41367 | 335 | 335 |
-| 0.00352 | 513 | 513 | | -0.10898 | 465 | 465 |
-| 0.19570 | 595 | 595 | | 0.50039 | 725 | 725 |
-| 0.80508 | 855 | 855 | | 1.10977 | 985 | 985 |
-| -1.12852 | 29 | 30 | | 1.19180 | 1020 | 1020 |
+| -1.16133 | 15 | 16 | | 0.12539 | 565 | 565 |
+| -0.96445 | 99 | 100 | | 0.43008 | 695 | 695 |
+| -0.65977 | 230 | 230 | | 0.73477 | 825 | 825 |
+| -0.35508 | 360 | 360 | | 1.03945 | 955 | 955 |
+| -0.05039 | 490 | 490 | | 1.12148 | 990 | 990 |
+| -0.00352 | 510 | 510 | | -1.01133 | 79 | 80 |
+| -0.00117 | 511 | 511 | | -0.71836 | 205 | 205 |
+| 0.30117 | 640 | 640 | | -0.41367 | 335 | 335 |
+| 0.60586 | 770 | 770 | | 0.00352 | 513 | 513 |
+| 0.91055 | 900 | 900 | | -0.10898 | 465 | 465 |
+| 1.16133 | 1007 | 1007 | | 0.19570 | 595 | 595 |
+| -1.08633 | 47 | 48 | | 0.50039 | 725 | 725 |
+| -0.78867 | 174 | 175 | | 0.80508 | 855 | 855 |
+| -0.48398 | 305 | 305 | | 1.10977 | 985 | 985 |
+| -0.17930 | 435 | 435 | | -1.12852 | 29 | 30 |
+| 0.00117 | 512 | 512 | | 1.19180 | 1020 | 1020 |
 
-The routed logic draws 6.9 µW more from vdd. Most of it goes to the 47 buffers that the flow puts on the ports and on repaired paths, and to the wiring. The logic's share of the power budget is 30 µW, and the converter stays at half its 100 µW limit.
+The routed logic draws 6.9 µW more from vdd. Both netlists hold the same 32 flip-flops. The routed one adds 51 buffers (47 buf_1 on the ports and on repaired paths, three clkbuf_8 of the clock tree, three buf_4) and 312 fF of wiring, and no run has split the increase between them. The logic's share of the power budget is 30 µW, and the converter stays at half its 100 µW limit.
