@@ -100,4 +100,4 @@ The codes, in the bench's order:
 | -0.17930 | 435 | 435 | | -1.12852 | 29 | 30 |
 | 0.00117 | 512 | 512 | | 1.19180 | 1020 | 1020 |
 
-The routed logic draws 6.9 µW more from vdd. Both netlists hold the same 32 flip-flops. The routed one adds 51 buffers (47 buf_1 on the ports and on repaired paths, three clkbuf_8 of the clock tree, three buf_4) and 312 fF of wiring, and no run has split the increase between them. The logic's share of the power budget is 30 µW, and the converter stays at half its 100 µW limit.
+The routed logic draws 6.9 µW more from vdd. Both netlists hold the same 32 flip-flops. The routed one adds 54 buffers (47 buf_1, three buf_4, three clkbuf_8 and one clkbuf_1) on the ports, the clock tree and repaired paths, and 312 fF of wiring, and no run has split the increase between them. The logic's share of the power budget is 30 µW, and the converter stays at half its 100 µW limit.
