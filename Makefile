@@ -9,7 +9,7 @@ CORNER ?= tt_1v80_27
 CROSSINGS := ss_1v71_m40,ff_1v71_85,ss_1v89_m40,ff_1v89_85_rc_high,ss_1v71_m40_rc_low
 SEED ?= 1
 
-.PHONY: all netlists logic flow routed-adc layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings test signoff check clean
+.PHONY: all netlists logic flow routed-adc layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings plots test signoff check clean
 
 all: netlists logic layout
 
@@ -126,6 +126,58 @@ crossings: all
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench \
 	    >build/crossings/$$bench.log 2>&1 || status=1; cat build/crossings/$$bench.log; \
 	done; exit $$status
+
+# datasheet plots and tables from a run folder; MODEL_RUN=synthetic draws the model plots from an ideal record
+MODEL_RUN ?= $(RUN)
+SYNTHETIC_LABEL := synthetic ideal 10-bit record (doc/plots/synthetic_run.py), not a simulation
+plots:
+	@test -n "$(RUN)" || { echo "error: give the run folder, as in make plots RUN=build/signoff/hydrotrim"; exit 2; }
+	$(PYTHON) doc/plots/conversion.py $(RUN)
+	$(PYTHON) doc/plots/trim_offset.py $(RUN)
+	$(PYTHON) doc/plots/datasheet_table.py $(RUN) --output doc/datasheet_table.md
+ifeq ($(MODEL_RUN),synthetic)
+	$(PYTHON) doc/plots/synthetic_run.py build/plots-synthetic
+	$(PYTHON) doc/plots/spectrum.py build/plots-synthetic --label "$(SYNTHETIC_LABEL)"
+	$(PYTHON) doc/plots/linearity.py build/plots-synthetic --label "$(SYNTHETIC_LABEL)"
+else
+	$(PYTHON) doc/plots/spectrum.py $(MODEL_RUN)
+	$(PYTHON) doc/plots/linearity.py $(MODEL_RUN)
+endif
+
+# model SNDR, SFDR, DNL and INL at typical, on the nominal circuit unless MODEL_SAMPLES is 2 or more
+MODEL_SAMPLES ?= 0
+MODEL_FIGURES := '^(block_cpu_s|sndr_db|sfdr_db|dnl_lsb|inl_lsb|missing_codes|cpu_s) = '
+model-fft: all
+	@status=0; signoff sim signoff/hydrotrim.toml model_fft --corner tt_1v80_27 --samples $(MODEL_SAMPLES) -j 1 \
+	  --out build/model-fft >build/model-fft.log 2>&1 || status=1; cat build/model-fft.log; \
+	for log in build/model-fft/spec/model_fft/*/command.log; do echo "== $$log"; grep -E $(MODEL_FIGURES) $$log; done; \
+	exit $$status
+
+# copy the project, apply a patch from tests/ and run model_fft there
+# A copy keeps the patch out of the design; the built layout and logic go along with it.
+define patched_copy
+	rm -rf $(1) && mkdir -p $(1)/build
+	git ls-files -z | tar --null -cf - -T - | tar -xf - -C $(1)
+	cp -r build/layout build/logic $(1)/build/
+	cd $(1) && patch -p1 <$(2) && $(MAKE) --no-print-directory netlists
+endef
+
+# the DAC delay halved over three seeds, at the slow corner unless HALF_DELAY_CORNER says otherwise
+HALF_DELAY_CORNER ?= ss_1v71_m40
+model-fft-half-delay: all
+	$(call patched_copy,build/model-half-delay,tests/cases/loop_clock_half_delay.patch)
+	@cd build/model-half-delay && status=0; signoff sim signoff/hydrotrim.toml model_fft --corner $(HALF_DELAY_CORNER) \
+	  --samples 3 -j 1 --out build/run >build/run.log 2>&1 || status=1; cat build/run.log; \
+	for log in build/run/spec/model_fft/*/command.log; do echo "== $$log"; \
+	  grep -E '^(loop:|DAC:)' $$log; grep -E $(MODEL_FIGURES) $$log; done; exit $$status
+
+# the planted DAC fault on the one-seed typical row, against the clean design
+model-fault: all
+	$(call patched_copy,build/model-fault,tests/faults/dac_bit_half_units.patch)
+	@cd build/model-fault && status=0; signoff sim signoff/hydrotrim.toml model_fft --corner tt_1v80_27 \
+	  --samples 0 -j 1 --out build/run >build/run.log 2>&1 || status=1; cat build/run.log; \
+	grep -E $(MODEL_FIGURES) build/run/spec/model_fft/tt_1v80_27/command.log; exit $$status
+
 
 test:
 	$(PYTHON) -m pytest -q tests
