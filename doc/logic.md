@@ -59,11 +59,11 @@ An injected falling edge becomes the clock's new phase, as a period cut short, s
 
 benches/logic_reset_tb.sv starts with every register unknown and rst_n unknown, drives rst_n low 1 ns later and holds it, and counts the unknown bits of data, eoc, done, dp, dn, track, ready, outp and clk_comp in reset, after release, while tracking and after each of two conversions.
 
-On commit 40c3d08 the logic bench made 98 conversions with 22 ignored clk falling edges and 23 resets, and found no error in 6,077 checks (logic.errors = 0). The reset test found no unknown output (logic.unknown_outputs = 0). Both benches together took 0.2 CPU seconds.
+On commit 40c3d08 the logic bench made 98 conversions with 22 ignored clk falling edges and 23 resets, and found no error in 6,077 checks (logic.errors = 0). The reset test found no unknown output (logic.unknown_outputs = 0). Both benches together took 0.2 CPU seconds. Commit 1f0b9ae, with the model's later changes, gave the same figures.
 
 ## Planted fault
 
-tests/faults/eoc_clear_without_track.patch leaves track out of the asynchronous clear of eoc. done is cleared as soon as tracking starts, so eoc falls a few nanoseconds after it rises. A patched copy of commit 40c3d08 through `signoff sim` gave logic.errors = 97, one for every conversion, and the row logic_bench missed.
+tests/faults/eoc_clear_without_track.patch leaves track out of the asynchronous clear of eoc. done is cleared as soon as tracking starts, so eoc falls a few nanoseconds after it rises. Patched copies of commits 40c3d08 and 1f0b9ae through `signoff sim` both gave logic.errors = 97, one for every conversion, and the row logic_bench missed.
 
 ## Routed logic in the converter
 
