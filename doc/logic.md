@@ -59,8 +59,45 @@ An injected falling edge becomes the clock's new phase, as a period cut short, s
 
 benches/logic_reset_tb.sv starts with every register unknown and rst_n unknown, drives rst_n low 1 ns later and holds it, and counts the unknown bits of data, eoc, done, dp, dn, track, ready, outp and clk_comp in reset, after release, while tracking and after each of two conversions.
 
-On commit 40c3d08 the logic bench made 98 conversions with 22 ignored clk falling edges and 23 resets, and found no error in 6,077 checks (logic.errors = 0). The reset test found no unknown output (logic.unknown_outputs = 0). Both benches together took 0.2 CPU seconds.
+On commit 40c3d08 the logic bench made 98 conversions with 22 ignored clk falling edges and 23 resets, and found no error in 6,077 checks (logic.errors = 0). The reset test found no unknown output (logic.unknown_outputs = 0). Both benches together took 0.2 CPU seconds. Commit 1f0b9ae, with the model's later changes, gave the same figures.
 
 ## Planted fault
 
-tests/faults/eoc_clear_without_track.patch leaves track out of the asynchronous clear of eoc. done is cleared as soon as tracking starts, so eoc falls a few nanoseconds after it rises. A patched copy of commit 40c3d08 through `signoff sim` gave logic.errors = 97, one for every conversion, and the row logic_bench missed.
+tests/faults/eoc_clear_without_track.patch leaves track out of the asynchronous clear of eoc. done is cleared as soon as tracking starts, so eoc falls a few nanoseconds after it rises. Patched copies of commits 40c3d08 and 1f0b9ae through `signoff sim` both gave logic.errors = 97, one for every conversion, and the row logic_bench missed.
+
+## Routed logic in the converter
+
+`make routed-adc` turns the routed netlist (6_final.v) into the SPICE netlist of the logic, with each net's wiring from the flow's extraction (6_final.spef, coupling included) as one capacitor to vss, and runs the adc bench once at tt_1v80_27 with it in place of the synthesized netlist. The run is outside CI and takes about an hour of CPU on one core.
+
+A run on commit 5a64830 (schematic with the extracted comparator and the routed logic, 134 cells and 312 fF of wiring) gave the same 32 codes as the adc bench of the CI run of 348a04a, which has the synthesized logic (79 cells, no wiring). The figures compare as follows:
+
+| Figure | Routed logic | Synthesized logic (CI run of 348a04a) |
+|---|---|---|
+| DC error (LSB) | 1 | 1 |
+| Power, vdd and vref (µW) | 50.2 (32.4 + 17.8) | 43.4 (25.5 + 17.9) |
+| Comparator cycles per conversion | 11 | 11 |
+| data settled before eoc rises (ns) | 21.3 | 21.9 |
+| CPU (minutes) | 58.4 | 37.6 |
+
+The codes, in the bench's order:
+
+| Input (V) | Code | Ideal | | Input (V) | Code | Ideal |
+|---|---|---|---|---|---|---|
+| -1.16133 | 15 | 16 | | 0.12539 | 565 | 565 |
+| -0.96445 | 99 | 100 | | 0.43008 | 695 | 695 |
+| -0.65977 | 230 | 230 | | 0.73477 | 825 | 825 |
+| -0.35508 | 360 | 360 | | 1.03945 | 955 | 955 |
+| -0.05039 | 490 | 490 | | 1.12148 | 990 | 990 |
+| -0.00352 | 510 | 510 | | -1.01133 | 79 | 80 |
+| -0.00117 | 511 | 511 | | -0.71836 | 205 | 205 |
+| 0.30117 | 640 | 640 | | -0.41367 | 335 | 335 |
+| 0.60586 | 770 | 770 | | 0.00352 | 513 | 513 |
+| 0.91055 | 900 | 900 | | -0.10898 | 465 | 465 |
+| 1.16133 | 1007 | 1007 | | 0.19570 | 595 | 595 |
+| -1.08633 | 47 | 48 | | 0.50039 | 725 | 725 |
+| -0.78867 | 174 | 175 | | 0.80508 | 855 | 855 |
+| -0.48398 | 305 | 305 | | 1.10977 | 985 | 985 |
+| -0.17930 | 435 | 435 | | -1.12852 | 29 | 30 |
+| 0.00117 | 512 | 512 | | 1.19180 | 1020 | 1020 |
+
+The routed logic draws 6.9 µW more from vdd. Both netlists hold the same 32 flip-flops. The routed one adds 54 buffers (47 buf_1, three buf_4, three clkbuf_8 and one clkbuf_1) on the ports, the clock tree and repaired paths, and 312 fF of wiring, and no run has split the increase between them. The logic's share of the power budget is 30 µW, and the converter stays at half its 100 µW limit.
