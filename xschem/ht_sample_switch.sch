@@ -130,7 +130,7 @@ T {p-well tie to vss while holding, on before M5 opens,
 wide so an input step in hold keeps the well on vss} 440 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M7
 L=0.15
-W=2.5
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -148,7 +148,9 @@ C {lab_pin.sym} 420 130 0 0 {name=l_M7_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 100 0 0 {name=l_M7_3 sig_type=std_logic lab=vss}
 T {boot bottom plate to vss while holding, released late
 so the gate charges from the boot capacitor first,
-wide to hold the plate on vss while the gate draws on it} 440 110 0 0 0.2 0.2 {}
+wide to hold the plate on vss while the gate draws on it,
+3.5 um, whose gate load slows trackd so trackd to the
+bottom plate stays lower when the plate dips at sampling} 440 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=M8
 L=0.15
 W=0.84
