@@ -290,8 +290,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -150 0 0 {name=C1 model=cap_mim_m3_1 W=10
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {lab_pin.sym} 1400 -180 0 0 {name=l_C1_0 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 1400 -120 0 0 {name=l_C1_1 sig_type=std_logic lab=cbot}
-T {boot capacitor, 206 fF, four times the gate's load so the
-booted gate-source voltage barely moves with the input} 1440 -140 0 0 0.2 0.2 {}
+T {boot capacitor, 206 fF, large against the gate's load
+so the booted gate-source voltage moves little with the input} 1440 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1400 100 0 0 {name=D1
 model=diode_pw2nd_05v5
 area=96

@@ -40,3 +40,7 @@ Below about 20 µm the bottom plate dips again at the rising edge (track against
 ## Limits that remain
 
 On a full-scale step the main switch drops a few hundred millivolts while the top plate charges, and the gate follows the input side. The gate-to-top voltage therefore rises with vdd, which makes ff_1v89_85 the worst corner. A wider switch lowers the drop but adds top-plate parasitic and charge injection.
+
+## Larger boot capacitor
+
+C1 was later drawn at 10 µm by 10 µm so that the booted gate holds its drive while tracking (design note on switch tracking at the slow corner). That raised vmax_pair at ff_1v89_85 to 1.93 V, on trackd against the bottom plate as the plate dips to about -0.15 V at the sampling edge. M7 was then widened from 2.5 µm to 3.5 µm, whose gate load slows the rise of trackd. switch_settle (schematic, commit e52e22a) prints vmax_pair = 1.83 V at tt_1v80_27, 1.74 V at ss_1v71_m40 and 1.92 V at ff_1v89_85. At 4 µm and above the worst pair moves to track against the bottom plate at the rising edge.
