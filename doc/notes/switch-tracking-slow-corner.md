@@ -16,7 +16,7 @@ The boot capacitor C1 was too small for the gate it drives. A side deck of the m
 | Bottom plate of C1 against the input (mV) | -0.4 to 4.3 | -0.3 to 4.5 | -0.3 to 3.0 |
 | p-well against the input (mV) | -3.7 to 10.3 | -2.4 to 5.6 | -1.7 to 3.4 |
 
-The gate-source voltage always equals the voltage across C1 within 2 mV, and the bottom plate and the p-well follow the input within a few millivolts, so M4 and M5 are not what limits tracking. The voltage across C1 is. When track rises, C1 (53 fF) shares its charge with the gate of the 20 µm switch and its drivers. At ss_1v71_m40 the voltage fell from 1.71 V to 1.04 V when the input was near 0 V and to 0.87 V when it was near 1.0 V, because part of the gate's load is to ground. While the booted gate then sat well below vdd, M8 (whose gate is the booted gate) conducted from vdd into the top plate of C1 and raised the voltage toward 1.18 V within the track phase. It stayed near 0.85 V in a track phase that began with the input high. The gate drive at a sampling instant therefore depended on the input at the start of track and on the path since, which is the memory the earlier runs saw. With an overdrive of a few hundred millivolts at -40 °C, the on-resistance of M3 followed it.
+The gate-source voltage always equals the voltage across C1 within 2 mV, and the bottom plate and the p-well follow the input within a few millivolts, so M4 and M5 are not what limits tracking. The voltage across C1 is. When track rises, C1 (53 fF) shares its charge with the gate of the 20 µm switch and its drivers. At ss_1v71_m40 the voltage fell from 1.71 V to 1.04 V when the input was near 0 V and to 0.87 V when it was near 1.0 V, because part of the gate's load is to ground. While the booted gate then sat well below vdd, M8 (whose gate is the booted gate) conducted from vdd into the top plate of C1 (390 nA 5 ns into the phase, 5 nA after 250 ns) and raised the voltage toward 1.18 V within the track phase. It stayed near 0.85 V in a track phase that began with the input high. The gate drive at a sampling instant therefore depended on the input at the start of track and on the path since, which is the memory the earlier runs saw. With an overdrive of a few hundred millivolts at -40 °C, the on-resistance of M3 followed it.
 
 ## Fix
 
@@ -53,7 +53,7 @@ The switch rows from switch_settle on the same commits:
 | 0 | ff_1v89_85 | 1.911 | 0.0021 | 58 | 0.038 | 0.96 |
 | 1 | ss_1v71_m40 | 1.735 | 0.0004 | 89 | 0.145 | 0.47 |
 | 1 | tt_1v80_27 | 1.838 | 0.0030 | 102 | 0.109 | 0.64 |
-| 1 | ff_1v89_85 | 1.932 | 0.0047 | 57 | 0.062 | 1.04 |
+| 1 | ff_1v89_85 | 1.931 | 0.0047 | 57 | 0.062 | 1.04 |
 | 2 | ss_1v71_m40 | 1.736 | 0.0004 | 89 | 0.146 | 0.47 |
 | 2 | tt_1v80_27 | 1.828 | 0.0030 | 102 | 0.109 | 0.65 |
 | 2 | ff_1v89_85 | 1.921 | 0.0047 | 57 | 0.063 | 1.05 |
@@ -71,4 +71,4 @@ The size of C1 was chosen with the side deck and with switch_settle's deck on ne
 
 ## Mismatch seeds
 
-`signoff sim signoff/hydrotrim.toml model_fft --corner ss_1v71_m40 --samples 20` on commit e52e22a gave SNDR between 61.71 and 61.84 dB, SFDR of at least 80.97 dB, DNL of at most 0.19 LSB and no missing code on 19 seeds (the same run on cced99a gave 61.71 to 61.85 dB). Seed 19 stopped in the comparator noise deck, which holds the comparator alone, before the switch deck ran. Its comparator trimmed to code 0 and decided 18.4 ns after the clock, and the latch node had not fallen through 0.9 vdd within the deck's 20 ns transient. The rows sndr, dnl and missing_codes therefore report no value at ss_1v71_m40 until that deck is fixed.
+`signoff sim signoff/hydrotrim.toml model_fft --corner ss_1v71_m40 --samples 20` on commit e52e22a gave SNDR between 61.71 and 61.84 dB, SFDR of at least 80.97 dB, DNL of at most 0.19 LSB and no missing code on 19 seeds (the same run on cced99a gave 61.71 to 61.85 dB). Seed 19 stopped in the comparator noise deck, which holds the comparator alone, before the switch deck ran. Its comparator trimmed to code 0 and took 18.4 ns to decide in the comparator deck, and the noise deck's measure found no fall of the latch node through 0.9 vdd within its 20 ns transient. The rows sndr, dnl and missing_codes therefore report no value at ss_1v71_m40 until that deck is fixed.
