@@ -55,7 +55,10 @@ tran 0.01n 20n
 let half = v(vdd)[0]/2
 let knee = 0.9*v(vdd)[0]
 meas tran tclock when v(clk_comp)=$&half rise=1
-meas tran tlatch when v(xdut.xp)=$&knee fall=1
+* The window ends where the first of the two latch nodes falls through the knee, because with
+* mismatch the latch can regenerate before the other node gets there.
+let lower = (v(xdut.xp) + v(xdut.xn) - abs(v(xdut.xp) - v(xdut.xn)))/2
+meas tran tlatch when lower=$&knee fall=1
 let window = tlatch - tclock
 let middle = tclock + window/2
 meas tran vbias find v(xdut.dip) at=$&middle
