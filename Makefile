@@ -9,7 +9,7 @@ CORNER ?= tt_1v80_27
 CROSSINGS := ss_1v71_m40,ff_1v71_85,ss_1v89_m40,ff_1v89_85_rc_high,ss_1v71_m40_rc_low
 SEED ?= 1
 
-.PHONY: all netlists logic flow routed-adc layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings plots model-fft model-fft-half-delay model-fault test signoff check clean
+.PHONY: all netlists logic flow routed-adc layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings plots model-fft model-fft-half-delay model-fft-short-delay model-fault test signoff check clean
 
 all: netlists logic layout
 
@@ -151,11 +151,12 @@ define patched_copy
 	cd $(1) && patch -p1 <$(2) && $(MAKE) --no-print-directory netlists
 endef
 
-# the DAC delay halved over three seeds, at the slow corner unless HALF_DELAY_CORNER says otherwise
+# the DAC delay halved, or cut to the smallest timing capacitor, over three seeds, at the slow corner
+# unless HALF_DELAY_CORNER says otherwise
 HALF_DELAY_CORNER ?= ss_1v71_m40
-model-fft-half-delay: all
-	$(call patched_copy,build/model-half-delay,tests/cases/loop_clock_half_delay.patch)
-	@cd build/model-half-delay && status=0; signoff sim signoff/hydrotrim.toml model_fft --corner $(HALF_DELAY_CORNER) \
+model-fft-half-delay model-fft-short-delay: model-fft-%-delay: all
+	$(call patched_copy,build/model-$*-delay,tests/cases/loop_clock_$*_delay.patch)
+	@cd build/model-$*-delay && status=0; signoff sim signoff/hydrotrim.toml model_fft --corner $(HALF_DELAY_CORNER) \
 	  --samples 3 -j 1 --out build/run >build/run.log 2>&1 || status=1; cat build/run.log; \
 	for log in build/run/spec/model_fft/*/command.log; do echo "== $$log"; \
 	  grep -E '^(loop:|DAC:)' $$log; grep -E $(MODEL_FIGURES) $$log; done; exit $$status
