@@ -1,19 +1,24 @@
 # Model SNDR against the DAC delay
 
-The model reads each DAC step at the loop clock's measured DAC delay, the time from the register output to the next clk_comp rising edge. Without that dynamic error its SNDR would sit near 61 dB whatever the DAC's settling, so a run with the delay halved is kept as a check that the model follows the circuit.
+The model reads each DAC step at the loop clock's measured DAC delay, the time from the register output to the next clk_comp rising edge. Without that dynamic error its SNDR would sit near 61 dB whatever the DAC's settling, so two runs with a shorter delay are kept as a check that the model follows the circuit. Both patch a copy of the project, never the design, and run model_fft at ss_1v71_m40, where the DAC is slowest, on seeds 1 to 3 and on the nominal circuit.
 
-`make model-fft-half-delay` copies the project into build/model-half-delay, applies tests/cases/loop_clock_half_delay.patch and runs model_fft at ss_1v71_m40 on seeds 1 to 3 and on the nominal circuit. The patch draws the timing capacitor of the loop clock's settling delay at a quarter of its area (4 µm by 4 µm to 2 µm by 2 µm), which the loop deck of model_fft measures as a DAC delay of 8.7 to 8.9 ns in place of 17.5 to 18.1 ns. It is never applied to the design.
+| Command | Patch (tests/cases/) | Timing capacitor of the loop clock's settling delay |
+|---|---|---|
+| `make model-fft-half-delay` | loop_clock_half_delay.patch | 2 µm by 2 µm in place of 4 µm by 4 µm |
+| `make model-fft-short-delay` | loop_clock_short_delay.patch | 1 µm by 1 µm, the smallest that the kit draws |
 
-The figures below come from model_fft at ss_1v71_m40 on commit c601ebd (schematic DAC, switches and clocks, extracted comparator). The clean runs are `signoff sim signoff/hydrotrim.toml model_fft --corner ss_1v71_m40 --samples 2` on the same commit.
+## Results
+
+The figures come from model_fft with the 10 µm boot capacitor in the switches (schematic switches, DAC and clocks, extracted comparator): the half-delay run on commit e2366fc, the short-delay run on commit 2099031, and the clean row from the 20-seed run `signoff sim signoff/hydrotrim.toml model_fft --corner ss_1v71_m40 --samples 20` on commit d85fd96. The circuits are the same, and d85fd96 changed only the noise deck's window measure.
 
 | Run | DAC delay (ns) | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) | Missing codes |
 |---|---|---|---|---|---|---|
-| seed 1, half delay | 8.90 | 49.78 | 50.38 | 1.31 | 2.48 | 9 |
-| seed 2, half delay | 8.71 | 48.43 | 49.22 | 1.94 | 3.66 | 14 |
-| seed 3, half delay | 8.87 | 50.00 | 50.57 | 2.00 | 2.49 | 4 |
-| nominal, half delay | 8.71 | 49.73 | 50.31 | 2.07 | 3.00 | 7 |
-| seed 1, clean | 18.04 | 49.92 | 50.42 | 0.19 | 1.39 | 0 |
-| seed 2, clean | 17.52 | 48.53 | 49.22 | 0.19 | 2.02 | 0 |
-| nominal, clean | 17.55 | 49.87 | 50.33 | 0.13 | 1.38 | 0 |
+| clean, 20 seeds | 17.5 to 18.1 | 61.71 to 61.84 | | 0.13 to 0.19 | | 0 |
+| half delay, seeds 1 to 3 | 8.71 to 8.90 | 60.29 to 60.44 | 81.3 to 83.6 | 1.37 to 2.00 | 1.38 to 1.96 | 4 to 14 |
+| half delay, nominal | 8.71 | 60.19 | 81.34 | 1.94 | 1.94 | 6 |
+| short delay, seeds 1 to 3 | 6.15 to 6.25 | 46.30 to 47.49 | 59.5 to 60.9 | 10.31 to 10.87 | 10.26 to 10.94 | 163 to 177 |
+| short delay, nominal | 6.14 | 46.15 | 59.65 | 10.87 | 10.89 | 180 |
 
-With the halved delay the step of bit 7 still lacks about 2.7 mV (1.2 LSB) of its settled value when the next decision is clocked, so the rows dnl and missing_codes fail on every seed, and so does sndr. At ss_1v71_m40 the sndr row fails on the clean circuit too, because of the sampling switch (design note on switch tracking at the slow corner), so there the DAC delay shows in DNL, INL and the missing codes rather than in SNDR. `make model-fft-half-delay HALF_DELAY_CORNER=tt_1v80_27` on the same commit gave a DAC delay of 5.8 to 5.9 ns and the same figures as the clean circuit within 0.1 dB (SNDR 58.07 to 58.41 dB, DNL 0.19 LSB, no missing code on seeds 1 to 3), because at the typical corner the DAC settles within that time. The check therefore runs at ss_1v71_m40, where the DAC is slowest.
+With the delay halved, the step of bit 7 still lacks about 2.7 mV (1.2 LSB) of its settled value when the next decision is clocked. That decision goes wrong only for inputs within 2.7 mV of its threshold, which the next bits can't correct, so the rows dnl and missing_codes fail on every seed while SNDR falls by only 1.5 dB and the row sndr is still met. With a third of the delay the larger bits are read far from settled, and every model row fails, sndr included. At tt_1v80_27 the halved delay (5.8 ns on commit c601ebd) changed no figure by more than 0.1 dB, because the DAC settles within that time there.
+
+The half-delay run therefore does not show the row sndr fail on this circuit, and the short-delay run is kept beside it to show that the row follows the DAC's settling once the error is large enough to reach the sine's codes.
