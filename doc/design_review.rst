@@ -230,3 +230,59 @@ reading of the next work found two more cases (G1, G3).
        and clocks.sp runs from ``make clocks`` and ``make crossings``. The
        README lists every bench.
      - the bench entries in ``signoff/hydrotrim.toml`` and the Makefile.
+
+Review of the plan for the model and the logic
+----------------------------------------------
+
+The same later reading of the plan found three cases in the model and logic
+work, which were fixed before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G2. The suggested model fault, a bit half with one unit too few,
+       moves one step by about 0.5 LSB, so DNL stays under 0.8 LSB and no
+       code goes missing.
+     - high
+     - The planted circuit fault draws the vref half of bit 3 on the p side
+       with 4 units in place of 8, m and mult both halved. It is caught by
+       the project row model_dnl_typ, one nominal model run at tt_1v80_27,
+       which gave DNL 2.13 LSB, 54 missing codes and SNDR 50.8 dB with the
+       patch (``make model-fault`` on commit ec5a5c4) and 0.19 LSB without
+       it.
+     - the [[fault]] entry on tests/faults/dac_bit_half_units.patch, and
+       ``make model-fault``.
+   * - G4. A model with static weights, offset and .noise holds its SNDR
+       near 61 dB whatever the circuit does, so the sndr row could not
+       fail.
+     - high
+     - model_fft reads each DAC step at the DAC delay that its loop deck
+       measures, with the drivers, the vref network and the comparator
+       load, and takes the held error from the switches tracking a
+       full-scale sine near 490 kHz. That switch run found the boot
+       capacitor too small for a level-independent gate drive at
+       ss_1v71_m40 (49 to 50 dB), which the 10 µm capacitor fixed (61.7 to
+       61.8 dB over 20 seeds). With the DAC delay halved at ss_1v71_m40 the
+       rows dnl and missing_codes fail but SNDR falls only to 60.2 to
+       60.4 dB, so the row sndr is still met. With the smallest timing
+       capacitor (6.1 ns) it falls to 46.2 to 47.5 dB and fails.
+     - ``make model-fft-half-delay`` and ``make model-fft-short-delay``
+       (design note on the model SNDR against the DAC delay); the
+       half-delay case stands in ``signoff/pending`` as a listed miss.
+   * - G5. Without generated clocks the registers clocked by lsb_decided
+       and done were untimed, so data, eoc and done were never checked,
+       and outn is no port of the logic.
+     - medium
+     - flow/ht_sar_logic.sdc puts generated clocks on lsb_decided and done
+       once the clock tree is built, constrains outp alone against ready
+       with the lead and hold of the metastable bench, timing the
+       ss_1v71_m40 figures with the slow Liberty and the ff_1v89_85 figures
+       with the fast one, each in its own session, and the flow prints the
+       unconstrained endpoints.
+     - rows logic_setup, logic_hold, logic_route and the project row
+       logic_unconstrained.
