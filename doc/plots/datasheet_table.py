@@ -187,6 +187,11 @@ def tables(run, config):
         netlists = sorted({entry[4] for entry in entries})
         if netlists:
             netlists += [f"{block} extracted" for block in extracted_blocks(run, spec)]
+            # The model's figures come from the model, whose parameters come from these block runs.
+            if spec.get("figure", "").startswith("model_fft."):
+                netlists = ["model on block runs of the " + " and ".join(netlists)]
+            elif spec.get("figure") == "adc.model_code_diff_lsb":
+                netlists = ["model against the " + " and ".join(netlists)]
         cells = [spec["name"], limit_text(spec), low, typical, high, ", ".join(units), ", ".join(netlists), status]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
