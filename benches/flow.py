@@ -2,7 +2,6 @@
 # Conversion logic through the stock OpenROAD flow
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from hydrotrim import flow_reports  # noqa: E402
+from hydrotrim import converter, flow_reports  # noqa: E402
 from hydrotrim.measure import MeasurementError  # noqa: E402
 
 CORNERS = ("slow", "fast")
@@ -50,10 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    converter.main_guard(main)

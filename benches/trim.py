@@ -3,20 +3,20 @@
 
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from hydrotrim.trim import MIDDLE, TrimError, bisect_near, bisect_threshold, parse_value, search_code, trim
+from hydrotrim.session import Session as SpiceSession  # noqa: E402
+from hydrotrim.trim import (MIDDLE, TRIM_SOURCES, TrimError, bisect_near, bisect_threshold,  # noqa: E402
+                            parse_value, search_code, trim)
 
 BRACKET = 0.064
 BISECTION_STEPS = 13
 FIRST_STEPS = 10
 WINDOW = 0.004
 WINDOW_STEPS = 7
-DONE = "@@done"
 
 # A decision is complete about 14 ns into the run at ss_1v71_m40, and a slower one still leaves its sign.
 # KLU with bypass=1 moved single trip points by up to 0.4 mV here, so both are left out.
@@ -38,11 +38,7 @@ vclock clksrc vss pulse(0 {{vdd}} 1n 1n 1n 60n 100n)
 rclock clksrc clk_comp 50
 
 * trim code
-vt4 trim4 vss dc {{vdd*(floor(code/16) - 2*floor(code/32))}}
-vt3 trim3 vss dc {{vdd*(floor(code/8) - 2*floor(code/16))}}
-vt2 trim2 vss dc {{vdd*(floor(code/4) - 2*floor(code/8))}}
-vt1 trim1 vss dc {{vdd*(floor(code/2) - 2*floor(code/4))}}
-vt0 trim0 vss dc {{vdd*(code - 2*floor(code/2))}}
+{trim}
 
 xdut inp inn clk_comp trim4 trim3 trim2 trim1 trim0 outp outn ready vdd vss ht_comparator
 cop outp vss 10f
@@ -59,31 +55,16 @@ def write_deck(path, header, netlist, vcm):
             f".param vc = {vcm}",
             f".param code = {MIDDLE}",
             "",
-            CIRCUIT.format(),
+            CIRCUIT.format(trim=TRIM_SOURCES),
             ".end",
             ""]
     path.write_text("\n".join(text))
 
 
-class Session:
+class Session(SpiceSession):
     def __init__(self, deck, log):
-        self.log = open(log, "w")
-        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=deck.parent,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        super().__init__(deck, log, ["v(xdut.xp)", "v(xdut.xn)"], TrimError)
         self.runs = 0
-        self.command(["set num_threads=1", "save v(xdut.xp) v(xdut.xn)"])
-
-    def command(self, lines):
-        self.process.stdin.write("\n".join(lines + [f"echo {DONE}"]) + "\n")
-        self.process.stdin.flush()
-        output = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == DONE:
-                return "".join(output)
-            output.append(line)
-        raise TrimError("ngspice ended before answering")
 
     def decide(self, code, differential, temperature, common=None):
         # Run one clocked decision; outp = 1 leaves xn above xp.
@@ -103,16 +84,6 @@ class Session:
             if line.lstrip().lower().startswith("error"):
                 raise TrimError(f"ngspice: {line.strip()}")
         return parse_value(text, "sign") > 0
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        code = self.process.wait(timeout=60)
-        self.log.close()
-        return code
 
 
 # Write the bench's deck in the run folder and start ngspice on it

@@ -9,12 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from hydrotrim import measure, trim
+from hydrotrim import measure, session, trim
 from hydrotrim.measure import MeasurementError
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL_LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-DONE = "@@done"
 
 # The comparator decks load each input with 15.4 pF, the DAC's top-plate capacitance, as the noise and
 # cmp_timing decks do. The whole DAC as load made each decision about three times dearer.
@@ -115,11 +114,7 @@ vclock clksrc vss pulse(0 {{vdd}} 1n 1n 1n 60n 100n)
 rclock clksrc clk_comp 50
 
 * trim code
-vt4 trim4 vss dc {{vdd*(floor(code/16) - 2*floor(code/32))}}
-vt3 trim3 vss dc {{vdd*(floor(code/8) - 2*floor(code/16))}}
-vt2 trim2 vss dc {{vdd*(floor(code/4) - 2*floor(code/8))}}
-vt1 trim1 vss dc {{vdd*(floor(code/2) - 2*floor(code/4))}}
-vt0 trim0 vss dc {{vdd*(code - 2*floor(code/2))}}
+{trim}
 
 vsensep inp inpc dc 0
 vsensen inn innc dc 0
@@ -131,18 +126,16 @@ crd ready vss 10f
 """
 
 
-class ComparatorSession:
+class ComparatorSession(session.Session):
     def __init__(self, corner):
         self.corner = corner
         deck = corner.folder / "comparator.sp"
         deck.write_text(deck_head(corner, "ht_comparator decisions for the model")
-                        + COMPARATOR.format(vcm=corner.vcm, load=PLATE_LOAD))
-        self.log = open(corner.folder / "comparator.log", "w")
-        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck.name], cwd=corner.folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+                        + COMPARATOR.format(vcm=corner.vcm, load=PLATE_LOAD, trim=trim.TRIM_SOURCES))
         self.decisions = []
-        self.command(["set num_threads=1", "save v(xdut.xp) v(xdut.xn) v(ready) v(clk_comp) v(inp) v(inn) i(vsensep) i(vsensen)"])
+        super().__init__(deck, corner.folder / "comparator.log", [
+            "v(xdut.xp)", "v(xdut.xn)", "v(ready)", "v(clk_comp)", "v(inp)", "v(inn)", "i(vsensep)", "i(vsensen)"],
+            MeasurementError)
 
     def input_capacitance(self):
         # Drive the inputs apart in reset, as a DAC step does, and read each side's capacitance at 1 MHz.
@@ -151,17 +144,6 @@ class ComparatorSession:
                              "let cin_n = imag(i(vsensen)/v(inn))/(2*pi*1e6)",
                              "print cin_p cin_n", "destroy all"])
         return printed(text, "cin_p"), printed(text, "cin_n")
-
-    def command(self, lines):
-        self.process.stdin.write("\n".join(lines + [f"echo {DONE}"]) + "\n")
-        self.process.stdin.flush()
-        output = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == DONE:
-                return "".join(output)
-            output.append(line)
-        raise MeasurementError("ngspice ended before answering")
 
     def decide(self, code, differential):
         # Run one clocked decision and time ready from the clk_comp edge; outp = 1 leaves xn above xp.
@@ -190,13 +172,7 @@ class ComparatorSession:
         return sign
 
     def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        code = self.process.wait()
-        self.log.close()
+        code = super().close()
         if code != 0:
             raise MeasurementError(f"ngspice did not quit cleanly (exit {code})")
 

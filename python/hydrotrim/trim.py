@@ -7,6 +7,14 @@ BITS = 5
 CODES = 1 << BITS
 MIDDLE = CODES // 2
 
+# trim pins from the deck parameter code, one source a bit
+TRIM_SOURCES = """\
+vt4 trim4 vss dc {vdd*(floor(code/16) - 2*floor(code/32))}
+vt3 trim3 vss dc {vdd*(floor(code/8) - 2*floor(code/16))}
+vt2 trim2 vss dc {vdd*(floor(code/4) - 2*floor(code/8))}
+vt1 trim1 vss dc {vdd*(floor(code/2) - 2*floor(code/4))}
+vt0 trim0 vss dc {vdd*(code - 2*floor(code/2))}"""
+
 
 class TrimError(Exception):
     pass
