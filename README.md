@@ -61,44 +61,15 @@ The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the commo
 
 ## Results
 
-The figures below come from `signoff run` as .ci/run ran it on a clean clone of commit 348a04a on 2026-12-25. An earlier clean-clone run of commit 5013171, before a tidy-up of the layout script that leaves the drawn comparator identical, printed every figure the same. Every converter and comparator bench there simulates the comparator's extraction (capacitance only, marked ext), with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. The run ended SIGNOFF OPEN for hydrotrim, with every failed row in signoff/pending, and SIGNOFF PASS for the comparator's own configuration. Inside the converter the LSB trip point lay 94, 58 and 144 µV below the comparator deck's at tt_1v80_27, ss_1v71_m40 and ff_1v89_85, and the LSB decision took 11.5, 18.1 and 8.6 ns against a median of 9.9, 14.3 and 7.5 ns for the other nine.
+doc/datasheet.md gives the converter's figures for a user, and doc/datasheet_table.md every row of the specification with its minimum, typical and maximum over the corners and seeds. Both come from `signoff run` as .ci/run ran it on a clean clone of commit bb655f1 on 2026-12-25, whose benches simulate the comparator's extraction (capacitance only) with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. The model rows come from the real-number model with its figures from block runs at the same corner and seed. A second clean-clone run of commit e5211d2, which changes only signoff/pending and a design note, was made to show CI green.
 
-| Row | Limit | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | Bench | Status |
-|---|---|---|---|---|---|---|
-| DC error, 32 inputs, typical (ext) | at most 1 LSB | 1 | | | adc | met |
-| DC error, 32 inputs, every corner (ext) | at most 2 LSB | 1 | 0 | 1 | adc | met |
-| Power, vdd and vref (ext) | at most 100 µW | 43.4 (25.5 + 17.9) | 42.9 | 54.8 | adc | met |
-| Comparator cycles per conversion (ext) | exactly 11 | 11 | 11 | 11 | adc | met |
-| data settled before eoc rises (ext) | at least 2 ns | 21.9 | 32.5 | 15.9 | adc | met |
-| LSB decision input from the trip point (ext) | at most 20 µV | 12.5 | 10.2 | 12.6 | metastable | met |
-| That decision resolves (ext) | 1 | 1 | 1 | 1 | metastable | met |
-| Track phase after it (ext) | at least 150 ns | 767 | 655 | 829 | metastable | met |
-| Bad conversions after start-up (ext) | 0 | 0 | 0 | 0 | startup | met |
-| Tracking before the first clk rise (ext) | 0 ns | 0 | 0 | 0 | startup | met |
-| Error after one short clock period (ext) | at most 2 LSB | 1 | | | shortclock | met |
-| Offset after trim, worst of 20 seeds (ext) | at most 1.5 mV | 0.92 | 0.83 | 1.23 | trim | met |
-| Offset before trim, sigma of 20 seeds (ext) | at most 3.5 mV | 4.86 | 4.93 | 4.98 | trim | unmet |
-| Offset drift of a 27 C trim at -40 C (ext) | reported | -1.14 to 1.52 | -1.17 to 1.58 | -1.05 to 1.58 | trim | stretch |
-| Offset drift of a 27 C trim at 85 C (ext) | reported | -1.33 to 0.86 | -1.17 to 0.77 | -1.61 to 0.83 | trim | stretch |
-| Largest single trim step, no mismatch (ext) | at most 1.35 mV | 1.06 | 0.86 | 1.29 | trim_steps | met |
-| Trim reach from code 16, smaller side (ext) | at least 14 mV | 15.72 | 12.61 | 19.14 | trim_steps | unmet at ss_1v71_m40 |
-| Offset change over 0.55 V to 0.65 V common mode (ext) | at most 1 mV | 0.008 | 0.008 | 0.016 | trim_steps | met |
-| Comparator power, 11 decisions per µs (ext) | at most 15 µW | 12.09 | 10.88 | 14.37 | cmp_timing | met |
-| ready after outp or outn (ext) | at least 1 ns at ss_1v71_m40 | | 1.55 | | cmp_timing | met |
-| Comparator noise, estimate from .noise (ext) | at most 500 µV rms | 100 | 70 | 127 | noise | met (stretch) |
-| Offset at trim code 16, no mismatch (ext) | within ±1.5 mV | 0.71 | 0.60 | 0.88 | cmp_trip (signoff/ht_comparator.toml) | met |
-| Switch settling, 1.2 V step, 150 ns | at most 0.25 LSB | 0.002 | 0.003 | 0.002 | switch_settle | met |
-| Largest pair voltage of a switch device | at most 1.95 V | 1.82 | 1.74 | 1.91 | switch_settle | met |
-| Hold droop over 1 µs | at most 586 µV | 103 | 92 | 58 | switch_settle | met |
-| p-well forward bias | at most 0.25 V | 0.043 | 0.045 | 0.038 | switch_settle | met |
-| DAC MSB step against vref 256/512 (ext comparator on the plates) | within ±0.1 % | -0.059 | -0.028 | -0.095 | dac_settle | met |
-| DAC reference energy per conversion | at most 20 pJ | 19.45 | | | dac_settle | met |
-| Relative sigma of the 1-unit bit half | at most 0.26 % | 0.100 % | | | dac_caps, 20 seeds | met |
-| Relative sigma of the 256-unit bit half | at most 0.016 % | 0.0084 % | | | dac_caps, 20 seeds | met |
-| Model rows (agreement, SNDR, DNL, missing codes) | | | | | | not built |
-| Logic bench, reset test and flow | | | | | | not built |
+The run ended SIGNOFF OPEN for hydrotrim and SIGNOFF PASS for the comparator's own configuration. These rows are met at every corner: the DC error (1 LSB at most), power (43.8 µW at tt_1v80_27), the near-metastable LSB and the track phase after it (655 ns at least), start-up, the short clock, data before eoc, the trim offset after the search (1.22 mV at most over 60 seeds), every trim step (1.29 mV at most), the comparator's power, noise and ready delay, the switch and DAC rows, the model's SNDR (61.53 dB at least over 60 seeds), DNL (0.25 LSB at most) and missing codes (none), the model's agreement with the transistor codes (1 LSB at most), and the logic bench, reset test, slack (0.300 ns setup and 0.308 ns hold at least) and routing. signoff/pending lists what is not met: the offset sigma before trim (4.86 to 4.99 mV against 3.5 mV), the trim reach at ss_1v71_m40 (12.61 mV against 14 mV), one conversion of 16 comparator cycles at tt_1v80_27 (row cycles_max, cause still open), and, outside the rows, the DAC gain at one crossing, the CPU aim and the half-delay model run. Each has its design note.
 
-The comparator layout passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/ht_comparator.toml, SIGNOFF PASS in the same CI run). It is 57.5 µm by 150.2 µm, and its extraction holds about 734 fF of wiring. On the extraction the trip point at trim code 16 without mismatch is +0.71 mV at tt_1v80_27, +0.60 mV at ss_1v71_m40 and +0.88 mV at ff_1v89_85, and the largest trim step is 0.86 mV at ss_1v71_m40, 1.06 mV at tt_1v80_27 and 1.29 mV at ff_1v89_85. The step spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (design notes on the trim weight on the extracted comparator and on the trim reach at the slow corner). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (design note on the comparator offset). The extracted comparator's input capacitance in reset is about 30 fF on each side at tt_1v80_27 and ff_1v89_85 and 36 fF at ss_1v71_m40, which makes the DAC 0.03 % to 0.10 % short of its ideal gain (row dac_gain). Together with the +0.71 mV trip point, that is why the adc bench reads some of the lower inputs one code low at tt_1v80_27 and ff_1v89_85. The tail stops once the latch has decided, and clkb and the ready chain are drawn short, so the comparator draws 12.1 µW at tt_1v80_27 against 18.1 µW in its first layout (extraction of bf29c32, design note on comparator power). A decision at 1 mV of overdrive takes 10.9 ns at tt_1v80_27, 16.8 ns at ss_1v71_m40 and 8.1 ns at ff_1v89_85 from the clk_comp edge. An earlier run of `make dac-sigma` (schematic, 20 seeds) printed these relative sigmas for the bit halves in percent, against the kit's matching law for the unit's area. They are for the former 2.6 µm half unit, for which an earlier CI run (commit 7370043) gave the same 0.171 % and 0.0119 % for bits 0 and 8. The 2.98 µm half unit gives 0.100 % and 0.0084 % (dac_caps in the CI run above):
+The comparator layout passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS. It is 57.5 µm by 150.2 µm, and its extraction holds about 734 fF of wiring. The step of the trim spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (design notes on the trim weight on the extracted comparator and on the trim reach at the slow corner). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (design note on the comparator offset).
+
+The sampling switch's boot capacitor is 10 µm by 10 µm. With the first 5 µm capacitor the booted gate-source voltage fell with the input, the held value lagged a 490 kHz sine by 5.5 to 9.8 ns at ss_1v71_m40, and the model's SNDR there was 48.5 to 49.9 dB (design note on the switch tracking at the slow corner).
+
+An earlier run of `make dac-sigma` (schematic, 20 seeds) printed these relative sigmas for the bit halves in percent, against the kit's matching law for the unit's area. They are for the former 2.6 µm half unit. The 2.98 µm half unit gives 0.100 % and 0.0084 % for bits 0 and 8 (dac_caps in the CI run above):
 
 | Bit | Units | Sigma (%) | Area law (%) |
 |---|---|---|---|
@@ -118,19 +89,22 @@ Every row that is not met stands in signoff/pending with its figure and reason, 
 
 ## CPU time
 
-Most transistors of the whole-converter transient are in the logic's kit cells. Every whole-converter deck runs at reltol 2e-5 with trtol 20, a 2 ns step cap, KLU and bypass, and a bench's decks run one after another (design notes on transient tolerance and on CI CPU time). The adc bench converts its 32 codes in one deck after one settling conversion. The clean-clone CI run of commit 348a04a printed these CPU times (`cpu_s` of each command bench, one ngspice thread per run, up to eight benches at once on 8 cores):
+Most transistors of the whole-converter transient are in the logic's kit cells. Every whole-converter deck runs at reltol 2e-5 with trtol 20, a 2 ns step cap, KLU and bypass, and a bench's decks run one after another (design notes on transient tolerance and on CI CPU time). The adc bench converts its 32 codes in one deck after one settling conversion. The clean-clone CI run of commit bb655f1 printed these CPU times (`cpu_s` of each command bench, one ngspice thread per run, up to eight benches at once on 8 cores):
 
 | Bench | Runs per corner | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | CPU min |
 |---|---|---|---|---|---|
-| adc | one deck, a settling conversion and 32 codes | 37.6 | 38.6 | 35.2 | 111.4 |
-| metastable | trip deck, then up to 10 runs of 1.82 µs (8, 6 and 8 runs) | 12.5 | 10.1 | 12.5 | 35.1 |
-| startup | 5.8 µs | 3.8 | 4.0 | 3.6 | 11.4 |
-| shortclock | 3.8 µs, tt_1v80_27 only | 4.0 | | | 4.0 |
-| trim | 20 seeds of the trim search, offset and drift | 18.1 | 22.6 | 24.6 | 65.3 |
-| trim_steps | about 280 comparator decisions | 6.6 | 6.5 | 6.6 | 19.7 |
+| adc | one deck, a settling conversion and 32 codes, then the model's block runs | 38.4 | 40.0 | 36.1 | 114.5 |
+| metastable | trip deck, then up to 10 runs of 1.82 µs | 12.3 | 9.0 | 12.0 | 33.3 |
+| startup | 5.8 µs | 4.2 | 4.6 | 3.6 | 12.4 |
+| shortclock | 3.8 µs, tt_1v80_27 only | 3.9 | | | 3.9 |
+| trim | 20 seeds of the trim search, offset and drift | 17.3 | 22.0 | 22.1 | 61.4 |
+| trim_steps | about 280 comparator decisions | 6.5 | 6.6 | 6.7 | 19.8 |
+| model_fft | 20 seeds of about 25 CPU seconds of block runs and 7 of Icarus, and the nominal circuit at tt_1v80_27 | 10.7 | 11.2 | 10.4 | 32.3 |
+| flow | once, the stock flow and a timing session for each Liberty corner | 1.2 | | | 1.2 |
+| logic | once, two Icarus benches | 0.0 | | | 0.0 |
 | plain decks (cmp_timing, noise, dac_caps, dac_settle, switch_settle, cmp_trip) and the faults | | | | | not printed |
 
-.ci/run printed a total of 257.4 CPU minutes for every process that it started, and it ran for 40 minutes on 8 cores. The run of 5013171 printed 248.5 CPU minutes for the same benches, so the total moves by a few percent from run to run. That is within the plan's bound of 300 CPU minutes, but 17.4 over its aim of 240, and a 2-core machine would need at least 129 minutes, over CI's 120. The model_fft bench and the logic bench and flow, for which the plan keeps 40 CPU minutes, are not built yet. The item ci_cpu in signoff/pending says so. The two trim benches took more than in the previous CI run (53.6 and 12.6 CPU minutes). They changed only through the comparator, whose tail now stops and whose dip and din are cleared inside each decision's 20 ns window, but no run has split out the cause.
+.ci/run printed a total of 290.8 CPU minutes for every process that it started, and it ran for 42 minutes on 8 cores. That is within the plan's bound of 300 CPU minutes, but 50.8 over its aim of 240, and a 2-core machine would need at least 146 minutes, over CI's 120. The item ci_cpu in signoff/pending says so. Earlier runs of the same converter benches printed 248.5 and 257.4 CPU minutes in all, so the total moves by a few percent from run to run.
 
 ## Using it
 

@@ -47,3 +47,11 @@ The clean-clone CI run of commit 348a04a, with these settings, the drawn compara
 | trim_steps | 19.7 | 17.3 | 12.6 |
 
 That is within the plan's bound of 300 CPU minutes but 8.5 to 17.4 over its aim of 240, so a 2-core machine would need at least 124 to 129 minutes against CI's 120. The model_fft bench and the logic bench and flow are still to come, with 40 CPU minutes kept for them in the plan, so the item ci_cpu stays in signoff/pending until the whole CI fits the aim.
+
+## With the model and the logic
+
+The model_fft bench adds 20 seeds at each corner, each about 25 CPU seconds of block runs and 7 of Icarus, and the logic bench and the flow about 1.2 CPU minutes together. To pay for part of it, the trim bench bisects its offsets one step coarser (125 µV before trim and 62 µV near a known value, both far finer than the spread of a sigma from 20 seeds and the 1.5 mV left after trim), which cut its decisions per seed from 53 to 48 at ss_1v71_m40. Seeds 1 and 2 at ss_1v71_m40 gave the same codes and offsets within one step of the finer bisection.
+
+Trying the trim decks with `alter` on the sources in place of `alterparam` and `reset` gave the same figures and no saving, because signoff's header loads the kit's models in about a second, so that change was not kept.
+
+The clean-clone CI run of commit bb655f1 printed 290.8 CPU minutes in 42 minutes on 8 cores: adc 114.5, trim 61.4, metastable 33.3, model_fft 32.3, trim_steps 19.8, startup 12.4, shortclock 3.9 and flow 1.2. That is within the bound of 300 but 50.8 over the aim of 240, so ci_cpu stays in signoff/pending.
