@@ -165,6 +165,8 @@ Start with `make adc-typ`, then run `make check`, which is also what CI runs (.c
 | eoc | two clock-to-Q delays after the LSB decision | raised by the valid cycle's ready | data[9:0] is then settled well before eoc rises. |
 | Terminating capacitor | the remainder of one LSB | none | The switch junctions, the comparator input and the wiring supply it. At ff_1v89_85 they are about 0.97 units more than the two units that they replace, and the half unit is 2.98 µm so that this stays under the one unit that the row dac_gain allows. |
 | DAC reset | bottom-plate inverters between vref and vss | for bits 8 to 4, the two halves that a step moved are joined for about 10 ns before the inverters return them | This halves the reset's charge from vref, which paid for the larger unit (design note on the DAC gain against the top-plate parasitic). |
+| Model's block runs | the DAC step with the comparator as its load, the comparator with the DAC | the DAC deck loads the plates with the comparator's input capacitance measured in the same run (about 30.5 fF at tt_1v80_27), and the comparator deck loads each input with 15.4 pF, as the noise and cmp_timing decks do | The extracted comparator on the DAC deck cost about 7 CPU seconds a seed and moved the weights by 15 µV against a 30 fF capacitor, and the whole DAC made each decision about three times dearer, in a bench that runs 60 times in CI. |
+| Logic timing | registers clocked at the shortest loop step of ff_1v89_85 | 10.719 ns from the clock bench, whose comparator stand-in decides in 1.93 ns | The extracted comparator decides in a median of 7.5 ns there, so the converter's loop step is longer and the timing is conservative (doc/logic.md). |
 
 ## Design notes
 
