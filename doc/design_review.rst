@@ -168,8 +168,8 @@ reading of the next work found two more cases (G1, G3).
        codes in one deck. The clean-clone CI run of commit 348a04a printed
        257.4 CPU minutes in 40 minutes on 8 cores (248.5 for commit
        5013171), and with the model and logic benches the run of commit
-       bb655f1 printed 290.8, within the bound of 300 but over the aim of
-       240 (item ci_cpu in ``signoff/pending``).
+       bb655f1 printed 290.8 and that of e5211d2 296.3, within the bound
+       of 300 but over the aim of 240 (item ci_cpu in ``signoff/pending``).
      - ``make tolerance-case``; the CPU table in the README, which .ci/run
        prints from every bench's ``cpu_s`` with its total.
    * - F2, G3. The offset sigma was 6.8 to 7.1 mV and the trim step 0.86 mV

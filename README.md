@@ -61,7 +61,7 @@ The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the commo
 
 ## Results
 
-doc/datasheet.md gives the converter's figures for a user, and doc/datasheet_table.md every row of the specification with its minimum, typical and maximum over the corners and seeds. Both come from `signoff run` as .ci/run ran it on a clean clone of commit bb655f1 on 2026-12-25, whose benches simulate the comparator's extraction (capacitance only) with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. The model rows come from the real-number model with its figures from block runs at the same corner and seed. A second clean-clone run of commit e5211d2, which changes only signoff/pending and a design note, was made to show CI green.
+doc/datasheet.md gives the converter's figures for a user, and doc/datasheet_table.md every row of the specification with its minimum, typical and maximum over the corners and seeds. Both come from `signoff run` as .ci/run ran it on a clean clone of commit bb655f1 on 2026-12-25, whose benches simulate the comparator's extraction (capacitance only) with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. The model rows come from the real-number model with its figures from block runs at the same corner and seed. A second clean-clone run of commit e5211d2, which changes only signoff/pending and a design note, ended SIGNOFF OPEN with exit 0 and printed the same figures.
 
 The run ended SIGNOFF OPEN for hydrotrim and SIGNOFF PASS for the comparator's own configuration. These rows are met at every corner: the DC error (1 LSB at most), power (43.8 µW at tt_1v80_27), the near-metastable LSB and the track phase after it (655 ns at least), start-up, the short clock, data before eoc, the trim offset after the search (1.22 mV at most over 60 seeds), every trim step (1.29 mV at most), the comparator's power, noise and ready delay, the switch and DAC rows, the model's SNDR (61.53 dB at least over 60 seeds), DNL (0.25 LSB at most) and missing codes (none), the model's agreement with the transistor codes (1 LSB at most), and the logic bench, reset test, slack (0.300 ns setup and 0.308 ns hold at least) and routing. signoff/pending lists what is not met: the offset sigma before trim (4.86 to 4.99 mV against 3.5 mV), the trim reach at ss_1v71_m40 (12.61 mV against 14 mV), one conversion of 16 comparator cycles at tt_1v80_27 (row cycles_max, cause still open), and, outside the rows, the DAC gain at one crossing, the CPU aim and the half-delay model run. Each has its design note.
 
@@ -104,7 +104,7 @@ Most transistors of the whole-converter transient are in the logic's kit cells. 
 | logic | once, two Icarus benches | 0.0 | | | 0.0 |
 | plain decks (cmp_timing, noise, dac_caps, dac_settle, switch_settle, cmp_trip) and the faults | | | | | not printed |
 
-.ci/run printed a total of 290.8 CPU minutes for every process that it started, and it ran for 42 minutes on 8 cores. That is within the plan's bound of 300 CPU minutes, but 50.8 over its aim of 240, and a 2-core machine would need at least 146 minutes, over CI's 120. The item ci_cpu in signoff/pending says so. Earlier runs of the same converter benches printed 248.5 and 257.4 CPU minutes in all, so the total moves by a few percent from run to run.
+.ci/run printed a total of 290.8 CPU minutes for every process that it started, and it ran for 42 minutes on 8 cores. The second clean-clone run, of commit e5211d2 with the same benches, printed 296.3 CPU minutes in 43 minutes (metastable 39.4 against 33.3). That is within the plan's bound of 300 CPU minutes, but close to it and up to 56.3 over its aim of 240, and a 2-core machine would need at least 148 minutes, over CI's 120. The item ci_cpu in signoff/pending says so. Earlier runs of the same converter benches printed 248.5 and 257.4 CPU minutes in all, so the total moves by a few percent from run to run.
 
 ## Using it
 

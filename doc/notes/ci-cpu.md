@@ -54,4 +54,4 @@ The model_fft bench adds 20 seeds at each corner, each about 25 CPU seconds of b
 
 Trying the trim decks with `alter` on the sources in place of `alterparam` and `reset` gave the same figures and no saving, because signoff's header loads the kit's models in about a second, so that change was not kept.
 
-The clean-clone CI run of commit bb655f1 printed 290.8 CPU minutes in 42 minutes on 8 cores: adc 114.5, trim 61.4, metastable 33.3, model_fft 32.3, trim_steps 19.8, startup 12.4, shortclock 3.9 and flow 1.2. That is within the bound of 300 but 50.8 over the aim of 240, so ci_cpu stays in signoff/pending.
+The clean-clone CI run of commit bb655f1 printed 290.8 CPU minutes in 42 minutes on 8 cores: adc 114.5, trim 61.4, metastable 33.3, model_fft 32.3, trim_steps 19.8, startup 12.4, shortclock 3.9 and flow 1.2. A second clean-clone run, of commit e5211d2 with the same benches, printed 296.3 CPU minutes in 43 minutes, with the metastable bench at 39.4 against 33.3. Both are within the bound of 300, but close to it, and over the aim of 240, so ci_cpu stays in signoff/pending.
