@@ -20,7 +20,7 @@ The slow and cold crossing is the CI corner ss_1v71_m40 itself and is listed so 
 
 ## Results
 
-Every figure comes from the schematic, one run per corner, and dac_caps from 20 mismatch seeds. The comparator on the top plates is its extraction. The clock bench contains neither the switch nor the DAC, so its runs stand for the final circuit. The switch, DAC and dac_caps rows come from `signoff sim` of commit 7401836, after the DAC's unit was widened and its reset was changed (design note on the DAC gain against the top-plate parasitic). The switch's boot capacitor was enlarged to 10 µm by 10 µm after those runs (design note on the switch tracking at the slow corner), and the switch's crossings have not been run since. In CI its rows moved by at most 20 mV of stress and 0.1 V of well bias at the three CI corners. The cmp_timing rows come from commit fbf9ad4, and the trim_steps rows from commit e266189, before the comparator's clkb and ready chain were redrawn. That change left the wiring of dip, din and the trim plates within 0.03 fF, and trim_steps on fbf9ad4 gave the same largest step at ff_1v89_85 (1.294 mV) and a reach of 12.61 mV at ss_1v71_m40. The comparator's extraction holds capacitance only, so its runs at the rc_high and rc_low crossings equal those at ff_1v89_85 and ss_1v71_m40. Met means that every row of the bench is met at that corner (dac_vref_energy aside, as explained above), that the DAC settles within the clock bench's window at the same corner, and for the clock bench that the plan's budgets that benches/crossings.toml holds as rows are met: 11 cycles in every conversion, no wrong code, a loop step of at most 25 ns with fast devices and 45 ns with slow ones, clk to track under 1 ns, the first clk_comp at least 1 ns after track falls, and a track phase of at least 150 ns.
+Every figure comes from the schematic, one run per corner, and dac_caps from 20 mismatch seeds. The comparator on the top plates is its extraction. The clock bench contains neither the switch nor the DAC, so its runs stand for the final circuit. The switch, DAC and dac_caps rows come from `signoff sim` of commit 7401836, after the DAC's unit was widened and its reset was changed (design note on the DAC gain against the top-plate parasitic). The switch's boot capacitor was enlarged to 10 µm by 10 µm after those runs (design note on the switch tracking at the slow corner), and the switch's crossings have not been run since. At the three CI corners its stress moved by at most 10 mV and its well bias rose by up to 0.101 V (to 0.146 V at ss_1v71_m40). The cmp_timing rows come from commit fbf9ad4, and the trim_steps rows from commit e266189, before the comparator's clkb and ready chain were redrawn. That change left the wiring of dip, din and the trim plates within 0.03 fF, and trim_steps on fbf9ad4 gave the same largest step at ff_1v89_85 (1.294 mV) and a reach of 12.61 mV at ss_1v71_m40. The comparator's extraction holds capacitance only, so its runs at the rc_high and rc_low crossings equal those at ff_1v89_85 and ss_1v71_m40. Met means that every row of the bench is met at that corner (dac_vref_energy aside, as explained above), that the DAC settles within the clock bench's window at the same corner, and for the clock bench that the plan's budgets that benches/crossings.toml holds as rows are met: 11 cycles in every conversion, no wrong code, a loop step of at most 25 ns with fast devices and 45 ns with slow ones, clk to track under 1 ns, the first clk_comp at least 1 ns after track falls, and a track phase of at least 150 ns.
 
 | Block | Bench | Process | Supply (V) | Temperature (C) | Res/cap | Figures | Met |
 |---|---|---|---|---|---|---|---|
