@@ -89,22 +89,22 @@ Every row that is not met stands in signoff/pending with its figure and reason, 
 
 ## CPU time
 
-Most transistors of the whole-converter transient are in the logic's kit cells. Every whole-converter deck runs at reltol 2e-5 with trtol 20, a 2 ns step cap, KLU and bypass, and a bench's decks run one after another (design notes on transient tolerance and on CI CPU time). The adc bench converts its 32 codes in one deck after one settling conversion. The clean-clone CI run of commit bb655f1 printed these CPU times (`cpu_s` of each command bench, one ngspice thread per run, up to eight benches at once on 8 cores):
+Most transistors of the whole-converter transient are in the logic's kit cells. Every whole-converter deck runs at reltol 2e-5 with trtol 20, a 2 ns step cap, KLU and bypass, and a bench's decks run one after another (design notes on transient tolerance and on CI CPU time). The adc bench converts its 32 codes in one deck after one settling conversion. The clean-clone CI run of commit e5211d2 printed these CPU times (`cpu_s` of each command bench, one ngspice thread per run, up to eight benches at once on 8 cores):
 
 | Bench | Runs per corner | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | CPU min |
 |---|---|---|---|---|---|
-| adc | one deck, a settling conversion and 32 codes, then the model's block runs | 38.4 | 40.0 | 36.1 | 114.5 |
-| metastable | trip deck, then up to 10 runs of 1.82 µs | 12.3 | 9.0 | 12.0 | 33.3 |
-| startup | 5.8 µs | 4.2 | 4.6 | 3.6 | 12.4 |
-| shortclock | 3.8 µs, tt_1v80_27 only | 3.9 | | | 3.9 |
-| trim | 20 seeds of the trim search, offset and drift | 17.3 | 22.0 | 22.1 | 61.4 |
-| trim_steps | about 280 comparator decisions | 6.5 | 6.6 | 6.7 | 19.8 |
-| model_fft | 20 seeds of about 25 CPU seconds of block runs and 7 of Icarus, and the nominal circuit at tt_1v80_27 | 10.7 | 11.2 | 10.4 | 32.3 |
-| flow | once, the stock flow and a timing session for each Liberty corner | 1.2 | | | 1.2 |
+| adc | one deck, a settling conversion and 32 codes, then the model's block runs | 38.5 | 40.5 | 37.0 | 116.0 |
+| metastable | trip deck, then up to 10 runs of 1.82 µs | 14.0 | 11.4 | 14.0 | 39.4 |
+| startup | 5.8 µs | 4.6 | 5.2 | 4.3 | 14.1 |
+| shortclock | 3.8 µs, tt_1v80_27 only | 3.4 | | | 3.4 |
+| trim | 20 seeds of the trim search, offset and drift | 17.1 | 20.9 | 21.9 | 59.9 |
+| trim_steps | about 280 comparator decisions | 6.3 | 6.3 | 6.3 | 18.9 |
+| model_fft | 20 seeds of about 25 CPU seconds of block runs and 7 of Icarus, and the nominal circuit at tt_1v80_27 | 10.9 | 10.6 | 10.5 | 32.0 |
+| flow | once, the stock flow and a timing session for each Liberty corner | 1.1 | | | 1.1 |
 | logic | once, two Icarus benches | 0.0 | | | 0.0 |
 | plain decks (cmp_timing, noise, dac_caps, dac_settle, switch_settle, cmp_trip) and the faults | | | | | not printed |
 
-.ci/run printed a total of 290.8 CPU minutes for every process that it started, and it ran for 42 minutes on 8 cores. The second clean-clone run, of commit e5211d2 with the same benches, printed 296.3 CPU minutes in 43 minutes (metastable 39.4 against 33.3). That is within the plan's bound of 300 CPU minutes, but close to it and up to 56.3 over its aim of 240, and a 2-core machine would need at least 148 minutes, over CI's 120. The item ci_cpu in signoff/pending says so. Earlier runs of the same converter benches printed 248.5 and 257.4 CPU minutes in all, so the total moves by a few percent from run to run.
+.ci/run printed a total of 296.3 CPU minutes for every process that it started (284.6 of them printed by the benches above), and it ran for 43 minutes on 8 cores. The run of commit bb655f1, with the same benches and the same figures, printed 290.8 CPU minutes in 42 minutes (metastable 33.3 against 39.4). That is within the plan's bound of 300 CPU minutes, but close to it and up to 56.3 over its aim of 240, and a 2-core machine would need at least 148 minutes, over CI's 120. The item ci_cpu in signoff/pending says so. Earlier runs of the converter benches alone printed 248.5 and 257.4 CPU minutes in all, so the total moves by a few percent from run to run.
 
 ## Using it
 
