@@ -50,7 +50,8 @@ def analyse(corner, name, codes):
         "vdd": measure.supply_power(currents["vdd"], corner.vdd),
         "vref": measure.supply_power(currents["vref"], corner.vref),
     }
-    return results, power
+    upsets = converter.count_upsets(table, corner.vdd, name)
+    return results, power, upsets
 
 
 def main():
@@ -69,9 +70,11 @@ def main():
 
     # Collect codes, errors and power
     codes, ideals, cycles, setups, vdd_power, vref_power = [], [], [], [], [], []
+    upsets = 0
     print(f"{'input V':>10} {'code':>5} {'ideal':>5} {'error':>5} {'cycles':>6}")
     for number, targets in enumerate(decks):
-        results, power = analyse(corner, f"adc{number}", targets)
+        results, power, deck_upsets = analyse(corner, f"adc{number}", targets)
+        upsets += deck_upsets
         vdd_power.append(power["vdd"])
         vref_power.append(power["vref"])
         for target, code, count, setup in results:
@@ -91,6 +94,7 @@ def main():
     print(f"power_uw = {(sum(vdd_power) + sum(vref_power)) / len(vdd_power) * 1e6:.3f}")
     print(f"cycles_min = {min(cycles)}")
     print(f"cycles_max = {max(cycles)}")
+    print(f"register_upsets = {upsets}")
     if setups:
         print(f"data_to_eoc_ns = {min(setups) * 1e9:.3f}")
 

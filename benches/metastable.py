@@ -16,7 +16,7 @@ BRACKET = 16e-6
 STEP = 25e-6
 SECANT_RUNS = 2
 MAX_RUNS = 10
-SAVES = ("v(xdut.top_p)", "v(xdut.top_n)", "v(xdut.outp)", "v(xdut.outn)", "v(xdut.ready)")
+SAVES = ("v(xdut.top_p)", "v(xdut.top_n)", "v(xdut.outp)", "v(xdut.outn)")
 
 
 def trip_deck(corner):
@@ -110,7 +110,8 @@ def lsb_decision(corner, name):
             later = outp_falls[outp_falls > edge]
             if len(later):
                 holds.append(later[0] - edge)
-    return residue, bool(settled and ended), track_ns, leads, holds, decisions, lsb_bit
+    upsets = converter.count_upsets(table, corner.vdd, name)
+    return residue, bool(settled and ended), track_ns, leads, holds, decisions, lsb_bit, upsets
 
 
 def run_level(corner, run, level):
@@ -119,11 +120,11 @@ def run_level(corner, run, level):
         corner, f"hydrotrim near-metastable LSB, run {run}", [level],
         converter.sample_time(1) + 20e-9, saves=SAVES, output=f"{name}.txt")
     converter.run_decks(corner.folder, {name: deck})
-    residue, resolved, track_ns, leads, holds, decisions, lsb_bit = lsb_decision(corner, name)
+    residue, resolved, track_ns, leads, holds, decisions, lsb_bit, upsets = lsb_decision(corner, name)
     print(f"run {run}: input {level * 1e3:.6f} mV, LSB residue {residue * 1e6:+.2f} uV, LSB bit {lsb_bit}, "
           f"LSB decision {decisions[-1] * 1e9:.3f} ns, resolved {resolved}, track {track_ns:.1f} ns", flush=True)
     return {"level": level, "residue": residue, "resolved": resolved, "track_ns": track_ns, "leads": leads,
-            "holds": holds, "decisions": decisions, "bit": lsb_bit}
+            "holds": holds, "decisions": decisions, "bit": lsb_bit, "upsets": upsets}
 
 
 def main():
@@ -180,6 +181,7 @@ def main():
     print(f"trip_shift_uv = {(0.5 * (below['residue'] + above['residue']) - trip) * 1e6:.2f}")
     print(f"overdrive_uv = {bracket * 1e6:.2f}")
     print(f"resolved = {int(tested['resolved'])}")
+    print(f"register_upsets = {sum(run['upsets'] for run in runs)}")
     print(f"track_ns = {tested['track_ns']:.2f}")
     print(f"lsb_decision_ns = {decisions[-1] * 1e9:.3f}")
     print(f"other_decisions_median_ns = {float(np.median(decisions[:-1])) * 1e9:.3f}")

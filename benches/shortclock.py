@@ -72,6 +72,7 @@ def main():
         raise measure.MeasurementError("no track phase before the sampling edges after the short period")
     print(f"track_ns = {min(phases) * 1e9:.2f}")
     print(f"error_lsb = {max(abs(error) for error in errors)}")
+    print(f"register_upsets = {converter.count_upsets(table, corner.vdd, 'shortclock')}")
 
 
 if __name__ == "__main__":

@@ -51,6 +51,7 @@ def main():
         print(f"conversion {index + 1}: input {level:+.3f} V, code {code}, ideal {ideal}, {verdict}")
         bad += verdict == "bad"
     print(f"bad_conversions = {bad}")
+    print(f"register_upsets = {converter.count_upsets(table, corner.vdd, 'startup')}")
 
     # Tracking must not start before the first clk rising edge
     time, track = table["time"], table["track"] > corner.vdd / 2

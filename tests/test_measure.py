@@ -116,3 +116,45 @@ def test_decision_times_need_an_answer():
         measure.decision_times(np.array([10e-9, 30e-9]), np.array([12e-9, 25e-9]))
     with pytest.raises(measure.MeasurementError):
         measure.decision_times(np.array([10e-9]), np.array([]))
+
+
+def register_record(events, stop=200e-9, vdd=1.8):
+    # Build a record in which each named signal steps at the given times, starting low.
+    time = np.arange(0.0, stop, 0.1e-9)
+    table = {"time": time}
+    for name in list(measure.UPSET_CAUSES) + ["ready", "track", "rst_n"]:
+        values = np.zeros_like(time)
+        level = 0.0
+        steps = sorted(events.get(name, []))
+        for when in steps:
+            level = vdd - level
+            values[time >= when] = level
+        table[name] = values
+    return table
+
+
+def test_register_changes_after_their_edges_are_no_upsets():
+    table = register_record({"rst_n": [10e-9], "ready": [50e-9, 55e-9, 60e-9, 65e-9, 69e-9, 72e-9, 89e-9, 92e-9],
+                             "dp8": [51e-9, 150e-9], "dn7": [61e-9, 150.5e-9], "track": [150e-9, 180e-9],
+                             "done": [70e-9], "data3": [71e-9], "eoc": [90e-9, 181e-9]})
+    assert measure.register_upsets(table, 1.8) == []
+
+
+def test_register_change_between_edges_is_an_upset():
+    table = register_record({"rst_n": [10e-9], "ready": [50e-9], "dp8": [51e-9], "dn4": [80e-9],
+                             "dp5": [51e-9, 82e-9]})
+    upsets = measure.register_upsets(table, 1.8)
+    assert [(name, direction) for _, name, direction in upsets] == [("dn4", "rose"), ("dp5", "fell")]
+    assert upsets[0][0] == pytest.approx(80e-9, abs=0.2e-9)
+
+
+def test_register_change_under_reset_is_no_upset():
+    table = register_record({"rst_n": [100e-9], "dp8": [20e-9], "data0": [30e-9]})
+    assert measure.register_upsets(table, 1.8) == []
+
+
+def test_register_upsets_need_every_register():
+    table = register_record({"rst_n": [10e-9]})
+    del table["done"]
+    with pytest.raises(measure.MeasurementError):
+        measure.register_upsets(table, 1.8)

@@ -6,11 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from hydrotrim import measure
 from hydrotrim.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
 DATA = [f"data{bit}" for bit in range(9, -1, -1)]
 TRIM = [f"trim{bit}" for bit in range(4, -1, -1)]
+REGISTERS = [f"d{side}{bit}" for side in "pn" for bit in range(8, -1, -1)] + ["done"]
 PERIOD = 1000e-9
 CLOCK_RISE = 300e-9
 RESET_RELEASE = 200e-9
@@ -92,7 +94,8 @@ def converter_deck(corner, title, levels, stop_time, trim_code=16, clock=None, s
     if reset is None:
         reset = f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE:.12g} 0 {RESET_RELEASE + 1e-9:.12g} {corner.vdd})"
     vectors = ["v(eoc)"] + [f"v({name})" for name in DATA] + [
-        "v(xdut.clk_comp)", "v(xdut.track)", "i(vvdd)", "i(vvref)"] + list(saves)
+        "v(xdut.clk_comp)", "v(xdut.track)", "i(vvdd)", "i(vvref)", "v(rst_n)", "v(xdut.ready)"] + [
+        f"v(xdut.{name})" for name in REGISTERS] + list(saves)
     return f"""{title}
 {includes(corner)}
 
@@ -162,8 +165,16 @@ def read_supply_currents(log_path):
 
 
 def vector_names(saves=()):
-    return ["eoc"] + DATA + ["clk_comp", "track", "i_vdd", "i_vref"] + [
+    return ["eoc"] + DATA + ["clk_comp", "track", "i_vdd", "i_vref", "rst_n", "ready"] + REGISTERS + [
         name.replace("v(", "").replace(")", "").replace("xdut.", "").replace(".", "_") for name in saves]
+
+
+def count_upsets(table, vdd, label):
+    # Print each register upset of a record and return their number.
+    upsets = measure.register_upsets(table, vdd)
+    for when, name, direction in upsets:
+        print(f"{label}: register upset, {name} {direction} at {when * 1e9:.2f} ns", flush=True)
+    return len(upsets)
 
 
 def run_decks(folder, decks):

@@ -108,3 +108,39 @@ def decision_times(clock_rises, ready_rises):
             raise MeasurementError(f"no ready edge after the comparator clock edge at {edge * 1e9:.2f} ns")
         times.append(float(answers[0] - edge))
     return times
+
+
+# Edges that may move each register, as (signal, rising); a change more than UPSET_WINDOW after
+# the last such edge is an upset.
+UPSET_WINDOW = 5e-9
+SAR_CAUSES = {True: [("ready", True)], False: [("track", True), ("rst_n", False)]}
+UPSET_CAUSES = {
+    **{f"d{side}{bit}": SAR_CAUSES for side in "pn" for bit in range(9)},
+    "done": SAR_CAUSES,
+    **{f"data{bit}": {True: [("done", True)], False: [("done", True), ("rst_n", False)]} for bit in range(10)},
+    "eoc": {True: [("ready", True)], False: [("track", False), ("done", False), ("rst_n", False)]},
+}
+
+
+def register_upsets(table, vdd, window=UPSET_WINDOW):
+    # List the register changes that no clock, load, track or reset edge explains. Reset held low
+    # explains any change.
+    time = table["time"]
+    level = vdd / 2
+    missing = [name for name in list(UPSET_CAUSES) + ["ready", "track", "rst_n"] if name not in table]
+    if missing:
+        raise MeasurementError(f"the record lacks {', '.join(missing)}")
+    causes = {}
+    for name in ("ready", "track", "done", "rst_n"):
+        for rising in (True, False):
+            causes[name, rising] = crossings(time, table[name], level, rising)
+    upsets = []
+    for name, rules in UPSET_CAUSES.items():
+        for rising, allowed in rules.items():
+            edges = np.concatenate([causes[cause] for cause in allowed])
+            for change in crossings(time, table[name], level, rising):
+                if value_at(time, table["rst_n"], change) < level:
+                    continue
+                if not ((edges <= change) & (edges >= change - window)).any():
+                    upsets.append((float(change), name, "rose" if rising else "fell"))
+    return sorted(upsets)
