@@ -116,8 +116,8 @@ ceoc eoc 0 10f
 
 * Keep reltol at 1e-5, because at 1e-3 the logic flip-flops and the track-clock latches flipped
 * with no clock edge. Default trtol lets a ready edge fall inside one step and the SAR flops miss it.
-* KLU and bypass halve the time with the same codes, as on the whole converter.
-.options reltol=1e-5 trtol=1 klu bypass=1
+* bypass stays off, because it cleared SAR registers between clock edges on the whole converter.
+.options reltol=1e-5 trtol=1 klu bypass=0
 .tran 1n 3900n
 
 .control

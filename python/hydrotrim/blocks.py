@@ -285,7 +285,8 @@ cwire_stop stop 0 5f
 
 {register}
 
-.options reltol=1e-5 klu bypass=1
+* bypass stays off in every deck that holds a latch or a flip-flop
+.options reltol=1e-5 klu bypass=0
 .tran 0.1n {stop_ns}n
 .control
 set num_threads=1
@@ -398,7 +399,7 @@ cdac_n top_n 0 {plate_n}
 cwire_p top_p 0 10f
 cwire_n top_n 0 10f
 
-.options reltol=1e-5 method=gear klu bypass=1
+.options reltol=1e-5 method=gear klu bypass=0
 .tran 0.1n {stop_ns}n 0 0.5n
 .control
 set num_threads=1
@@ -509,9 +510,8 @@ xdac top_p top_n dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2
 
 {buffer}
 
-* reltol 1e-4, KLU, bypass and a 1 ns step cap gave every weight within 7 uV of reltol 1e-5 with a
-* 0.1 ns cap and none of them, at under a fifth of the CPU time.
-.options reltol=1e-4 method=gear klu bypass=1
+* reltol 1e-4, KLU and a 1 ns step cap gave every weight within 7 uV of reltol 1e-5 with a 0.1 ns cap.
+.options reltol=1e-4 method=gear klu bypass=0
 .control
 set num_threads=1
 set wr_singlescale=false

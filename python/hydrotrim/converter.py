@@ -121,8 +121,8 @@ xdut vinp vinn clk rst_n {" ".join(TRIM)} {" ".join(DATA)} eoc vref vdd 0 hydrot
 * residue and the latch's first moments decide on a few millivolts. The code-513 case came out
 * right up to reltol 3e-5 with trtol 20 and wrong at 3e-5 with trtol 50; at 1e-4 with gear the
 * latch took the wrong side of a 3.5 mV input. The 2 ns step cap only keeps the idle time cheap.
-* KLU and bypass gave the same codes, power and time points about twice as fast.
-.options reltol=2e-5 trtol=20 klu bypass=1 {options}
+* Keep bypass off. It cleared six SAR registers at once in mid-decision, with no clock or reset edge.
+.options reltol=2e-5 trtol=20 klu bypass=0 {options}
 .tran 0.1n {stop_time:.12g} 0 2n{" uic" if start_uic else ""}
 .save {" ".join(vectors)}
 .control
