@@ -68,12 +68,18 @@ check-corner:
 	@$(PYTHON) -c 'import sys, tomllib; names = [c["name"] for c in tomllib.load(open("signoff/hydrotrim.limits.toml", "rb"))["corner"]]; \
 	  sys.exit(0) if "$(CORNER)" in names else sys.exit("error: unknown corner $(CORNER); the corners are " + ", ".join(names))'
 
-# convert the 32 DC inputs at typical
+# convert the 32 DC inputs at typical, in decks of four run side by side and reported as each ends
+ADC_JOBS ?= 4
+ADC_TYP := build/adc-typ/spec/adc/tt_1v80_27/command.log
 adc-typ: all
-	signoff sim signoff/hydrotrim.toml adc --corner tt_1v80_27 | tee build/adc-typ.log
-	@log=build/signoff/hydrotrim.sim.adc/spec/adc/tt_1v80_27/command.log; \
-	  test -f $$log || { echo "error: the adc bench left no log"; exit 1; }; \
-	  cat $$log; grep -q '^dc_error_lsb = ' $$log || { echo "error: the adc bench failed"; exit 1; }
+	@rm -rf build/adc-typ; mkdir -p build
+	@HT_ADC_DECK_CODES=4 HT_ADC_JOBS=$(ADC_JOBS) signoff sim signoff/hydrotrim.toml adc --corner tt_1v80_27 \
+	  --out build/adc-typ >build/adc-typ.log 2>&1 & sim=$$!; \
+	  while [ ! -f $(ADC_TYP) ] && kill -0 $$sim 2>/dev/null; do sleep 2; done; \
+	  if [ -f $(ADC_TYP) ]; then tail -n +1 --pid=$$sim -f $(ADC_TYP); fi; \
+	  wait $$sim; status=$$?; cat build/adc-typ.log; \
+	  test -f $(ADC_TYP) || { echo "error: the adc bench left no log"; exit 1; }; \
+	  grep -q '^dc_error_lsb = ' $(ADC_TYP) || { echo "error: the adc bench failed"; exit 1; }; exit $$status
 
 # trim one comparator seed at one corner
 trim: all check-corner

@@ -158,3 +158,23 @@ def test_register_upsets_need_every_register():
     del table["done"]
     with pytest.raises(measure.MeasurementError):
         measure.register_upsets(table, 1.8)
+
+
+def test_data_settled_before_eoc_gives_a_positive_time():
+    table = register_record({"rst_n": [10e-9], "data3": [71e-9], "data7": [72e-9], "eoc": [90e-9, 181e-9]})
+    eoc = measure.crossings(table["time"], table["eoc"], 0.9)
+    changes = measure.data_changes(table, 1.8)
+    assert measure.data_to_eoc(eoc, changes, 40e-9, 190e-9) == pytest.approx(18e-9, abs=0.2e-9)
+
+
+def test_data_moving_after_eoc_gives_a_negative_time():
+    table = register_record({"rst_n": [10e-9], "data3": [71e-9], "data5": [95e-9], "eoc": [90e-9, 181e-9]})
+    eoc = measure.crossings(table["time"], table["eoc"], 0.9)
+    changes = measure.data_changes(table, 1.8)
+    assert measure.data_to_eoc(eoc, changes, 40e-9, 190e-9) == pytest.approx(-5e-9, abs=0.2e-9)
+
+
+def test_unchanged_data_gives_no_time():
+    table = register_record({"rst_n": [10e-9], "eoc": [90e-9, 181e-9]})
+    eoc = measure.crossings(table["time"], table["eoc"], 0.9)
+    assert measure.data_to_eoc(eoc, measure.data_changes(table, 1.8), 40e-9, 190e-9) is None

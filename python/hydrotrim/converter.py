@@ -177,24 +177,42 @@ def count_upsets(table, vdd, label):
     return len(upsets)
 
 
-def run_decks(folder, decks):
-    # Run the decks one after another, one ngspice thread each. signoff already keeps every core
-    # busy with other benches and corners, and running the decks side by side on top of that
-    # doubled the CPU seconds of each simulated microsecond in CI.
+def deck_failed(folder, name, returncode):
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    return returncode != 0 or "simulation interrupted" in text or "Error:" in text \
+        or "doAnalyses: TRAN" in text
+
+
+def run_decks(folder, decks, jobs=1, finished=None):
+    # Run the decks one after another by default, one ngspice thread each. signoff already keeps
+    # every core busy with other benches and corners, and running the decks side by side on top of
+    # that doubled the CPU seconds of each simulated microsecond in CI. finished(name) is called as
+    # each deck ends well.
     failed = []
-    for name, text in decks.items():
-        path = folder / f"{name}.sp"
-        path.write_text(text)
-        print(f"starting ngspice on {path.name}", flush=True)
-        with open(folder / f"{name}.log", "w") as log:
-            returncode = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                        stderr=subprocess.STDOUT).returncode
-        text = (folder / f"{name}.log").read_text(errors="replace")
-        if returncode != 0 or "simulation interrupted" in text or "Error:" in text \
-                or "doAnalyses: TRAN" in text:
+    waiting = list(decks.items())
+    running = {}
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            name, text = waiting.pop(0)
+            path = folder / f"{name}.sp"
+            path.write_text(text)
+            print(f"starting ngspice on {path.name}", flush=True)
+            log = open(folder / f"{name}.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            running[process.pid] = (name, process, log)
+        pid, status = os.wait()
+        if pid not in running:
+            continue
+        name, process, log = running.pop(pid)
+        log.close()
+        returncode = process.returncode = os.waitstatus_to_exitcode(status)
+        if deck_failed(folder, name, returncode):
             failed.append(f"{name} (exit {returncode}, see {folder / (name + '.log')})")
         else:
             print(f"finished {name}", flush=True)
+            if finished is not None:
+                finished(name)
     if failed:
         raise MeasurementError("simulation failed: " + ", ".join(failed))
 

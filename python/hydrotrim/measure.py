@@ -144,3 +144,21 @@ def register_upsets(table, vdd, window=UPSET_WINDOW):
                 if not ((edges <= change) & (edges >= change - window)).any():
                     upsets.append((float(change), name, "rose" if rising else "fell"))
     return sorted(upsets)
+
+
+def data_to_eoc(eoc_rises, data_changes, start, stop):
+    # Time from the last data change of a conversion to its eoc rising edge, negative when data
+    # moved after eoc rose. None when the conversion gave no eoc edge or left data as it was.
+    eoc = eoc_rises[(eoc_rises > start) & (eoc_rises < stop)]
+    moved = data_changes[(data_changes > start) & (data_changes < stop)]
+    if not len(eoc) or not len(moved):
+        return None
+    return float(eoc[0] - moved.max())
+
+
+def data_changes(table, vdd, prefix="data"):
+    # Every crossing of every data bit, either way, in time order
+    level = vdd / 2
+    changes = [crossings(table["time"], table[f"{prefix}{bit}"], level, rising)
+               for bit in range(BITS) for rising in (True, False)]
+    return np.sort(np.concatenate(changes))
