@@ -9,14 +9,21 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from hydrotrim.session import Session as SpiceSession  # noqa: E402
-from hydrotrim.trim import (MIDDLE, TRIM_SOURCES, TrimError, bisect_near, bisect_threshold,  # noqa: E402
-                            parse_value, search_code, trim)
+from hydrotrim.trim import (MIDDLE, TRIM_SOURCES, Threshold, TrimError, bisect_grid,  # noqa: E402
+                            bisect_near, bisect_threshold, parse_value, search_from, trim)
 
 BRACKET = 0.064
 BISECTION_STEPS = 13
-FIRST_STEPS = 10
+FIRST_STEPS = 9
 WINDOW = 0.004
 WINDOW_STEPS = 7
+DRIFT_STEPS = 6
+
+# Where to look first, in mV: a typical trim step, its spread over codes and corners, and the drift
+# of a 27 C trim. Each only narrows the first bisection, and the answer stays on the same grid.
+STEP_MV = 1.0
+STEP_SPREAD_MV = 0.3
+DRIFT_MV = 1.0
 
 # A decision is complete about 14 ns into the run at ss_1v71_m40, and a slower one still leaves its sign.
 # KLU with bypass=1 moved single trip points by up to 0.4 mV here, so both are left out.
@@ -96,43 +103,65 @@ def start(name):
     write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vcm)
     return corner, temperature, vcm, Session(deck, directory / f"{name}.log")
 
+
+def cells(width, cell):
+    # Smallest power-of-two count of grid cells that spans a width
+    count = 2
+    while count * cell < width:
+        count *= 2
+    return count
+
 def main():
     corner, temperature, _, session = start("trim")
     print(f"trim bench at {corner}, seed {os.environ.get('SIGNOFF_SEED', '-')}", flush=True)
     try:
-        def probes(at):
+        thresholds = {}
+
+        def threshold(code, at):
+            key = (code, float(at))
+            if key not in thresholds:
+                thresholds[key] = Threshold(lambda differential: session.decide(code, differential, at))
+            return thresholds[key]
+
+        def probes(at, steps=WINDOW_STEPS):
             def decide(code):
-                msb = session.decide(code, 0.0, at)
+                msb = threshold(code, at)(0.0)
                 print(f"  {at:g} C, code {code:2d}: msb {int(msb)}", flush=True)
                 return msb
 
-            # Bisect the offset before trim to 125 uV, and near a known value to 62 uV. Both are far
-            # finer than the spread of a sigma from 20 seeds and the 1.5 mV left after trim.
-            def trip(code, guess=None):
-                def above(differential):
-                    return session.decide(code, differential, at)
-                if guess is None:
+            # Bisect the offset before trim to 250 uV, the offset after trim to 62 uV, and the 27 C offset
+            # and drift to 125 uV. The sigma of 20 seeds near 5 mV, the 1.5 mV left after trim and the
+            # reported drift need no finer step.
+            def trip(code, guess=None, near=None, margin=None):
+                above = threshold(code, at)
+                if guess is None and near is None:
                     offset = bisect_threshold(above, -BRACKET, BRACKET, FIRST_STEPS)
+                elif guess is None:
+                    offset = bisect_grid(above, -BRACKET, BRACKET, FIRST_STEPS, near / 1e3,
+                                         cells(2 * margin / 1e3, 2 * BRACKET / (1 << FIRST_STEPS)))
                 else:
-                    offset, _ = bisect_near(above, guess / 1e3, WINDOW, WINDOW_STEPS, BRACKET, BISECTION_STEPS)
+                    start = {} if near is None else {
+                        "near": near / 1e3, "cells": cells(2 * margin / 1e3, 2 * WINDOW / (1 << steps))}
+                    offset, _ = bisect_near(above, guess / 1e3, WINDOW, steps, BRACKET, BISECTION_STEPS, **start)
                 print(f"  {at:g} C, code {code:2d}: offset {1e3 * offset:+.3f} mV", flush=True)
                 return 1e3 * offset
             return decide, trip
 
         # Trim at the corner temperature
         decide, trip = probes(temperature)
-        result = trim(decide, trip)
+        result = trim(decide, trip, STEP_MV, STEP_SPREAD_MV)
         before, code, after = result["offset_before"], result["code"], result["offset_after"]
 
         # Trim at 27 C, then move the temperature with that code
         if temperature == 27:
             code_room, offset_room = code, after
         else:
-            decide_room, trip_room = probes(27)
-            code_room = search_code(decide_room)
-            offset_room = trip_room(code_room, 0.0)
-        cold = probes(-40)[1](code_room, offset_room)
-        hot = probes(85)[1](code_room, offset_room)
+            # The 27 C code is stepped to from the corner's code, and is the code that the search finds.
+            decide_room, trip_room = probes(27, DRIFT_STEPS)
+            code_room = search_from(decide_room, code)
+            offset_room = trip_room(code_room, 0.0, -STEP_MV, STEP_MV)
+        cold = probes(-40, DRIFT_STEPS)[1](code_room, offset_room, offset_room, DRIFT_MV)
+        hot = probes(85, DRIFT_STEPS)[1](code_room, offset_room, offset_room, DRIFT_MV)
     except TrimError as error:
         print(f"error: {error}", flush=True)
         session.close()

@@ -4,12 +4,15 @@ import pytest
 
 from hydrotrim.trim import (
     CODES,
+    Threshold,
     TrimError,
+    bisect_grid,
     bisect_near,
     bisect_threshold,
     parse_value,
     offset_table,
     search_code,
+    search_from,
     step_figures,
     trim,
 )
@@ -26,7 +29,7 @@ def comparator(start_mv, steps=UNEVEN):
     def decide(code):
         return 0.0 > offsets[code]
 
-    def trip(code, guess=None):
+    def trip(code, guess=None, near=None, margin=None):
         return bisect_threshold(lambda v: v > offsets[code], -80.0, 80.0, 24)
 
     return offsets, decide, trip
@@ -52,7 +55,7 @@ def test_both_signs_of_offset(sign):
     # Shift the table so that the untrimmed offset takes either sign.
     offsets = [(code - 16) * 1.1 + sign * 3.25 for code in range(CODES)]
     decide = lambda code: 0.0 > offsets[code]
-    trip = lambda code, guess=None: bisect_threshold(lambda v: v > offsets[code], -80.0, 80.0, 24)
+    trip = lambda code, guess=None, near=None, margin=None: bisect_threshold(lambda v: v > offsets[code], -80.0, 80.0, 24)
     result = trim(decide, trip)
     print(f"sign {sign}: before {result['offset_before']:.2f} mV, code {result['code']}")
     assert result["offset_before"] * sign > 0
@@ -182,3 +185,55 @@ def test_parser_reads_one_value():
 def test_parser_raises_on_bad_output(text):
     with pytest.raises(TrimError):
         parse_value(text, "sign")
+
+
+def test_threshold_answers_what_earlier_decisions_settle():
+    runs = []
+    above = Threshold(lambda v: runs.append(v) or v > 0.3)
+    assert above(1.0) and not above(0.0)
+    assert above(2.0) and not above(-1.0) and above(1.0)
+    assert runs == [1.0, 0.0]
+    assert above.runs == 2
+
+
+@pytest.mark.parametrize("target", [-63.9, -12.34, -0.01, 0.0625, 3.3, 17.77, 63.9])
+@pytest.mark.parametrize("near", [-20.0, 0.0, 3.0])
+def test_bisect_grid_ends_where_the_whole_bisection_does(target, near):
+    # Whether the target lies inside the first window or not, the cell is the same.
+    whole = bisect_threshold(lambda v: v > target, -64.0, 64.0, 10)
+    calls = []
+    found = bisect_grid(lambda v: calls.append(v) or v > target, -64.0, 64.0, 10, near, 32)
+    print(f"target {target}, near {near}: {found:.4f} in {len(calls)} decisions")
+    assert found == pytest.approx(whole, abs=1e-9)
+
+
+def test_bisect_grid_costs_less_near_its_guess():
+    calls = []
+    bisect_grid(lambda v: calls.append(v) or v > 1.01, -64.0, 64.0, 10, 1.0, 16)
+    assert len(calls) == 4
+
+
+def test_bisect_grid_refuses_a_window_that_is_no_power_of_two():
+    with pytest.raises(TrimError):
+        bisect_grid(lambda v: v > 0, -1.0, 1.0, 10, 0.0, 12)
+
+
+@pytest.mark.parametrize("start", [0, 5, 16, 30, 31])
+@pytest.mark.parametrize("start_mv", [-60.0, -17.3, -0.4, 5.0])
+def test_search_from_a_nearby_code_finds_the_search_code(start, start_mv):
+    offsets, decide, _ = comparator(start_mv)
+    assert search_from(decide, start) == search_code(decide)
+
+
+def test_table_from_narrow_windows_is_the_table_of_wide_ones():
+    # A binary bank with uneven bits and a jump that the narrow windows miss
+    weights = [0.52, 1.07, 2.1, 4.3, 8.05]
+    offsets = [0.3 + sum(w for bit, w in enumerate(weights) if code >> bit & 1) - 8.05 for code in range(CODES)]
+    offsets = [offset + (5.0 if code > 26 else 0.0) for code, offset in enumerate(offsets)]
+    calls = []
+    wide = offset_table(table_probe(offsets), 1.0, 2.0, 8, 64.0, 13)
+    narrow = offset_table(lambda code: Threshold(table_probe(offsets, calls)(code)), 1.0, 2.0, 8, 64.0, 13,
+                          cells=16, middle_cells=512)
+    print(f"{len(calls)} decisions with narrow windows")
+    assert narrow == pytest.approx(wide, abs=1e-12)
+    assert len(calls) < 200

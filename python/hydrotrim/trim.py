@@ -30,6 +30,21 @@ def search_code(decide, bits=BITS):
     return code
 
 
+def search_from(decide, start, bits=BITS):
+    # Find the code that search_code finds by stepping from a code near it, which takes fewer
+    # decisions when the answer is a code or two away. The trip point rises with the code.
+    code = start
+    if decide(code):
+        while code + 1 < 1 << bits and decide(code + 1):
+            code += 1
+        return code
+    while code > 0:
+        code -= 1
+        if decide(code):
+            return code
+    return 0
+
+
 def bisect_threshold(above, low, high, steps):
     # Halve the bracket on the decision at its middle; above(v) is true when outp = 1.
     if not low < high:
@@ -43,36 +58,111 @@ def bisect_threshold(above, low, high, steps):
     return 0.5 * (low + high)
 
 
-def trim(decide, trip, bits=BITS):
-    # trip(code, guess) measures the offset at a code; guess is where it should lie, or None.
-    before = trip(1 << (bits - 1), None)
+def trim(decide, trip, step=None, spread=None, bits=BITS):
+    # trip(code, guess, near, margin) measures the offset at a code. guess is where the offset should lie,
+    # or None for the whole bracket, and near +- margin, where given, is where to look first.
+    # The search runs first, because the code tells where the offsets before and after trim lie.
+    middle = 1 << (bits - 1)
     code = search_code(decide, bits)
-    after = trip(code, 0.0)
+    if step is None:
+        after = trip(code, 0.0)
+        before = trip(middle, None)
+    else:
+        # The search leaves the offset within one step below zero, and each code moves it by about a step.
+        after = trip(code, 0.0, -step, step)
+        before = trip(middle, None, after + (middle - code) * step, step / 2 + spread * abs(middle - code))
     return {"code": code, "offset_before": before, "offset_after": after}
 
 
-def bisect_near(above, guess, window, steps, full, full_steps):
+class Threshold:
+    # Decisions at one code and condition, with the trip point's bracket that they have shown.
+    # An input at or beyond a decided one is answered without a run, because the trip point is single.
+    def __init__(self, above):
+        self.above = above
+        self.low = -math.inf
+        self.high = math.inf
+        self.runs = 0
+
+    def __call__(self, differential):
+        if differential >= self.high:
+            return True
+        if differential <= self.low:
+            return False
+        self.runs += 1
+        if self.above(differential):
+            self.high = differential
+            return True
+        self.low = differential
+        return False
+
+
+def bisect_grid(above, low, high, steps, near, cells):
+    # Find the cell that bisect_threshold(above, low, high, steps) ends in, bisecting first only the
+    # cells (a power of two) around near. Each end of that window is checked once the answer lies
+    # beside it, and the whole bracket is bisected when the check fails, so the answer is the same.
+    count = 1 << steps
+    if cells >= count:
+        return bisect_threshold(above, low, high, steps)
+    if cells < 2 or cells & (cells - 1):
+        raise TrimError(f"{cells} cells is not a power of two")
+    width = (high - low) / count
+    start = min(max(round((near - low) / width) - cells // 2, 0), count - cells)
+    bottom, top = low + start * width, low + (start + cells) * width
+    found = bisect_threshold(above, bottom, top, cells.bit_length() - 1)
+    index = math.floor((found - bottom) / width)
+    if index == 0 and start > 0 and above(bottom):
+        return bisect_threshold(above, low, high, steps)
+    if index == cells - 1 and start + cells < count and not above(top):
+        return bisect_threshold(above, low, high, steps)
+    return found
+
+
+def bisect_near(above, guess, window, steps, full, full_steps, near=None, cells=None):
     # Bisect a narrow window around a guess, and the full bracket when the answer lies at its edge.
+    # With near and cells, the window's bisection starts from that many of its cells around near.
     resolution = 2 * window / (1 << steps)
-    found = bisect_threshold(above, guess - window, guess + window, steps)
+    if near is None:
+        found = bisect_threshold(above, guess - window, guess + window, steps)
+    else:
+        found = bisect_grid(above, guess - window, guess + window, steps, near, cells)
     if abs(found - guess) > window - 2 * resolution:
         return bisect_threshold(above, -full, full, full_steps), True
     return found, False
 
 
-def offset_table(trip, guess_step, window, steps, full, full_steps, bits=BITS):
+def step_kind(lower):
+    # Steps that flip the same bits of the bank are alike: count the trailing ones of the lower code.
+    count = 0
+    while lower & 1:
+        lower >>= 1
+        count += 1
+    return count
+
+
+def offset_table(trip, guess_step, window, steps, full, full_steps, bits=BITS, cells=None, middle_cells=None):
     # Bisect every code's trip point in a narrow window around the value that its neighbour predicts.
-    # trip(code) returns above(v) for that code.
+    # trip(code) returns above(v) for that code. With cells, each window's bisection starts from that
+    # many of its cells around the last step of the same kind, and the middle code's from middle_cells
+    # around zero. The windows and their grids stay the same.
     codes = 1 << bits
     middle = codes >> 1
-    offsets = {middle: bisect_threshold(trip(middle), -full, full, full_steps)}
+    if middle_cells is None:
+        offsets = {middle: bisect_threshold(trip(middle), -full, full, full_steps)}
+    else:
+        offsets = {middle: bisect_grid(trip(middle), -full, full, full_steps, 0.0, middle_cells)}
+    kinds = {}
     for direction in (1, -1):
         step = guess_step
         code = middle + direction
         while 0 <= code < codes:
+            kind = step_kind(min(code, code - direction))
             guess = offsets[code - direction] + direction * step
-            found, widened = bisect_near(trip(code), guess, window, steps, full, full_steps)
+            near = offsets[code - direction] + direction * kinds.get(kind, step)
+            found, widened = bisect_near(trip(code), guess, window, steps, full, full_steps,
+                                         None if cells is None else near, cells)
             step = guess_step if widened else direction * (found - offsets[code - direction])
+            if not widened:
+                kinds[kind] = step
             offsets[code] = found
             code += direction
     return [offsets[code] for code in range(codes)]
