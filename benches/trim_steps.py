@@ -7,12 +7,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from hydrotrim.trim import MIDDLE, TrimError, bisect_near, offset_table, step_figures  # noqa: E402
+from hydrotrim.trim import MIDDLE, Threshold, TrimError, bisect_near, offset_table, step_figures  # noqa: E402
 from trim import BRACKET, BISECTION_STEPS, start  # noqa: E402
 
-# Each code after the middle one is bisected in a 4 mV window around the neighbour's prediction.
+# Each code after the middle one is bisected in a 4 mV window around the neighbour's prediction,
+# starting from the 0.25 mV of it around the prediction, the middle code from 8 mV around zero and the
+# common-mode points from 2 mV around the middle code's trip point. The grids stay those of the windows.
 WINDOW = 0.002
 WINDOW_STEPS = 8
+NEAR_CELLS = 16
+MIDDLE_CELLS = 512
+COMMON_CELLS = 128
 FIRST_STEP = 0.0012
 COMMON_MODES = (0.55, 0.65)
 
@@ -23,11 +28,10 @@ def main():
     try:
         # Trip point of every code at the nominal common mode
         def trip(code, common=vcm):
-            def above(differential):
-                return session.decide(code, differential, temperature, common)
-            return above
+            return Threshold(lambda differential: session.decide(code, differential, temperature, common))
 
-        table = offset_table(trip, FIRST_STEP, WINDOW, WINDOW_STEPS, BRACKET, BISECTION_STEPS)
+        table = offset_table(trip, FIRST_STEP, WINDOW, WINDOW_STEPS, BRACKET, BISECTION_STEPS, cells=NEAR_CELLS,
+                             middle_cells=MIDDLE_CELLS)
         for code, offset in enumerate(table):
             print(f"  code {code:2d}: offset {1e3 * offset:+.3f} mV", flush=True)
         figures = step_figures([1e3 * offset for offset in table])
@@ -36,7 +40,7 @@ def main():
         shifted = {}
         for common in COMMON_MODES:
             found, _ = bisect_near(trip(MIDDLE, common), table[MIDDLE], WINDOW, WINDOW_STEPS, BRACKET,
-                                   BISECTION_STEPS)
+                                   BISECTION_STEPS, table[MIDDLE], COMMON_CELLS)
             shifted[common] = 1e3 * found
             print(f"  code {MIDDLE}, common mode {common:g} V: offset {shifted[common]:+.3f} mV", flush=True)
     except TrimError as error:
