@@ -17,7 +17,7 @@ def main():
     print(f"model_fft at {corner.name}, seed {seed}", flush=True)
 
     # run the blocks and write the model's figures
-    figures, sources = blocks.block_figures(corner, seed)
+    figures, sources = blocks.seed_figures(corner, seed)
     parameters = corner.folder / "model_params.txt"
     print("model figures:")
     blocks.write_figures(parameters, figures, sources, f"model figures at {corner.name}, seed {seed}, "

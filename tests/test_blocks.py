@@ -210,3 +210,67 @@ def test_read_codes(tmp_path):
         model.read_codes(path, 2)
     with pytest.raises(MeasurementError):
         model.read_codes(tmp_path / "none.txt", 1)
+
+
+# DAC steps of a seed from the nominal steps
+
+def plates_and_halves(scale=None):
+    halves = {half: (256 >> (8 - int(half[2:]))) * 19.6e-15 for half in blocks.HALVES}
+    for name, factor in (scale or {}).items():
+        halves[name] *= factor
+    plate_p = sum(value for name, value in halves.items() if name[0] == "p") + 40e-15
+    plate_n = sum(value for name, value in halves.items() if name[0] == "n") + 40e-15
+    return plate_p, plate_n, halves
+
+
+def test_scaled_weights_follow_the_moved_halves():
+    nominal = plates_and_halves()
+    seed = plates_and_halves({"pr8": 1.001, "ns8": 1.003, "nr3": 0.99})
+    weights = {("p", 8): (-0.6, -0.5999), ("n", 8): (0.6, 0.5999), ("n", 3): (0.0375, 0.0374), ("p", 3): (-0.0375, -0.0374)}
+    scaled = blocks.scaled_weights(weights, nominal, seed)
+    share_p = nominal[0] / seed[0]
+    share_n = nominal[1] / seed[1]
+    expected_p8 = (1.001 * share_p + 1.003 * share_n) / 2
+    assert scaled[("p", 8)][0] == pytest.approx(-0.6 * expected_p8, rel=1e-12)
+    assert scaled[("p", 8)][1] == pytest.approx(-0.5999 * expected_p8, rel=1e-12)
+    assert scaled[("n", 3)][0] == pytest.approx(0.0375 * (0.99 * share_n + share_p) / 2, rel=1e-12)
+    assert scaled[("p", 3)][0] == pytest.approx(-0.0375 * (share_p + share_n) / 2, rel=1e-12)
+    unchanged = blocks.scaled_weights(weights, nominal, nominal)
+    assert unchanged == weights
+
+
+def test_scaled_weights_fail_on_a_missing_half():
+    nominal = plates_and_halves()
+    seed = plates_and_halves()
+    del seed[2]["ns8"]
+    with pytest.raises(KeyError):
+        blocks.scaled_weights({("p", 8): (-0.6, -0.6)}, nominal, seed)
+
+
+def test_dac_plates_read_every_half_and_refuse_a_garbled_one():
+    _, _, halves = plates_and_halves()
+    log = "plate_p = 2.0e-11\nplate_n = 2.0e-11\n" + "".join(f"cap_{name} = {value:.10e}\n" for name, value in halves.items())
+    plate_p, plate_n, read = blocks.dac_plates(log)
+    assert plate_p == 2.0e-11 and read == pytest.approx(halves)
+    with pytest.raises(Exception):
+        blocks.dac_plates(log.replace("cap_pr8 = ", "cap_pr8 = ****"))
+    with pytest.raises(MeasurementError):
+        blocks.dac_plates(log.replace("cap_ps0 = ", "cap_ps0 = -"))
+
+
+def test_nominal_header_is_the_same_for_every_seed(tmp_path):
+    class Corner:
+        name = "tt_1v80_27"
+    texts = []
+    for seed in (1, 7):
+        path = tmp_path / f"header{seed}.spice"
+        path.write_text(f"* tt_1v80_27 sample {seed}\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n"
+                        f".include models.spice\n.option seed={seed} \n.temp 27\n")
+        corner = Corner()
+        corner.header = path
+        texts.append(blocks.nominal_header(corner))
+    assert texts[0] == texts[1]
+    assert ".param MC_MM_SWITCH=0" in texts[0] and "seed" not in texts[0]
+    path.write_text("* tt_1v80_27\n.include models.spice\n")
+    with pytest.raises(MeasurementError):
+        blocks.nominal_header(corner)

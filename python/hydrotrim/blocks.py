@@ -1,5 +1,9 @@
 # Block runs behind the converter model
 
+import copy
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -190,28 +194,37 @@ def fit_decision_time(overdrives, delays):
     return float(t0), float(tau)
 
 
-def comparator_figures(corner, trim_code=None):
+def comparator_figures(corner, trim_code=None, timing=True):
     # Trim with the tester's search, or take a given code, bisect the trip point at that code, and fit
     # the decision time.
     session = ComparatorSession(corner)
+    thresholds = {}
+
+    def threshold(code):
+        if code not in thresholds:
+            thresholds[code] = trim.Threshold(lambda differential: session.decide(code, differential))
+        return thresholds[code]
+
     try:
         input_p, input_n = session.input_capacitance()
         if trim_code is None:
-            code = trim.search_code(lambda trial: session.decide(trial, 0.0))
+            code = trim.search_code(lambda trial: threshold(trial)(0.0))
         else:
             code = trim_code
-        above = lambda differential: session.decide(code, differential)  # noqa: E731
-        trip, widened = trim.bisect_near(above, 0.0, TRIM_WINDOW, TRIM_WINDOW_STEPS, TRIM_BRACKET,
+        trip, widened = trim.bisect_near(threshold(code), 0.0, TRIM_WINDOW, TRIM_WINDOW_STEPS, TRIM_BRACKET,
                                          TRIM_FULL_STEPS)
 
         # time decisions at set overdrives from the trip point
-        for overdrive in TIMING_OVERDRIVES:
+        for overdrive in TIMING_OVERDRIVES if timing else ():
             if session.decide(code, trip + overdrive) != (overdrive > 0):
                 raise MeasurementError(f"the comparator decided against {1e3 * overdrive:+g} mV of overdrive")
     finally:
         session.close()
     resolution = (2 * TRIM_BRACKET / (1 << TRIM_FULL_STEPS) if widened
                   else 2 * TRIM_WINDOW / (1 << TRIM_WINDOW_STEPS))
+    if not timing:
+        return {"code": code, "trip": trip, "input_p": input_p, "input_n": input_n, "resolution": resolution,
+                "decisions": len(session.decisions)}
 
     # time the decisions well clear of the trip point
     timed = [(differential - trip, delay) for trial, differential, _, delay in session.decisions
@@ -520,15 +533,32 @@ ac lin 1 1meg 1meg
 let plate_p = 1/(2*pi*1e6*abs(v(top_p)))
 let plate_n = 1/(2*pi*1e6*abs(v(top_n)))
 print plate_p plate_n
+{halves}
 destroy all
-save top_p top_n {pins}
-tran 0.1n {stop_ns}n 0 1n
-wrdata dac.txt top_p top_n {pins}
+{transient}
 .endc
 .end
 """
 
+DAC_TRANSIENT = """\
+save top_p top_n {pins}
+tran 0.1n {stop_ns}n 0 1n
+wrdata dac.txt top_p top_n {pins}"""
+
 PINS = [f"d{side}{bit}" for side in "pn" for bit in range(9)]
+
+# Each bit half by side, rest level (r on vref, s on vss) and bit. A step on dp moves pr and ns, and
+# one on dn moves nr and ps.
+HALVES = [f"{side}{rest}{bit}" for side in "pn" for rest in "rs" for bit in range(9)]
+STEP_HALVES = {"p": ("pr", "ns"), "n": ("nr", "ps")}
+
+
+def half_lines():
+    # Print every bit half's capacitance as the mismatch draw left it
+    lines = ["set numdgt=12"]
+    lines += [f"let cap_{half} = @c.xdac.xc{half}.c1[capacitance]" for half in HALVES]
+    lines += [f"print cap_{half}" for half in HALVES]
+    return "\n".join(lines)
 
 
 def dac_schedule(spacing):
@@ -544,7 +574,7 @@ def dac_schedule(spacing):
     return steps
 
 
-def dac_deck(corner, spacing, input_p, input_n):
+def dac_deck(corner, spacing, input_p, input_n, transient=True):
     edge = 1e-9
     steps = dac_schedule(spacing)
     rests = [DAC_START + 9 * spacing + DAC_REST / 2, DAC_START + 18 * spacing + 3 * DAC_REST]
@@ -562,8 +592,9 @@ def dac_deck(corner, spacing, input_p, input_n):
     return deck_head(corner, "ht_cdac bit steps for the model") + DAC.format(
         vdd=corner.vdd, vref=corner.vref, vcm=corner.vcm, drives="\n".join(drives),
         input_p=f"{input_p:.6g}", input_n=f"{input_n:.6g}",
-        buffer=cell_subcircuit("sky130_fd_sc_hd__buf_2"), stop_ns=f"{stop * 1e9:.6g}",
-        pins=" ".join(PINS)), steps, stop
+        buffer=cell_subcircuit("sky130_fd_sc_hd__buf_2"), halves=half_lines(),
+        transient=DAC_TRANSIENT.format(stop_ns=f"{stop * 1e9:.6g}", pins=" ".join(PINS)) if transient else ""
+    ), steps, stop
 
 
 def dac_weights(table, steps, spacing, delay, vdd):
@@ -584,14 +615,45 @@ def dac_weights(table, steps, spacing, delay, vdd):
     return weights
 
 
-def dac_figures(corner, spacing, delay, input_p, input_n):
-    text, steps, _ = dac_deck(corner, spacing, input_p, input_n)
-    log = run_deck(corner.folder, "dac", text)
+def dac_plates(log):
     plate_p, plate_n = printed(log, "plate_p"), printed(log, "plate_n")
     if not (1e-12 < plate_p < 1e-10 and 1e-12 < plate_n < 1e-10):
         raise MeasurementError(f"top-plate capacitance {plate_p:.3g} F and {plate_n:.3g} F is not a DAC's")
+    halves = {half: printed(log, f"cap_{half}") for half in HALVES}
+    if not all(1e-15 < value < 1e-10 for value in halves.values()):
+        raise MeasurementError("a bit half's capacitance is not a DAC unit's multiple")
+    return plate_p, plate_n, halves
+
+
+def dac_figures(corner, spacing, delay, input_p, input_n):
+    text, steps, _ = dac_deck(corner, spacing, input_p, input_n)
+    log = run_deck(corner.folder, "dac", text)
+    plate_p, plate_n, halves = dac_plates(log)
     table = measure.read_table(corner.folder / "dac.txt", ["top_p", "top_n"] + PINS)
-    return dac_weights(table, steps, spacing, delay, corner.vdd), plate_p, plate_n
+    return dac_weights(table, steps, spacing, delay, corner.vdd), plate_p, plate_n, halves
+
+
+def dac_capacitances(corner, spacing, input_p, input_n):
+    # The DAC deck of dac_figures without its transient, so that the mismatch draw is the same
+    text, _, _ = dac_deck(corner, spacing, input_p, input_n, transient=False)
+    return dac_plates(run_deck(corner.folder, "dac_ac", text))
+
+
+def scaled_weights(weights, nominal, seed):
+    # Scale each step of the nominal DAC by its two bit halves' share of their plates in this seed.
+    # nominal and seed hold the plates and halves that dac_plates returns. A step is the sum of two
+    # equal shares, one on either plate, so the mean of the two ratios scales it.
+    plates = {"p": (nominal[0], seed[0]), "n": (nominal[1], seed[1])}
+    scaled = {}
+    for (side, bit), values in weights.items():
+        ratios = []
+        for half in STEP_HALVES[side]:
+            plate_nominal, plate_seed = plates[half[0]]
+            name = f"{half}{bit}"
+            ratios.append(seed[2][name] / nominal[2][name] * plate_nominal / plate_seed)
+        ratio = sum(ratios) / len(ratios)
+        scaled[(side, bit)] = tuple(value * ratio for value in values)
+    return scaled
 
 
 # all blocks, as model figures
@@ -649,8 +711,8 @@ def block_figures(corner, seed, trim_code=None):
           f"register's {loop['register_ns']:.3f} ns, decision at {1e3 * loop['overdrive_v']:g} mV "
           f"{loop['decision_ns']:.3f} ns (fit {predicted:.3f} ns) ({clock.lap():.1f} CPU s)", flush=True)
 
-    weights, plate_p, plate_n = dac_figures(corner, loop["loop_step_ns"] * 1e-9, loop["dac_delay_ns"] * 1e-9,
-                                            comparator["input_p"], comparator["input_n"])
+    weights, plate_p, plate_n, _ = dac_figures(corner, loop["loop_step_ns"] * 1e-9, loop["dac_delay_ns"] * 1e-9,
+                                               comparator["input_p"], comparator["input_n"])
     print(f"DAC: plates {1e12 * plate_p:.3f} pF and {1e12 * plate_n:.3f} pF ({clock.lap():.1f} CPU s)",
           flush=True)
     for (side, bit), (settled, partial) in sorted(weights.items()):
@@ -670,6 +732,146 @@ def block_figures(corner, seed, trim_code=None):
         figures[f"switch_{name}"] = switch[name]
         sources[f"switch_{name}"] = (f"switch deck, fit of {SWITCH_SAMPLES - 1} held samples of a sine "
                                      f"(residual {1e6 * switch['fit_residual_v']:.1f} uV)")
+    print(f"block_cpu_s = {clock.now() - clock.start:.1f}")
+    return figures, sources
+
+
+# corner figures that every seed of a corner shares
+
+MISMATCH_SWITCH = re.compile(r"^\.param MC_MM_SWITCH=[01]\s*$", re.MULTILINE)
+SEED_OPTION = re.compile(r"^\.option seed=.*$\n?", re.MULTILINE)
+TITLE = re.compile(r"\A\*.*$", re.MULTILINE)
+
+
+def nominal_header(corner):
+    # The corner's header with mismatch off, the same text for every seed of the corner
+    text = Path(corner.header).read_text()
+    if len(MISMATCH_SWITCH.findall(text)) != 1:
+        raise MeasurementError(f"{corner.header} does not set MC_MM_SWITCH exactly once")
+    text = MISMATCH_SWITCH.sub(".param MC_MM_SWITCH=0", text)
+    return TITLE.sub(f"* {corner.name} without mismatch", SEED_OPTION.sub("", text), count=1)
+
+
+def fingerprint(header, corner):
+    # Hash of what the corner figures are made from: header, netlist, noise deck and this code
+    digest = hashlib.sha256(header.encode())
+    root = measure_root()
+    for path in (corner.netlist, root / "benches/noise.sp", __file__, trim.__file__, session.__file__):
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()
+
+
+def nominal_figures(corner):
+    # Run the blocks once without mismatch: decision time, noise, loop, DAC steps and switch.
+    clock = CpuClock()
+    comparator = comparator_figures(corner)
+    print(f"nominal comparator: trim code {comparator['code']}, trip {1e3 * comparator['trip']:+.4f} mV "
+          f"({comparator['decisions']} decisions, {clock.lap():.1f} CPU s)", flush=True)
+    noise = noise_figures(corner)
+    print(f"nominal noise: {noise['noise_uv']:.1f} uV rms ({clock.lap():.1f} CPU s)", flush=True)
+    loop = loop_figures(corner, comparator["code"], comparator["trip"])
+    print(f"nominal loop: step {loop['loop_step_ns']:.3f} ns, DAC delay {loop['dac_delay_ns']:.3f} ns "
+          f"({clock.lap():.1f} CPU s)", flush=True)
+    weights, plate_p, plate_n, halves = dac_figures(corner, loop["loop_step_ns"] * 1e-9,
+                                                    loop["dac_delay_ns"] * 1e-9, comparator["input_p"],
+                                                    comparator["input_n"])
+    print(f"nominal DAC: plates {1e12 * plate_p:.3f} pF and {1e12 * plate_n:.3f} pF ({clock.lap():.1f} CPU s)",
+          flush=True)
+    switch = switch_figures(corner, plate_p - 10e-15, plate_n - 10e-15)
+    print(f"nominal switch: largest held error {1e3 * switch['largest_error_v']:.3f} mV "
+          f"({clock.lap():.1f} CPU s)", flush=True)
+    return {
+        "comparator": {name: comparator[name] for name in ("code", "trip", "t0_ns", "tau_ns")}
+        | {"timed": len(comparator["timed"])},
+        "noise": noise,
+        "loop": loop,
+        "dac": {"weights": {f"{side}{bit}": list(values) for (side, bit), values in weights.items()},
+                "plate_p": plate_p, "plate_n": plate_n, "halves": halves},
+        "switch": switch,
+        "cpu_s": clock.now() - clock.start,
+    }
+
+
+def shared_nominal(corner):
+    # Read the corner figures, or make them first. The first seed to take the lock runs the blocks in
+    # a folder beside the seeds' own, and the rest wait for it, so no figure depends on the order.
+    header = nominal_header(corner)
+    folder = Path(corner.folder).parent / f"{corner.name}_nominal"
+    folder.mkdir(parents=True, exist_ok=True)
+    key = fingerprint(header, corner)
+    path = folder / "nominal.json"
+    with open(folder / "nominal.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            stored = json.loads(path.read_text())
+            if stored.get("fingerprint") == key:
+                print(f"corner figures from {path}", flush=True)
+                return stored
+        (folder / "header.spice").write_text(header)
+        nominal = copy.copy(corner)
+        nominal.header = str(folder / "header.spice")
+        nominal.folder = folder
+        print(f"corner figures without mismatch in {folder}", flush=True)
+        stored = nominal_figures(nominal) | {"fingerprint": key}
+        partial = folder / "nominal.json.partial"
+        partial.write_text(json.dumps(stored, indent=1))
+        partial.replace(path)
+        return stored
+
+
+def seed_figures(corner, seed):
+    # Model figures of one seed: its own comparator trip and DAC steps, the rest from the corner figures.
+    clock = CpuClock()
+    nominal = shared_nominal(corner)
+    figures, sources = {"seed": seed}, {"seed": "SIGNOFF_SEED, or 1 without samples"}
+    print(f"corner figures ({clock.lap():.1f} CPU s)", flush=True)
+
+    comparator = comparator_figures(corner, timing=False)
+    print(f"comparator: trim code {comparator['code']}, trip {1e3 * comparator['trip']:+.4f} mV, "
+          f"input {1e15 * comparator['input_p']:.1f} fF and {1e15 * comparator['input_n']:.1f} fF "
+          f"({comparator['decisions']} decisions, {clock.lap():.1f} CPU s)", flush=True)
+    figures["comparator_trip_v"] = comparator["trip"]
+    sources["comparator_trip_v"] = (f"comparator deck, trim search {comparator['code']}, "
+                                    f"bisection to {1e6 * comparator['resolution']:.0f} uV")
+    timing = nominal["comparator"]
+    figures["decision_t0_ns"] = timing["t0_ns"]
+    figures["decision_tau_ns"] = timing["tau_ns"]
+    sources["decision_t0_ns"] = sources["decision_tau_ns"] = (
+        f"fit of {timing['timed']} timed decisions of the comparator deck without mismatch")
+
+    figures["comparator_noise_v"] = 1e-6 * nominal["noise"]["noise_uv"]
+    sources["comparator_noise_v"] = "benches/noise.sp without mismatch, .noise over the integration window"
+
+    loop = nominal["loop"]
+    for name in ("ready_lead_ns", "comparator_reset_ns", "loop_fall_ns", "loop_settle_ns", "loop_start_ns",
+                 "clk_to_track_ns", "track_set_ns", "clk_pulse_ns"):
+        figures[name] = loop[name]
+        sources[name] = "loop deck without mismatch (loop clock, track-clock generator, comparator)"
+
+    # scale the nominal DAC steps by this seed's bit halves
+    dac = nominal["dac"]
+    plate_p, plate_n, halves = dac_capacitances(corner, loop["loop_step_ns"] * 1e-9, comparator["input_p"],
+                                                comparator["input_n"])
+    weights = scaled_weights({(name[0], int(name[1:])): values for name, values in dac["weights"].items()},
+                             (dac["plate_p"], dac["plate_n"], dac["halves"]), (plate_p, plate_n, halves))
+    print(f"DAC: plates {1e12 * plate_p:.3f} pF and {1e12 * plate_n:.3f} pF ({clock.lap():.1f} CPU s)",
+          flush=True)
+    for (side, bit), (settled, partial) in sorted(weights.items()):
+        figures[f"dac_settled_{side}{bit}"] = settled
+        figures[f"dac_partial_{side}{bit}"] = partial
+        sources[f"dac_settled_{side}{bit}"] = (f"DAC deck without mismatch, {loop['loop_step_ns']:.2f} ns after "
+                                               "the step, scaled by this seed's bit halves")
+        sources[f"dac_partial_{side}{bit}"] = (f"DAC deck without mismatch, {loop['dac_delay_ns']:.2f} ns after "
+                                               "the bit input, scaled by this seed's bit halves")
+    kelvin = corner.temp + 273.15
+    figures["ktc_sigma_v"] = math.sqrt(BOLTZMANN * kelvin * (1 / plate_p + 1 / plate_n))
+    sources["ktc_sigma_v"] = f"kT/C of the DAC deck's {1e12 * plate_p:.3f} pF and {1e12 * plate_n:.3f} pF"
+
+    switch = nominal["switch"]
+    for name in ("offset_v", "gain", "square_per_v", "cube_per_v2", "lag_ns", "lag_square_ns_per_v2"):
+        figures[f"switch_{name}"] = switch[name]
+        sources[f"switch_{name}"] = (f"switch deck without mismatch, fit of {SWITCH_SAMPLES - 1} held samples "
+                                     f"of a sine (residual {1e6 * switch['fit_residual_v']:.1f} uV)")
     print(f"block_cpu_s = {clock.now() - clock.start:.1f}")
     return figures, sources
 
