@@ -55,3 +55,76 @@ The model_fft bench adds 20 seeds at each corner, each about 25 CPU seconds of b
 Trying the trim decks with `alter` on the sources in place of `alterparam` and `reset` gave the same figures and no saving, because signoff's header loads the kit's models in about a second, so that change was not kept.
 
 The clean-clone CI run of commit bb655f1 printed 290.8 CPU minutes in 42 minutes on 8 cores: adc 114.5, trim 61.4, metastable 33.3, model_fft 32.3, trim_steps 19.8, startup 12.4, shortclock 3.9 and flow 1.2. A second clean-clone run, of commit e5211d2 with the same benches, printed 296.3 CPU minutes in 43 minutes, with the metastable bench at 39.4 against 33.3. Both are within the bound of 300, but close to it, and over the aim of 240, so ci_cpu stays in signoff/pending.
+
+## Fewer comparator decisions and shared model runs
+
+The whole-converter decks without bypass cost about 1.26 times more, so the trim, trim_steps and model_fft benches were cut to make room for them. Every figure below comes from the extracted comparator and the schematic DAC. Each before run used a second worktree of commit 4ab75e3 and was run side by side with its after run on the same corner and seeds, one ngspice process each, on the shared 8-core machine (load average 8 to 11).
+
+### What the cuts are
+
+Every trip point is still bisected on the same grid as before, so a figure changes only where its grid was made coarser on purpose. The cuts are listed below.
+
+- Each code and temperature keeps the bracket that its decisions have shown, so an input at or beyond a decided one is answered without a run (`Threshold` in the trim steps). The first midpoint of the offset after trim is zero, which the search has already decided.
+- A bisection first searches a few cells of its grid around where the answer should lie and checks the window's end when the answer lands beside it. The whole bracket is bisected when that check fails, so the cell found is the one that the whole bracket gives (`bisect_grid`).
+- The trim bench runs the search first. The offset after trim is looked for between one step below zero and zero, because the search keeps the code whose decision was 1 and rejects the next one. The offset before trim is looked for at the offset after trim plus 1 mV for each code between the chosen code and 16, within 0.5 mV plus 0.3 mV for each such code. The drift offsets are looked for within 1 mV of the 27 C offset. At ss_1v71_m40 and ff_1v89_85 the -40 C or 85 C offset at an unchanged code reuses the decisions of the corner's own trim.
+- The trim bench's 27 C code is stepped to from the corner's code. For a trip point that rises with the code this is exactly the code that the binary search finds, and a unit test compares the two from every start code.
+- The trim bench bisects the offset before trim to 250 µV (was 125 µV), since the sigma of 20 seeds near 5 mV moves by far less than that, and the 27 C offset and the drifts to 125 µV (was 62 µV), since the drift rows are reported only. The offset after trim keeps 62 µV.
+- The trim_steps bench starts each code's bisection from 16 cells (0.25 mV) around the neighbour's offset plus the last step of the same kind. Steps of the same kind flip the same bits of the bank, counted by the trailing ones of the lower code. The middle code starts from 8 mV around zero and the common-mode points from 2 mV around the middle code's trip point. All windows and grids stay those of the previous bench.
+- The model's block runs are split into corner figures and seed figures. The comparator's decision time, the noise, the loop deck, the DAC step transient and the switch deck change little with the seed. They are run once for each corner from the corner's header with MC_MM_SWITCH set to 0, and this header is the same text for every seed. The first seed to take a lock in a folder beside the seeds' own runs them and writes the figures, and every other seed of the corner reads them, so no figure depends on which seed runs first or on how many run at once. Each seed still runs its own trim search and trip point, and its own DAC deck with the transient left out, which gives the same mismatch draw as before (the plate capacitance agrees to 11 digits). Each nominal step is then scaled by its two moved bit halves' share of their plates in that seed.
+
+Dropping `reset` in favour of `alter` was measured again and not kept. With signoff's start-up file a decision cost 1.32 CPU seconds with `reset` and 1.28 without it (ten decisions each in the trim deck at ss_1v71_m40), which agrees with the earlier finding.
+
+### Results
+
+trim at ss_1v71_m40, seeds 1 to 3 (`signoff sim signoff/hydrotrim.toml trim --corner ss_1v71_m40 --samples 3 -j 1`):
+
+| Seed | Code, 27 C code | Offset before (mV) | Offset after (mV) | Drift at -40 C (mV) | Drift at 85 C (mV) | Decisions | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 1 before | 13, 13 | 2.0625 | 0.4063 | 0.2813 | -0.2187 | 48 | 69.9 |
+| 1 after | 13, 13 | 2.1250 | 0.4063 | 0.3125 | -0.1875 | 25 | 35.6 |
+| 2 before | 12, 12 | 3.1875 | 0.2188 | 0.7188 | -0.5938 | 48 | 71.7 |
+| 2 after | 12, 12 | 3.1250 | 0.2188 | 0.6875 | -0.5625 | 24 | 37.2 |
+| 3 before | 17, 17 | -1.4375 | 0.6562 | -0.5938 | 0.4062 | 48 | 62.9 |
+| 3 after | 17, 17 | -1.3750 | 0.6562 | -0.5625 | 0.4375 | 23 | 35.6 |
+
+The codes and the offsets after trim are the same, and the other offsets moved by at most half their new step. The bench took 0.53 times the CPU.
+
+trim at tt_1v80_27, seeds 1 to 3 (the same command with `--corner tt_1v80_27`), where the 27 C code is the corner's own:
+
+| Seed | Code | Offset before (mV) | Offset after (mV) | Drift at -40 C (mV) | Drift at 85 C (mV) | Decisions | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 1 before | 13 | 2.3125 | 0.8438 | 0.2813 | -0.2187 | 36 | 51.4 |
+| 1 after | 13 | 2.3750 | 0.8438 | 0.3125 | -0.1875 | 22 | 33.4 |
+| 2 before | 13 | 2.8125 | 0.4063 | 0.6562 | -0.5938 | 36 | 49.7 |
+| 2 after | 13 | 2.8750 | 0.4063 | 0.6875 | -0.5625 | 22 | 29.7 |
+| 3 before | 16 | -0.8125 | 0.7812 | -0.4687 | 0.4063 | 36 | 49.3 |
+| 3 after | 16 | -0.8750 | 0.7812 | -0.4375 | 0.4375 | 19 | 27.0 |
+
+There the bench took 0.60 times the CPU. ff_1v89_85 was not run, and its estimate below takes the ratio of ss_1v71_m40, whose bench has the same steps.
+
+trim_steps at ss_1v71_m40 (`signoff sim signoff/hydrotrim.toml trim_steps --corner ss_1v71_m40 -j 1`) gave all 32 trip points and both common-mode points exactly as before: offset 0.6016 mV, largest step 0.8563 mV (from code 25), smallest step 0.8250 mV, reach 12.6094 mV, common-mode change 0.0078 mV. It took 163 decisions in 222.0 CPU seconds, against 277 decisions in 386.1.
+
+model_fft at tt_1v80_27, seeds 1 and 2 and the run without mismatch (`signoff sim signoff/hydrotrim.toml model_fft --corner tt_1v80_27 --samples 2 -j 1`):
+
+| Run | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) | Missing codes | Block runs (CPU s) | Whole run (CPU s) |
+|---|---|---|---|---|---|---|---|
+| seed 1 before | 61.790 | 82.298 | 0.1875 | 0.1250 | 0 | 29.5 | 35.3 |
+| seed 1 after | 61.790 | 82.271 | 0.1875 | 0.1250 | 0 | 38.3 | 43.9 |
+| seed 2 before | 61.661 | 84.565 | 0.1876 | 0.1232 | 0 | 30.8 | 38.0 |
+| seed 2 after | 61.658 | 84.067 | 0.1876 | 0.1232 | 0 | 6.8 | 12.8 |
+| no mismatch before | 61.689 | 83.777 | 0.1876 | 0.1814 | 0 | 32.6 | 39.4 |
+| no mismatch after | 61.689 | 83.777 | 0.1876 | 0.1814 | 0 | 7.2 | 13.2 |
+
+Seed 1 ran first and made the corner figures (31.9 CPU seconds of its 38.3). The scaled DAC steps of seeds 1 and 2 are within 0.4 µV of the steps of their own transients, and the trim codes and trip points are the same. The corner figures differ from a seed's own by up to 0.26 ns in the loop's settling time and 0.11 ns in the decision time's t0, which moved SFDR by up to 0.5 dB and SNDR by 0.003 dB. For a corner of 20 seeds this gives about 32 CPU seconds of corner figures and about 13 a seed, against about 37 a seed before.
+
+### Expected CI figures
+
+Scaling the e5211d2 CI totals by the measured ratios gives these estimates (not a CI run):
+
+| Bench | e5211d2 (CPU min) | Ratio measured | Estimate (CPU min) | Aim |
+|---|---|---|---|---|
+| trim | 59.9 | 0.60 (tt), 0.53 (ss and ff) | 33.0 | 35 |
+| trim_steps | 18.9 | 0.575 | 10.9 | 12 |
+| model_fft | 32.0 | 0.38 | 12.3 | 16 |
+
+The three together come to about 56 CPU minutes, against 110.8 in the run of e5211d2. A clean-clone CI run is still needed to confirm them. The seed that makes a corner's model figures spends about 38 CPU seconds on block runs on this loaded machine, and every other seed about 7.
