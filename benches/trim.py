@@ -111,6 +111,7 @@ def cells(width, cell):
         count *= 2
     return count
 
+
 def main():
     corner, temperature, _, session = start("trim")
     print(f"trim bench at {corner}, seed {os.environ.get('SIGNOFF_SEED', '-')}", flush=True)
