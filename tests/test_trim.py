@@ -12,6 +12,7 @@ from hydrotrim.trim import (
     search_code,
     step_figures,
     trim,
+    untrimmable_share,
 )
 
 UNEVEN = [1.0, 1.3, 0.8, 1.1, 1.4, 0.9, 1.2, 1.0] * 4
@@ -182,3 +183,37 @@ def test_parser_reads_one_value():
 def test_parser_raises_on_bad_output(text):
     with pytest.raises(TrimError):
         parse_value(text, "sign")
+
+
+def test_untrimmable_share_of_three_sigma():
+    # A reach of 1.5 sigma and a limit of 1.5 sigma put each tail at 3 sigma, 0.135 %.
+    share = untrimmable_share(1.0, 0.0, 1.5, 1.5, 1.0)
+    print(f"beyond reach {share['beyond_reach']:.6f}, above limit {share['above_limit']:.6f}")
+    assert share["beyond_reach"] == pytest.approx(2 * 0.0668072, rel=1e-5)
+    assert share["above_limit"] == pytest.approx(2 * 0.0013499, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_untrimmable_share_of_uneven_sides(order):
+    # Unequal reaches in both orders: tails at 2 and 3 sigma, then 3 and 4 sigma with the limit.
+    down, up = (3.0, 2.0) if order > 0 else (2.0, 3.0)
+    share = untrimmable_share(1.0, 0.0, down, up, 0.8, limit=1.0)
+    assert share["beyond_reach"] == pytest.approx(0.0227501 + 0.0013499, rel=1e-4)
+    assert share["above_limit"] == pytest.approx(0.0013499 + 0.0000317, rel=1e-3)
+
+
+def test_untrimmable_share_follows_the_middle_offset():
+    # A trip point of +1 sigma at code 16 moves the whole table up by 1 sigma.
+    share = untrimmable_share(2.0, 2.0, 6.0, 6.0, 1.0)
+    assert share["beyond_reach"] == pytest.approx(0.0227501 + 0.0000317, rel=1e-3)
+    assert share["above_limit"] == pytest.approx(0.0029798 + 0.0000010, rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "inputs",
+    [(0.0, 0.0, 12.0, 12.0, 1.0), (4.9, 0.0, -1.0, 12.0, 1.0), (4.9, float("nan"), 12.0, 12.0, 1.0),
+     (4.9, 0.0, 12.0, 12.0, 1.6), (4.9, 0.0, "12", 12.0, 1.0)],
+)
+def test_untrimmable_share_rejects_bad_inputs(inputs):
+    with pytest.raises(TrimError):
+        untrimmable_share(*inputs)

@@ -117,3 +117,27 @@ def parse_value(text, name):
     if not math.isfinite(value):
         raise TrimError(f"{name} is {value}")
     return value
+
+
+def untrimmable_share(sigma, offset_middle, reach_down, reach_up, largest_step, limit=1.5):
+    # Expected share of parts that end beyond the limit after the search, from normal tails of the
+    # offset before trim about the mismatch-free table. The search leaves less than one step inside
+    # the reach, so with every step under the limit only the parts beyond a reach plus the limit fail.
+    values = (sigma, offset_middle, reach_down, reach_up, largest_step, limit)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise TrimError("every input must be a finite number")
+    if sigma <= 0 or reach_down <= 0 or reach_up <= 0 or limit <= 0:
+        raise TrimError("sigma, both reaches and the limit must be positive")
+    if largest_step >= limit:
+        raise TrimError(f"a step of {largest_step} leaves parts inside the reach above the limit of {limit}")
+
+    def above(threshold):
+        return 0.5 * math.erfc(threshold / (sigma * math.sqrt(2)))
+
+    # code 31 is chosen below the top of the reach, code 0 above its bottom
+    lowest = offset_middle - reach_down
+    highest = offset_middle + reach_up
+    return {
+        "beyond_reach": above(highest) + above(-lowest),
+        "above_limit": above(highest + limit) + above(limit - lowest),
+    }

@@ -30,3 +30,22 @@ Every row below is one trim_steps run per corner without mismatch. The largest s
 | Tail stopped, input pair 16 µm by 0.9 µm, n-well on vdd (09aadb4) | extraction | 11.38 | not run |
 
 Only the second attempt met both rows, and it did so on the schematic. On the extraction the step spreads about 1.5 times from ss_1v71_m40 to ff_1v89_85, while the two rows together allow 1.45 times, so trim_reach stays in signoff/pending with 12.61 mV at ss_1v71_m40. trim_offset, the row that the reach serves, is met at every corner over the 20 seeds.
+
+## Expected share of parts out of trim
+
+Twenty seeds at a corner can pass trim_offset while a share of parts would still fail it, so the trim's yield is estimated from normal tails of the offset before trim. The search keeps a bit while the shorted-input decision is 1, so it stops on the highest code whose trip point is still below zero, or on code 0 when none is. Inside the reach the offset left after trim therefore lies between minus one step and zero, and with every step under 1.5 mV no such part fails. A part fails only when it lies beyond the reach by more than 1.5 mV. With m the offset that mismatch adds (normal, sigma as measured before trim), o16 the trip point at code 16 without mismatch, and the reaches taken from code 16 down to code 0 and up to code 31, a part fails when
+
+- m < -(o16 + reach up + 1.5 mV), so that code 31 leaves it below -1.5 mV, or
+- m > reach down - o16 + 1.5 mV, so that code 0 leaves it above +1.5 mV.
+
+It lies beyond the reach when the same conditions hold without the 1.5 mV. `untrimmable_share` in python/hydrotrim/trim.py computes both shares.
+
+The sigmas are those of the trim bench over 20 seeds (offset_sigma in the clean-clone CI run of e5211d2). The trip point at code 16, the reaches and the largest step come from `signoff sim signoff/hydrotrim.toml trim_steps --corner tt_1v80_27,ss_1v71_m40,ff_1v89_85 -j 1` at commit 4ab75e3, on the extracted comparator without mismatch. These figures are an estimate from normal tails, not a simulated yield.
+
+| Corner | Sigma (mV) | Trip point at code 16 (mV) | Reach down, up (mV) | Largest step (mV) | Beyond reach (%) | Above 1.5 mV after trim (%) |
+|---|---|---|---|---|---|---|
+| tt_1v80_27 | 4.86 | +0.71 | 16.78, 15.72 | 1.06 | 0.084 | 0.026 |
+| ss_1v71_m40 | 4.93 | +0.60 | 13.47, 12.61 | 0.86 | 0.82 | 0.32 |
+| ff_1v89_85 | 4.99 | +0.88 | 20.43, 19.14 | 1.29 | 0.0075 | 0.0020 |
+
+Taken symmetric with the smaller reach and no trip point at code 16, the slow corner gives 1.05 % beyond the reach and 0.42 % above 1.5 mV. The trip point of +0.60 mV at code 16 adds to the smaller reach up to code 31 and takes from the larger one down to code 0, so the failing tails there start at -14.71 mV and +14.37 mV of mismatch offset, both beyond 14.11 mV. At ss_1v71_m40 about one part in 310 would still be out of trim, and 20 seeds show none of them with a probability of about 94 %.
