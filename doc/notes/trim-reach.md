@@ -28,8 +28,21 @@ Every row below is one trim_steps run per corner without mismatch. The largest s
 | Tail stopped at the decision (caac229) | extraction | 12.56 | 1.29 |
 | Tail stopped, clkb and ready chain redrawn (CI run of 5013171) | extraction | 12.61 | 1.29 |
 | Tail stopped, input pair 16 µm by 0.9 µm, n-well on vdd (09aadb4) | extraction | 11.38 | not run |
+| Integration capacitors pfet_01v8 like the trim units (on 4ab75e3, see below) | schematic | 15.84 (16.34 on the design's schematic) | 1.61 (1.62) |
 
 Only the second attempt met both rows, and it did so on the schematic. On the extraction the step spreads about 1.5 times from ss_1v71_m40 to ff_1v89_85, while the two rows together allow 1.45 times, so trim_reach stays in signoff/pending with 12.61 mV at ss_1v71_m40. trim_offset, the row that the reach serves, is met at every corner over the 20 seeds.
+
+## Integration capacitors of the trim units' type
+
+The integration capacitors MCDP and MCDN are pfet_01v8_hvt and the trim units pfet_01v8. With both of one type, the unit and the node capacitance would follow one threshold over the corners, which might take part of the spread out of the step. The attempt was made on a copy of the project with tests/cases/comparator_same_type_caps.patch applied, which turns MCDP and MCDN into pfet_01v8 of the same size (W = 6 µm, L = 1.2 µm). Both the copy and the design were run as schematics with `signoff sim signoff/hydrotrim.toml trim_steps --corner ss_1v71_m40,ff_1v89_85 --schematic` at commit 4ab75e3, because the drawn layout still holds the hvt devices. The schematic has none of the extraction's wiring on dip and din, so its steps are 1.25 to 1.3 times larger, and only the spread between the corners carries over to the layout.
+
+| Comparator | Largest step, ss_1v71_m40 (mV) | Reach, ss_1v71_m40 (mV) | Largest step, ff_1v89_85 (mV) | Reach, ff_1v89_85 (mV) | Largest step at ff over reach/15 at ss |
+|---|---|---|---|---|---|
+| Extraction, hvt integration capacitors (design) | 0.856 | 12.61 | 1.294 | 19.14 | 1.54 |
+| Schematic, hvt integration capacitors (design) | 1.106 | 16.34 | 1.622 | 24.09 | 1.49 |
+| Schematic, pfet_01v8 integration capacitors | 1.067 | 15.84 | 1.614 | 23.98 | 1.53 |
+
+The rows need a largest step of at most 1.35 mV and a reach of at least 14 mV, so the last column must be at most 1.45 for some unit size to meet both. The same device type raises the spread instead of lowering it. The node capacitance now stays inverted longer at ss_1v71_m40, so the step there falls by 3.5 % while the step at ff_1v89_85 barely moves. This is the loss of inversion that the hvt capacitors were chosen for (design note on the comparator trim node). The circuit keeps its hvt integration capacitors, and the attempt is listed in the table above. tt_1v80_27 was not run for this attempt.
 
 ## Expected share of parts out of trim
 
