@@ -55,3 +55,23 @@ The model_fft bench adds 20 seeds at each corner, each about 25 CPU seconds of b
 Trying the trim decks with `alter` on the sources in place of `alterparam` and `reset` gave the same figures and no saving, because signoff's header loads the kit's models in about a second, so that change was not kept.
 
 The clean-clone CI run of commit bb655f1 printed 290.8 CPU minutes in 42 minutes on 8 cores: adc 114.5, trim 61.4, metastable 33.3, model_fft 32.3, trim_steps 19.8, startup 12.4, shortclock 3.9 and flow 1.2. A second clean-clone run, of commit e5211d2 with the same benches, printed 296.3 CPU minutes in 43 minutes, with the metastable bench at 39.4 against 33.3. Both are within the bound of 300, but close to it, and over the aim of 240, so ci_cpu stays in signoff/pending.
+
+## Metastable bench without bypass
+
+Without bypass the metastable bench costs about 1.26 times its 39.4 CPU minutes in the CI run of e5211d2, about 50 CPU minutes over the three corners. At tt_1v80_27 the bench at commit 4ab75e3 took 1,049.5 CPU seconds for its trip deck and 8 runs of 1.82 µs (`signoff sim signoff/hydrotrim.toml metastable --corner tt_1v80_27 -j 1`, beside one trim_steps run). Two things cost most. The search first brought the LSB residue onto the trip deck's trip point by secant steps, although the trip point inside the converter lies 58 to 149 µV below it, and then found the other side by doubling steps of 25 µV. In each run, 16 % of the time points fell before the sampling edge and 8 % in the 20 ns after the next one, where the next conversion had begun.
+
+The bench now works as follows:
+
+- The trip deck bisects 13 steps instead of 16 (a 5 µV bracket at its end) and prints each step's ready time. A fit of ready time against the logarithm of the distance from its trip point gives the latch's regeneration time constant (141 ps at tt_1v80_27, 532 ps at ss_1v71_m40, 94 ps at ff_1v89_85).
+- The first run starts at the trip deck's trip point, and every later run is aimed from the LSB bits and decision times of the runs before it. Two runs on one side of the trip point give its distance from the difference of their decision times, which cancels the constant part of the delay. That constant differs between an LSB of 1 and of 0 by about 0.3 ns at tt_1v80_27, so runs on opposite sides are never paired this way. A run is aimed 2 to 6 µV past the estimate, and the search bisects where the estimate falls outside the bracket or the last aimed run failed to halve it.
+- Reset is released at 50 ns and clk rises at 100 ns and falls at 400 ns, so the first track phase is 300 ns. The 1 MHz period follows, and the run stops at the next sampling edge. The conversion under test and the track phase after it keep their timing (767.2 ns of tracking at tt_1v80_27 before and after, with the same lead and hold at the registers).
+
+`signoff sim signoff/hydrotrim.toml metastable --corner tt_1v80_27,ss_1v71_m40,ff_1v89_85 -j 2 --out build/meta-after` at commit 3a2b07e gave these figures, on the extracted comparator with the other blocks as schematics. The before column at ss_1v71_m40 and ff_1v89_85 is the CI run's figure with bypass times 1.26, not a run.
+
+| Corner | Runs before | CPU s before | Runs after | CPU s after | Overdrive (µV) | Track phase (ns) | Register upsets |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 8 | 1,049.5 | 4 | 446.6 | 11.67 | 767.16 | 0 |
+| ss_1v71_m40 | not counted | about 862 | 4 | 498.6 | 10.18 | 655.46 | 0 |
+| ff_1v89_85 | not counted | about 1,058 | 8 | 858.2 | 9.73 | 829.21 | 0 |
+
+lsb_overdrive, lsb_resolves and track_phase are met at every corner. The three corners take 1,803.4 CPU seconds (30.1 CPU minutes) against about 2,970, so the aim of 25 CPU minutes is missed by 5.1. At ff_1v89_85 the decision times did not follow one time constant. Two runs 40 µV apart and about 300 µV above the trip point differed by only 11 ps, which sent the third run 300 µV down, and near the trip point the pairs on the side of an LSB of 1 gave a time constant of about 43 ps against the trip deck's 94 ps. Four of the eight runs there were bisections. A cap on how far one same-side estimate may move a run, or a trip deck whose trip point lies nearer the converter's, would be the next things to try.
