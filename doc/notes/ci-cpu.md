@@ -74,4 +74,4 @@ The bench now works as follows:
 | ss_1v71_m40 | not counted | about 862 | 4 | 498.6 | 10.18 | 655.46 | 0 |
 | ff_1v89_85 | not counted | about 1,058 | 8 | 858.2 | 9.73 | 829.21 | 0 |
 
-lsb_overdrive, lsb_resolves and track_phase are met at every corner. The three corners take 1,803.4 CPU seconds (30.1 CPU minutes) against about 2,970, so the aim of 25 CPU minutes is missed by 5.1. At ff_1v89_85 the decision times did not follow one time constant. Two runs 40 µV apart and about 300 µV above the trip point differed by only 11 ps, which sent the third run 300 µV down, and near the trip point the pairs on the side of an LSB of 1 gave a time constant of about 43 ps against the trip deck's 94 ps. Four of the eight runs there were bisections. A cap on how far one same-side estimate may move a run, or a trip deck whose trip point lies nearer the converter's, would be the next things to try.
+lsb_overdrive, lsb_resolves and track_phase are met at every corner. The three corners take 1,803.4 CPU seconds (30.1 CPU minutes) against about 2,970, so the aim of 25 CPU minutes is missed by 5.1. At ff_1v89_85 the decision times did not follow one time constant. Two runs 40 µV apart and about 300 µV above the trip point differed by only 11 ps, which sent the third run 300 µV down, the largest step allowed. Near the trip point the two nearest runs with an LSB of 1 (717.29 and 754.66 µV) imply a time constant of at most 56 ps against the trip deck's 94 ps, so their estimates fell outside the bracket, and the last five runs there were bisections. A cap on how far one same-side estimate may move a run, or a trip deck whose trip point lies nearer the converter's, would be the next things to try.
