@@ -274,7 +274,9 @@ work, which were fixed before they were built.
        capacitor (6.1 ns) it falls to 46.2 to 47.5 dB and fails.
      - ``make model-fft-half-delay`` and ``make model-fft-short-delay``
        (design note on the model SNDR against the DAC delay); the
-       half-delay case stands in ``signoff/pending`` as a listed miss.
+       half-delay run is the evidence that the DAC's dynamic error
+       reaches the model (last row of the review of the drawn comparator
+       below).
    * - G5. Without generated clocks the registers clocked by lsb_decided
        and done were untimed, so data, eoc and done were never checked,
        and outn is no port of the logic.
@@ -287,3 +289,82 @@ work, which were fixed before they were built.
        unconstrained endpoints.
      - rows logic_setup, logic_hold, logic_route and the project row
        logic_unconstrained.
+
+Review of the drawn comparator, the model and the logic
+-------------------------------------------------------
+
+A review of main at commit 7cc2ef9 read the drawn comparator, the model, the
+logic and the datasheet and reran parts of the adc bench and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1. ``.options bypass=1`` cleared six SAR registers at once in
+       mid-decision (adc deck at tt_1v80_27, 26,981.4 ns), so the
+       conversion of 465 took 16 cycles, and no row counted register
+       changes between edges.
+     - high
+     - No deck that holds a latch or a flip-flop sets bypass. Every
+       whole-converter bench saves the registers and prints
+       register_upsets, the dp, dn, done, data and eoc changes that no
+       ready, done, track or reset edge explains.
+     - rows adc_upsets, metastable_upsets, startup_upsets,
+       shortclock_upsets and sine_upsets (limit 0) and cycles_max. The
+       bypass deck of commit 701a229 printed 6 upsets and 16 cycles at
+       tt_1v80_27 (design note on extra comparator cycles); the unit tests
+       of the upset count in tests/test_measure.py.
+   * - H2. data_to_eoc kept only the data edges up to eoc, so data that
+       moved after eoc could not fail data_before_eoc.
+     - medium
+     - The adc bench takes the last data change between a sampling edge and
+       the next one and reports eoc minus that change, negative when data
+       moved after eoc.
+     - tests of ``measure.data_to_eoc`` on made-up records in
+       tests/test_measure.py, one with data moving after eoc; the planted
+       fault tests/faults/data_load_at_eoc.patch (data loaded at eoc),
+       caught by logic_bench (192 errors when run on a copy).
+   * - H3. At ss_1v71_m40 the offset sigma and the trim reach leave about
+       1 % of parts beyond the reach, which 20 seeds can't show.
+     - medium
+     - The README and the datasheet give the expected share of parts that
+       the trim can't bring within 1.5 mV at each corner, from normal tails
+       (``trim.untrimmable_share``). One attempt with the integration
+       capacitors of the trim units' device type made the step's spread
+       over the corners wider, so the circuit was kept.
+     - design note on the trim reach at the slow corner; unit tests in
+       tests/test_trim.py.
+   * - H4. The model's testbench stepped the sine every 100 ns and the
+       switch's block run had neither the DAC nor the track-clock generator,
+       so the model lagged the transistors and differed by up to 5 LSB on a
+       fast sine.
+     - high
+     - The model's input carries its slope and is tracked as a first-order
+       lag. The switch deck drives track from the track-clock generator and
+       loads the plates with the DAC and its drivers.
+     - row model_sine_agreement (sine bench, four zero-crossing samples at
+       tt_1v80_27) and ``make sine-sinad`` (design note on the model
+       sampling on a fast sine).
+   * - H5. ``make adc-typ`` printed nothing for about 40 CPU minutes.
+     - low
+     - The target runs the 32 inputs in eight decks of four, four at a
+       time, and prints each deck's codes as it ends. CI keeps one deck.
+     - ``make adc-typ`` on commit e5ac945 (32 codes right, 11 cycles each,
+       no upset).
+   * - H6. The comparator's layout script carries a small channel router.
+     - low
+     - None now. It passes DRC and LVS, and the DAC's script will draw its
+       straps where they go.
+     - none
+   * - The half-delay run of the model fails dnl and missing_codes at
+       ss_1v71_m40 but not sndr.
+     - note
+     - None needed. That failure is the evidence that the DAC's dynamic
+       error reaches the model, and the short-delay run shows sndr failing
+       once the error reaches the sine's codes.
+     - ``make model-fft-half-delay`` and ``make model-fft-short-delay``
+       (design note on the model SNDR against the DAC delay).

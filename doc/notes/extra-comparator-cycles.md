@@ -10,6 +10,10 @@ The saved vectors of that deck (clk_comp, track, eoc and data) show 16 clk_comp 
 
 A two-conversion deck with the same two inputs in a row (code 513, then the failing input, same corner and simulator settings) gave 11 cycles, with every residue at least 1.17 mV from the comparator's trip point and dp and dn set one bit per ready edge. The event depends on what the deck ran before it.
 
-## Cause and fix
+## Cause
 
-Not found yet. A ready edge moves no bit when dp[k] and dn[k] both take 0, which happens when outp sits between the logic thresholds as ready rises. The next step is to rerun the adc deck at tt_1v80_27 with outp, outn, ready, done and every dp and dn saved (about 38 CPU minutes) and read the five edges. The row stays in signoff/pending until then.
+The simulator option `bypass=1` cleared the registers. The adc deck at tt_1v80_27, rerun with every dp and dn, done, ready and reset saved (`signoff sim signoff/hydrotrim.toml adc --corner tt_1v80_27,ss_1v71_m40,ff_1v89_85` on commit 701a229, bypass still on), printed six register upsets at once: dn1, dn2, dp3, dn4, dp5 and dp7 fell at 26,981.4 ns, 2.6 ns into a decision, with clk_comp high, ready low and track at 0 V, so no edge of the logic explains them. The SAR then decided five bits again, and the conversion of 465 took 16 cycles with the right code. `make adc-typ` on commit e5ac945, the same 32 inputs without bypass in eight decks of four, gave 11 cycles in every conversion, the same codes and no register upset. With bypass, ngspice skips evaluating a device whose terminal voltages moved less than its tolerances since the last iteration and reuses its last currents. How that let six flip-flops fall at once was not traced further.
+
+## Fix
+
+No deck that holds a latch or a flip-flop sets bypass: the converter decks in python/hydrotrim/converter.py, the loop, switch and DAC decks in python/hydrotrim/blocks.py, and benches/clocks.sp all set `bypass=0`. Every whole-converter bench (adc, metastable, startup, shortclock and sine) now saves the registers and prints `register_upsets`, the number of dp, dn, done, data or eoc changes more than 5 ns after every edge that may move them (ready for a set, track or reset for a clear, done for data, ready, track, done or reset for eoc). Each has a row with a limit of 0 at every corner where the bench runs.
