@@ -30,13 +30,15 @@ DRIFT_MV = 1.0
 TRAN = "tran 0.1n 20n"
 
 CIRCUIT = """\
-* inputs shorted through the DAC top plates
+* inputs shorted on the top-plate capacitance
+* The DAC at rest loads each input as its 15.4 pF top plate. The whole DAC cell in its place, with
+* 354 driver transistors against the comparator's 74, made each decision about three times dearer.
 vinp srcp vss dc {{vc + vd/2}}
 vinn srcn vss dc {{vc - vd/2}}
 rinp srcp inp 100
 rinn srcn inn 100
-xload inp inn vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vref vdd vss ht_cdac
-vreference vref vss dc {{vref}}
+cloadp inp vss 15.4p
+cloadn inn vss 15.4p
 
 * supply and clock
 vsupply vdd vss dc {{vdd}}

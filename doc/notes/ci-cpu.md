@@ -148,3 +148,11 @@ The bench now works as follows:
 | ff_1v89_85 | not counted | about 1,058 | 8 | 858.2 | 9.73 | 829.21 | 0 |
 
 lsb_overdrive, lsb_resolves and track_phase are met at every corner. The three corners take 1,803.4 CPU seconds (30.1 CPU minutes) against about 2,970, so the aim of 25 CPU minutes is missed by 5.1. At ff_1v89_85 the decision times did not follow one time constant. Two runs 40 µV apart and about 300 µV above the trip point differed by only 11 ps, which sent the third run 300 µV down, the largest step allowed. Near the trip point the two nearest runs with an LSB of 1 (717.29 and 754.66 µV) imply a time constant of at most 56 ps against the trip deck's 94 ps, so their estimates fell outside the bracket, and the last five runs there were bisections. A cap on how far one same-side estimate may move a run, or a trip deck whose trip point lies nearer the converter's, would be the next things to try.
+
+## The comparator's trim decks on the plate capacitance
+
+The trim and trim_steps benches still loaded the comparator with the whole DAC cell at rest, whose bit drivers hold 354 transistors against the comparator's 74. Both now load each input with the DAC's 15.4 pF top plate as a capacitor, as the model's comparator decks, noise and cmp_timing already did. The bottom plates sit on vss and vref throughout a trim decision, so the plate is a plain capacitance to the comparator.
+
+`signoff sim signoff/hydrotrim.toml trim_steps --corner ss_1v71_m40` at commit e843110 (with the DAC) and with the change, run side by side on the shared machine, gave all 32 trip points and both common-mode points identical (offset 0.6016 mV, largest step 0.8563 mV, reach 12.6094 mV, common-mode change 0.0078 mV), in 78.0 CPU seconds against 208.9.
+
+The trim bench at ss_1v71_m40 and tt_1v80_27, seeds 1 to 3 (`signoff sim signoff/hydrotrim.toml trim --corner ss_1v71_m40,tt_1v80_27 --samples 3 -j 2`, both versions side by side), took 11.2 to 17.5 CPU seconds a seed against 29.9 to 36.1. Its offsets of a given seed are not comparable, because the kit draws each device's mismatch in netlist order, and without the DAC's 354 transistors the comparator's devices take other draws. Seed 2 at ss_1v71_m40, for example, gave 4.875 mV before trim (code 10) against 3.125 mV (code 12). Each seed remains one draw of the comparator's mismatch, so the offset sigma and the trim rows over 20 seeds keep their meaning, but their figures come from a new set of draws.
