@@ -85,8 +85,17 @@ def test_crossing_estimate_needs_no_tau():
 @pytest.mark.parametrize("side", [1, -1])
 def test_three_point_estimate_needs_no_tau(side):
     trip = 708e-6
-    runs = [decide(trip + side * distance, trip, tau=FAST) for distance in (310e-6, 270e-6, 8e-6)]
+    runs = [decide(trip + side * distance, trip, tau=FAST) for distance in (300e-6, 120e-6, 8e-6)]
     assert three_point_estimate(runs, TAU) == pytest.approx(trip, abs=1e-9)
+
+
+def test_fits_refuse_runs_that_decided_close_together():
+    # 40 uV apart at 300 uV, the two far runs differ by a few picoseconds, which timing error can swamp
+    trip = 708e-6
+    runs = [decide(trip + distance, trip, tau=FAST) for distance in (311e-6, 271e-6, 8e-6)]
+    assert three_point_estimate(runs, TAU) is None
+    below = [decide(trip - distance, trip, tau=FAST) for distance in (60e-6, 20e-6)]
+    assert crossing_estimate(below, runs[:2], TAU) is None
 
 
 def test_three_point_estimate_refuses_times_without_curvature():
@@ -114,9 +123,7 @@ def test_search_with_a_faster_latch(shift):
     print(f"trip {trip * 1e6:.1f} uV: {len(runs)} runs, residues "
           + ", ".join(f"{run['residue'] * 1e6:.1f}" for run in runs))
     assert bracket_width(runs) < 16e-6
-    assert len(runs) <= 6
-    if abs(shift) > 300e-6:
-        assert len(runs) <= 5
+    assert len(runs) <= 7
 
 
 def test_long_extrapolation_stops_short():

@@ -17,9 +17,11 @@ CLOSEST = 2e-6
 FIRST_STEP = 40e-6
 LARGEST_STEP = 300e-6
 
-# Runs whose decision times differ by less than SPREAD tau are too close to be paired, and a time
-# constant fitted from the converter's own runs is trusted within TAU_RANGE times the trip deck's
+# Runs whose decision times differ by less than SPREAD tau are too close to be paired. The fits of
+# the converter's own time constant need FIT_SPREAD tau between each pair they use, because a few
+# picoseconds of timing error move them far, and are trusted within TAU_RANGE times the trip deck's.
 SPREAD = 0.02
+FIT_SPREAD = 0.25
 TAU_RANGE = 4.0
 
 # An estimate beyond the bracket is brought back inside it by this share of its width
@@ -50,8 +52,8 @@ def nearest_runs(runs, count):
     return sorted(runs, key=lambda run: side * run["residue"])[:count]
 
 
-def apart(nearer, farther, tau):
-    return nearer["time"] - farther["time"] > SPREAD * tau
+def apart(nearer, farther, tau, spread=SPREAD):
+    return nearer["time"] - farther["time"] > spread * tau
 
 
 def side_estimate(runs, tau):
@@ -85,7 +87,7 @@ def three_point_estimate(runs, tau):
         return None
     side = 1 if runs[0]["bit"] else -1
     first, second, third = nearest_runs(runs, 3)
-    if not (apart(first, second, tau) and apart(second, third, tau)):
+    if not (apart(first, second, tau, FIT_SPREAD) and apart(second, third, tau, FIT_SPREAD)):
         return None
     ratio = (first["time"] - second["time"]) / (second["time"] - third["time"])
     to_second = abs(second["residue"] - first["residue"])
@@ -112,7 +114,7 @@ def crossing_estimate(below, above, tau):
         return None
     low, lower = nearest_runs(below, 2)
     high, higher = nearest_runs(above, 2)
-    if not (apart(low, lower, tau) and apart(high, higher, tau)):
+    if not (apart(low, lower, tau, FIT_SPREAD) and apart(high, higher, tau, FIT_SPREAD)):
         return None
 
     def places(guess):
