@@ -136,15 +136,17 @@ Without bypass the metastable bench costs about 1.26 times its 39.4 CPU minutes 
 The bench now works as follows:
 
 - The trip deck bisects 13 steps instead of 16 (a 5 µV bracket at its end) and prints each step's ready time. A fit of ready time against the logarithm of the distance from its trip point gives the latch's regeneration time constant (141 ps at tt_1v80_27, 532 ps at ss_1v71_m40, 94 ps at ff_1v89_85).
-- The first run starts at the trip deck's trip point, and every later run is aimed from the LSB bits and decision times of the runs before it. Two runs on one side of the trip point give its distance from the difference of their decision times, which cancels the constant part of the delay. That constant differs between an LSB of 1 and of 0 by about 0.3 ns at tt_1v80_27, so runs on opposite sides are never paired this way. A run is aimed 2 to 6 µV past the estimate, and the search bisects where the estimate falls outside the bracket or the last aimed run failed to halve it.
+- The first run starts at the trip deck's trip point, and every later run is aimed from the LSB bits and decision times of the runs before it. The rules are given in the Fix section of the note on the trip point of the LSB decision inside the converter.
 - Reset is released at 50 ns and clk rises at 100 ns and falls at 400 ns, so the first track phase is 300 ns. The 1 MHz period follows, and the run stops at the next sampling edge. The conversion under test and the track phase after it keep their timing (767.2 ns of tracking at tt_1v80_27 before and after, with the same lead and hold at the registers).
 
-`signoff sim signoff/hydrotrim.toml metastable --corner tt_1v80_27,ss_1v71_m40,ff_1v89_85 -j 2 --out build/meta-after` at commit 3a2b07e gave these figures, on the extracted comparator with the other blocks as schematics. The before column at ss_1v71_m40 and ff_1v89_85 is the CI run's figure with bypass times 1.26, not a run.
+The before column comes from the first aimed search, `signoff sim signoff/hydrotrim.toml metastable --corner tt_1v80_27,ss_1v71_m40,ff_1v89_85 -j 2 --out build/meta-after` at commit 3a2b07e. At ff_1v89_85 it bisected its last five runs, because the estimates from the trip deck's 94 ps fell outside the bracket. The after column comes from commit edab7b0, which adds the fits of the converter's own time constant, brings an estimate that overshoots back into the bracket and stops short of long extrapolations: `signoff sim signoff/hydrotrim.toml metastable --corner ff_1v89_85 --out build/meta-ff`, then `signoff sim signoff/hydrotrim.toml metastable --corner tt_1v80_27,ss_1v71_m40 -j 2 --out build/meta-ttss`. Both are on the extracted comparator with the other blocks as schematics.
 
-| Corner | Runs before | CPU s before | Runs after | CPU s after | Overdrive (µV) | Track phase (ns) | Register upsets |
-|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 8 | 1,049.5 | 4 | 446.6 | 11.67 | 767.16 | 0 |
-| ss_1v71_m40 | not counted | about 862 | 4 | 498.6 | 10.18 | 655.46 | 0 |
-| ff_1v89_85 | not counted | about 1,058 | 8 | 858.2 | 9.73 | 829.21 | 0 |
+| Corner | Runs before | Runs after | CPU s before | CPU s after | Overdrive before (µV) | Overdrive after (µV) | Track phase after (ns) | Register upsets after |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 4 | 4 | 446.6 | 451.4 | 11.67 | 15.93 | 767.16 | 0 |
+| ss_1v71_m40 | 4 | 4 | 498.6 | 466.3 | 10.18 | 7.81 | 654.79 | 0 |
+| ff_1v89_85 | 8 | 5 | 858.2 | 466.2 | 9.73 | 12.18 | 829.22 | 0 |
 
-lsb_overdrive, lsb_resolves and track_phase are met at every corner. The three corners take 1,803.4 CPU seconds (30.1 CPU minutes) against about 2,970, so the aim of 25 CPU minutes is missed by 5.1. At ff_1v89_85 the decision times did not follow one time constant. Two runs 40 µV apart and about 300 µV above the trip point differed by only 11 ps, which sent the third run 300 µV down, the largest step allowed. Near the trip point the two nearest runs with an LSB of 1 (717.29 and 754.66 µV) imply a time constant of at most 56 ps against the trip deck's 94 ps, so their estimates fell outside the bracket, and the last five runs there were bisections. A cap on how far one same-side estimate may move a run, or a trip deck whose trip point lies nearer the converter's, would be the next things to try.
+lsb_overdrive, lsb_resolves, track_phase and metastable_upsets are met at every corner. The three corners take 1,383.9 CPU seconds (23.1 CPU minutes) against 1,803.4 (30.1), so the aim of 25 CPU minutes is met. Before the aimed search the bench took 8 runs and 1,049.5 CPU seconds at tt_1v80_27 (commit 4ab75e3, above).
+
+At ff_1v89_85 the two first runs (944.72 and 904.77 µV) decided 11 ps apart, which with 94 ps places the trip point 322 µV below the nearer one. That step is more than six times their spacing, so the third run was aimed half of it and landed at 743.08 µV, still with an LSB of 1. The pair of 743.08 and 904.77 µV then aimed the fourth run at 704.16 µV (LSB 0) and the fifth at 716.34 µV (LSB 1). The three-run fit was not used, because the two first runs decided less than 0.25 tau apart. At tt_1v80_27 the three-run fit aimed the fourth run at 599.64 µV, 15.93 µV below the third, so the bracket closed with little to spare. The one-sided step before the bracket exists does not yet aim at closing within 0.85 of the 16 µV bracket, as the steps inside the bracket do.
