@@ -4,6 +4,7 @@
 
 module ht_analog_model (
     input  real        vin,
+    input  real        vin_slope,
     input  logic       clk,
     input  logic       rst_n,
     input  logic [8:0] dp,
@@ -124,53 +125,54 @@ module ht_analog_model (
     endfunction
 
     // input as a piecewise-linear signal
-    // The input is taken as linear between updates that come within 10 ns of each other, and as
-    // held otherwise, so that a DC or stepped input gets no slope.
-    real input_time = 0.0, input_value = 0.0, previous_time = -1.0e9, previous_value = 0.0;
-    real held = 0.0, track_rise_time = 0.0, track_rise_error = 0.0;
-
-    always @(vin) begin : input_update
-        real plate;
-        // A held input that steps while tracking starts a new settling from where the plates stand.
-        if (track === 1'b1 && $realtime - input_time > 10.0) begin
-            plate = input_value + track_rise_error * $exp(-($realtime - track_rise_time) / switch_lag);
-            track_rise_time = $realtime;
-            track_rise_error = plate - vin;
-        end
-        previous_time = input_time;
-        previous_value = input_value;
-        input_time = $realtime;
-        input_value = vin;
-    end
-
-    function automatic real input_slope(real when);
-        if (input_time - previous_time <= 10.0 && when - input_time <= 10.0 && input_time > previous_time)
-            input_slope = (input_value - previous_value) / (input_time - previous_time);
-        else
-            input_slope = 0.0;
-    endfunction
+    // Each update gives the input's value and its slope until the next update, so that a testbench can
+    // follow a sine with short chords near the sampling edges and a stepped input stays flat.
+    real input_time = 0.0, input_value = 0.0, input_slope = 0.0;
 
     function automatic real input_at(real when);
-        input_at = input_value + input_slope(when) * (when - input_time);
+        input_at = input_value + input_slope * (when - input_time);
     endfunction
 
     // sampling switches
-    // The plates start each track phase from the held value, since the DAC returns to rest as
-    // tracking starts, and settle towards the input with the switch's time constant.
+    // While tracking, the plates follow the input as a first-order lag. On a linear stretch they settle
+    // to the input less lag times slope, and the rest, the settling error, decays with the switch's
+    // time constant. The plates start each track phase from the held value, since the DAC returns to
+    // rest as tracking starts.
+    real held = 0.0, settling_time = 0.0, settling_error = 0.0;
+
+    function automatic real settling_at(real when);
+        settling_at = settling_error * $exp(-(when - settling_time) / switch_lag);
+    endfunction
+
+    function automatic real tracked_at(real when);
+        tracked_at = input_at(when) - switch_lag * input_slope;
+    endfunction
+
+    always @(vin or vin_slope) begin : input_update
+        real plate, now;
+        now = $realtime;
+        plate = tracked_at(now) + settling_at(now);
+        input_time = now;
+        input_value = vin;
+        input_slope = vin_slope;
+        if (track === 1'b1) begin
+            settling_time = now;
+            settling_error = plate - tracked_at(now);
+        end
+    end
+
     always @(posedge track) begin
-        track_rise_time = $realtime;
-        track_rise_error = held - input_at($realtime);
+        settling_time = $realtime;
+        settling_error = held - tracked_at($realtime);
     end
 
     always @(negedge track) begin : sample
-        real now, level, slope, lag;
+        real now, level, lag;
         now = $realtime;
         level = input_at(now);
-        slope = input_slope(now);
         lag = switch_lag + switch_lag_square * level * level;
         held = level + switch_offset + switch_gain * level + switch_square * level * level
-               + switch_cube * level * level * level - lag * slope
-               + track_rise_error * $exp(-(now - track_rise_time) / switch_lag)
+               + switch_cube * level * level * level - lag * input_slope + settling_at(now)
                + ktc_sigma * normal();
     end
 

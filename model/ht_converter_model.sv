@@ -4,6 +4,7 @@
 
 module ht_converter_model (
     input  real        vin,
+    input  real        vin_slope = 0.0,
     input  logic       clk,
     input  logic       rst_n,
     output logic [9:0] data,
@@ -14,7 +15,7 @@ module ht_converter_model (
     logic [8:0] dp, dn;
 
     ht_analog_model analog (
-        .vin(vin), .clk(clk), .rst_n(rst_n), .dp(dp), .dn(dn), .done(done),
+        .vin(vin), .vin_slope(vin_slope), .clk(clk), .rst_n(rst_n), .dp(dp), .dn(dn), .done(done),
         .track(track), .ready(ready), .outp(outp), .clk_comp(clk_comp)
     );
 

@@ -15,12 +15,12 @@ module ht_model_tb;
     integer samples, cycles, codes_file;
     real amplitude, ramp_low, ramp_high;
 
-    real vin = 0.0;
+    real vin = 0.0, vin_slope = 0.0;
     logic clk = 1'b0, rst_n = 1'b0;
     logic [9:0] data;
     logic eoc;
 
-    ht_converter_model dut (.vin(vin), .clk(clk), .rst_n(rst_n), .data(data), .eoc(eoc));
+    ht_converter_model dut (.vin(vin), .vin_slope(vin_slope), .clk(clk), .rst_n(rst_n), .data(data), .eoc(eoc));
 
     function automatic real sampling_edge(integer index);
         sampling_edge = CLOCK_RISE + PERIOD / 2.0 + index * PERIOD;
@@ -86,13 +86,31 @@ module ht_model_tb;
         end
     end
 
-    // Update a sine every 100 ns, and every 1 ns from 10 ns before each sampling edge to 5 ns after it,
-    // so that the model reads its value and slope at the sampling instant. A ramp or a list of levels
-    // steps once a period, 400 ns before the edge, while the switches track.
-    initial begin : drive_input
+    // Follow a sine with chords, every 100 ns and every 2 ns from 30 ns before each sampling edge to
+    // 6 ns after it. A 2 ns chord stays within 6 uV of the sine, and the plates forget the 14 mV error
+    // of a 100 ns chord long before the edge. A ramp or a list of levels steps once a period, 400 ns
+    // before the edge, while the switches track.
+    localparam real COARSE_STEP = 100.0;
+    localparam real FINE_STEP = 2.0;
+    localparam real FINE_LEAD = 30.0;
+    localparam real FINE_TAIL = 6.0;
+
+    function automatic real next_update(real when);
         real phase;
-        vin = (mode == "sine") ? level(0.0) : level(sampling_edge(0));
+        phase = when - sampling_edge(0);
+        phase = phase - PERIOD * $floor(phase / PERIOD);
+        if (phase >= PERIOD - FINE_LEAD - 1.0e-6 || phase < FINE_TAIL - 1.0e-6)
+            next_update = when + FINE_STEP;
+        else if (phase < PERIOD - FINE_LEAD - COARSE_STEP)
+            next_update = when + COARSE_STEP;
+        else
+            next_update = when + PERIOD - FINE_LEAD - phase;
+    endfunction
+
+    initial begin : drive_input
+        real next;
         if (mode != "sine") begin
+            vin = level(sampling_edge(0));
             #(sampling_edge(0) - 400.0);
             forever begin
                 vin = level($realtime + 400.0);
@@ -100,12 +118,10 @@ module ht_model_tb;
             end
         end
         forever begin
-            phase = $realtime - sampling_edge(0);
-            phase = phase - PERIOD * $floor(phase / PERIOD);
-            if (phase >= PERIOD - 10.0 - 1.0e-6 || phase < 5.0 - 1.0e-6) #1.0;
-            else if (phase < PERIOD - 110.0) #100.0;
-            else #(PERIOD - 10.0 - phase);
+            next = next_update($realtime);
             vin = level($realtime);
+            vin_slope = (level(next) - vin) / (next - $realtime);
+            #(next - $realtime);
         end
     end
 

@@ -1,5 +1,7 @@
 # Converter model in Icarus
 
+import math
+
 import pytest
 
 from hydrotrim import measure, model
@@ -78,3 +80,26 @@ def test_a_missing_figure_fails(tmp_path, program):
     (tmp_path / "figures.txt").write_text(text)
     with pytest.raises(MeasurementError):
         model.dc_codes(tmp_path, program, tmp_path / "figures.txt", [0.1])
+
+
+def test_a_fast_sine_is_held_one_switch_lag_late(tmp_path, program):
+    # The ideal model holds the first-order response of the switch to the sine where track falls,
+    # clk_to_track after each sampling edge. A stepped input had added about 2 ns of lag, 3 LSB at
+    # the zero crossings.
+    print("model on 64 samples of a 484 kHz sine, 4 ns of switch lag")
+    figures = ideal_figures()
+    codes = model.sine_codes(tmp_path, program, write(tmp_path / "figures.txt", figures), samples=64,
+                             cycles=31, amplitude=1.18)
+    omega = 2 * math.pi * 31 / 64e3
+    lag = figures["switch_lag_ns"]
+    lsb = measure.lsb_volts()
+    checked = 0
+    for index, code in enumerate(codes):
+        when = 1000.0 * index + figures["clk_to_track_ns"]
+        held = 1.18 / math.hypot(1.0, omega * lag) * math.sin(omega * when - math.atan(omega * lag))
+        # leave out a sample that lands within 20 uV of a code edge
+        if abs((held + 1.2) / lsb - round((held + 1.2) / lsb)) * lsb < 20e-6:
+            continue
+        assert code == measure.ideal_code(held), f"sample {index}: held {held:.6f} V"
+        checked += 1
+    assert checked >= 60
