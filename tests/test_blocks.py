@@ -79,6 +79,41 @@ def test_switch_fit_refuses_a_lead_and_too_few_samples():
         blocks.fit_switch(levels, slopes[:-1], errors)
 
 
+def switch_table(lag, delay, held_offset=0.0):
+    # A made-up switch record: track falls a delay after each clk falling edge, and the plates hold
+    # the sine as it stood one lag before that.
+    time = np.arange(0.0, blocks.switch_times()[-1] + blocks.SWITCH_HOLD, 0.05e-9)
+    clock = np.full_like(time, VDD)
+    track = np.full_like(time, VDD)
+    difference = np.zeros_like(time)
+    for when in blocks.switch_times():
+        rise = when - (blocks.SWITCH_PERIOD - blocks.SWITCH_HOLD)
+        clock[(time >= when) & (time < when + blocks.SWITCH_HOLD)] = 0.0
+        held = (time >= when + delay) & (time < when + blocks.SWITCH_HOLD)
+        track[held] = 0.0
+        difference[held] = blocks.sine_input(1.2, when + delay - lag * 1e-9)[0] + held_offset
+        tracking = (time >= rise) & (time < when + delay)
+        difference[tracking] = [blocks.sine_input(1.2, moment)[0] for moment in time[tracking]]
+    return {"time": time, "clk": clock, "track": track, "top_p": difference / 2, "top_n": -difference / 2}
+
+
+def test_held_samples_are_timed_from_the_track_edge():
+    print("switch record with 3 ns of lag and track 0.4 ns after clk")
+    table = switch_table(3.0, 0.4e-9, held_offset=1e-4)
+    levels, slopes, errors, delays = blocks.held_samples(table, VDD, 1.2)
+    figures = blocks.fit_switch(levels, slopes, errors)
+    assert figures["lag_ns"] == pytest.approx(3.0, abs=0.05)
+    assert figures["offset_v"] == pytest.approx(1e-4, abs=2e-5)
+    assert np.allclose(delays, 0.4e-9, atol=0.06e-9)
+
+
+def test_held_samples_refuse_a_track_that_never_falls():
+    table = switch_table(3.0, 0.4e-9)
+    table["track"] = np.full_like(table["time"], VDD)
+    with pytest.raises(MeasurementError):
+        blocks.held_samples(table, VDD, 1.2)
+
+
 def test_sine_input_slope_is_the_derivative():
     level, slope = blocks.sine_input(1.2, 300e-9)
     later, _ = blocks.sine_input(1.2, 300e-9 + 1e-12)

@@ -36,6 +36,8 @@ SWITCH_SAMPLES = 10
 SWITCH_PERIOD = 850e-9
 SWITCH_HOLD = 250e-9
 SWITCH_FIRST = 850e-9
+SWITCH_RESET = 50e-9
+SWITCH_READ = 10e-9
 
 # DAC step pattern
 DAC_START = 60e-9
@@ -374,11 +376,14 @@ def loop_figures(corner, code, trip, overdrive=0.005):
     return figures
 
 
-# sampling switches tracking a full-scale sine
+# sampling switches tracking a full-scale sine, with the converter's own track edge and top-plate load
 
 SWITCH = """\
-* supplies
+* supplies and the reference with its board capacitor
 vsupply vdd 0 {vdd}
+vsrc vref_src 0 {vref}
+rref vref_src vref 10
+cboard vref 0 100n
 
 * full-scale sine near 490 kHz through 100 ohm, from its negative peak
 vinp_src sinp 0 sin({vcm} {half_scale} {frequency} 0 0 -90)
@@ -386,50 +391,72 @@ vinn_src sinn 0 sin({vcm} {minus_half_scale} {frequency} 0 0 -90)
 rinp sinp vinp 100
 rinn sinn vinn 100
 
-* track: boot charge to 20 ns, then {samples} samples of {hold_ns} ns hold
-vtrack track_src 0 pwl({track})
-rtrack track_src track 50
+* clk samples on its falling edge, and a reset pulse in each hold restarts tracking at the next rising edge
+vclk clk_src 0 pwl({clock})
+rclk clk_src clk 50
+vrst rst_src 0 pwl({reset})
+rrst rst_src rst_n 100
+vidle idle 0 0
+
+* track from the converter's own generator, with the logic's two track inputs and the wire estimate
+xtrack clk rst_n idle idle idle track stop vdd 0 ht_track_clock
+xlogic_eoc track idle rst_n 0 0 vdd vdd eoc_rst_n sky130_fd_sc_hd__o21a_1
+xlogic_sar track rst_n 0 0 vdd vdd sar_rst_n sky130_fd_sc_hd__nor2b_1
+cwire_track track 0 25f
+cwire_stop stop 0 5f
 
 xswp vinp top_p track vdd 0 ht_sample_switch
 xswn vinn top_n track vdd 0 ht_sample_switch
 
-* DAC plates and the comparator input as capacitors, and the wire estimate
-cdac_p top_p 0 {plate_p}
-cdac_n top_n 0 {plate_n}
+* DAC at rest with its drivers, whose bottom-plate path adds about 0.7 ns of lag to plate capacitors
+* alone, and the wire estimate. The comparator is left out: its input in reset is 0.15 % of the plate
+* and moved the lag by 0.004 ns at tt_1v80_27, for 40 % of the deck's CPU time.
+xdac top_p top_n idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle vref vdd 0 ht_cdac
 cwire_p top_p 0 10f
 cwire_n top_n 0 10f
 
+{cells}
+
+* Keep bypass off, because the track-clock generator holds a latch. A 2 ns step cap gave the same
+* lag within 0.001 ns as 0.5 ns, in half the CPU time.
 .options reltol=1e-5 method=gear klu bypass=0
-.tran 0.1n {stop_ns}n 0 0.5n
+.tran 0.1n {stop_ns}n 0 2n
 .control
 set num_threads=1
 set wr_singlescale=false
 set wr_vecnames=false
-save top_p top_n
+save clk track top_p top_n
 run
-wrdata switch.txt top_p top_n
+wrdata switch.txt clk track top_p top_n
 .endc
 .end
 """
 
+SWITCH_NAMES = ["clk", "track", "top_p", "top_n"]
+
 
 def switch_times():
+    # clk falling edges, one for each sample
     return [SWITCH_FIRST + index * SWITCH_PERIOD for index in range(SWITCH_SAMPLES)]
 
 
-def switch_deck(corner, plate_p, plate_n):
+def switch_deck(corner):
     edge = 1e-9
-    points = [(0, 0), (20e-9, 0), (20e-9 + edge, corner.vdd)]
-    for index, when in enumerate(switch_times()):
-        start = when - edge / 2
-        points += [(start, corner.vdd), (start + edge, 0)]
-        points += [(start + SWITCH_HOLD, 0), (start + SWITCH_HOLD + edge, corner.vdd)]
-    track = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+    clock = [(0, 0)]
+    reset = [(0, 0), (10e-9, 0), (10e-9 + edge, corner.vdd)]
+    for when in switch_times():
+        rise = when - (SWITCH_PERIOD - SWITCH_HOLD)
+        clock += [(rise, 0), (rise + edge, corner.vdd), (when, corner.vdd), (when + edge, 0)]
+        reset += [(when + SWITCH_RESET, corner.vdd), (when + SWITCH_RESET + edge, 0),
+                  (when + 2 * SWITCH_RESET, 0), (when + 2 * SWITCH_RESET + edge, corner.vdd)]
     stop = switch_times()[-1] + SWITCH_HOLD
+    cells = "\n".join(cell_subcircuit(name) for name in ("sky130_fd_sc_hd__o21a_1", "sky130_fd_sc_hd__nor2b_1"))
     return deck_head(corner, "ht_sample_switch tracking a sine near 490 kHz") + SWITCH.format(
-        vdd=corner.vdd, vcm=corner.vcm, half_scale=corner.vref / 2, minus_half_scale=-corner.vref / 2,
-        frequency=f"{SINE_HZ:.9g}", samples=SWITCH_SAMPLES, hold_ns=f"{SWITCH_HOLD * 1e9:g}",
-        track=track, plate_p=f"{plate_p:.6g}", plate_n=f"{plate_n:.6g}", stop_ns=f"{stop * 1e9:.6g}")
+        vdd=corner.vdd, vref=corner.vref, vcm=corner.vcm, half_scale=corner.vref / 2,
+        minus_half_scale=-corner.vref / 2, frequency=f"{SINE_HZ:.9g}",
+        clock=" ".join(f"{time:.12g} {value:.6g}" for time, value in clock),
+        reset=" ".join(f"{time:.12g} {value:.6g}" for time, value in reset),
+        cells=cells, stop_ns=f"{stop * 1e9:.6g}")
 
 
 def sine_input(vref, when):
@@ -456,19 +483,37 @@ def fit_switch(levels, slopes, errors):
     return figures
 
 
-def switch_figures(corner, plate_p, plate_n):
-    run_deck(corner.folder, "switch", switch_deck(corner, plate_p, plate_n))
-    table = measure.read_table(corner.folder / "switch.txt", ["top_p", "top_n"])
-    levels, slopes, errors = [], [], []
+def held_samples(table, vdd, vref):
+    # Hold each sample against the input where track crosses half the supply, as the model samples
+    # on its track falling edge. The first sample starts from reset and is left out.
+    half = vdd / 2
+    clock_falls = edges(table, "clk", half, False)
+    track_falls = edges(table, "track", half, False)
+    levels, slopes, errors, delays = [], [], [], []
     for when in switch_times()[1:]:
-        held = (measure.value_at(table["time"], table["top_p"], when + SWITCH_HOLD - 10e-9)
-                - measure.value_at(table["time"], table["top_n"], when + SWITCH_HOLD - 10e-9))
-        level, slope = sine_input(corner.vref, when)
+        clock = first_after(clock_falls, when - 1e-9, "clk falling edge")
+        sample = first_after(track_falls, clock, "track falling edge")
+        if sample > clock + 10e-9:
+            raise MeasurementError(f"track fell {1e9 * (sample - clock):.2f} ns after clk")
+        read = sample + SWITCH_HOLD - SWITCH_READ
+        held = (measure.value_at(table["time"], table["top_p"], read)
+                - measure.value_at(table["time"], table["top_n"], read))
+        level, slope = sine_input(vref, sample)
         levels.append(level)
         slopes.append(slope)
         errors.append(held - level)
+        delays.append(sample - clock)
+    return levels, slopes, errors, delays
+
+
+def switch_figures(corner, plate_p=None, plate_n=None):
+    # The deck carries the DAC itself, so the DAC deck's plate capacitances are not used.
+    run_deck(corner.folder, "switch", switch_deck(corner))
+    table = measure.read_table(corner.folder / "switch.txt", SWITCH_NAMES)
+    levels, slopes, errors, delays = held_samples(table, corner.vdd, corner.vref)
     figures = fit_switch(levels, slopes, errors)
     figures["largest_error_v"] = float(max(abs(error) for error in errors))
+    figures["clk_to_track_ns"] = 1e9 * sum(delays) / len(delays)
     return figures
 
 
