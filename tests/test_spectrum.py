@@ -134,3 +134,53 @@ def test_code_file(tmp_path):
         codes.read_codes(path)
     with pytest.raises(MeasurementError):
         codes.read_codes(tmp_path / "missing.txt")
+
+
+# four-parameter sine fit
+
+def test_sine_fit_recovers_a_sine_off_its_starting_frequency():
+    print("sine fit: 64 samples, 31.02 cycles, started from 31")
+    index = np.arange(64)
+    values = 511.5 + 480.0 * np.sin(2.0 * np.pi * 31.02 * index / 64 + 0.7)
+    fit = spectrum.fit_sine(values, 31)
+    assert fit["cycles"] == pytest.approx(31.02, abs=1e-9)
+    assert fit["amplitude"] == pytest.approx(480.0, abs=1e-6)
+    assert fit["offset"] == pytest.approx(511.5, abs=1e-6)
+    assert fit["phase"] == pytest.approx(0.7, abs=1e-9)
+
+
+def test_fitted_sinad_of_a_known_residual():
+    # Take a harmonic less its part along the fit's four directions at the true sine, so that the fit
+    # must return exactly that sine and leave exactly that residual.
+    print("fitted SINAD: 480-code sine at 31.02 cycles with a known residual 60 dB and 40 dB down")
+    index = np.arange(64)
+    phase = 2.0 * np.pi * 31.02 * index / 64 + 0.7
+    directions = np.column_stack([np.cos(phase), np.sin(phase), np.ones(64), index * np.cos(phase)])
+    for level_db in (60.0, 40.0):
+        harmonic = np.sin(3 * phase + 0.2)
+        residual = harmonic - directions @ np.linalg.lstsq(directions, harmonic, rcond=None)[0]
+        residual *= 480.0 / math.sqrt(2.0) * 10.0 ** (-level_db / 20.0) / math.sqrt(np.mean(residual**2))
+        values = 512.0 + 480.0 * np.sin(phase) + residual
+        fit = spectrum.fit_sine(values, 31)
+        assert np.max(np.abs(fit["residual"] - residual)) < 1e-6
+        sinad, _ = spectrum.fitted_sinad(np.round(1000.0 * values), 31, bits=20)
+        assert sinad == pytest.approx(level_db, abs=0.01)
+
+
+def test_fitted_sinad_of_ideal_codes_is_near_the_quantization_limit():
+    print("fitted SINAD of an ideal 10-bit sine, 4096 samples")
+    sinad, fit = spectrum.fitted_sinad(quantize(tone(FULL_SCALE)), CYCLES)
+    assert sinad == pytest.approx(ideal_sndr(FULL_SCALE), abs=0.3)
+    assert fit["cycles"] == pytest.approx(CYCLES, abs=1e-4)
+
+
+@pytest.mark.parametrize("codes, cycles", [
+    ([512] * 4, 1),
+    ([512.0] * 31 + [math.nan] + [512.0] * 32, 31),
+    (np.full(64, 512), 31),
+    (quantize(tone(0.5, 31, 64)), 0),
+    (quantize(tone(0.5, 31, 64)), 40),
+])
+def test_bad_record_fails_the_fit(codes, cycles):
+    with pytest.raises(MeasurementError):
+        spectrum.fitted_sinad(codes, cycles)

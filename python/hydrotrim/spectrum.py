@@ -80,3 +80,53 @@ def spectrum_dbfs(codes, bits=10):
     full_scale = (1 << (bits - 1)) ** 2 / 2.0
     floor = full_scale * 1e-20
     return np.arange(1, len(power) + 1), 10.0 * np.log10(np.maximum(power, floor) / full_scale)
+
+
+def fit_sine(values, cycles, iterations=30):
+    # Fit amplitude, phase, offset and frequency by least squares, starting from the given cycles in
+    # the record; returns the fit and its residual.
+    values = np.asarray(values, dtype=float)
+    count = values.size
+    if values.ndim != 1 or count < 8:
+        raise MeasurementError(f"{values.size} samples are too few for a sine fit")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("the record holds a value that is not a number")
+    if not 0 < cycles < count / 2:
+        raise MeasurementError(f"{cycles} cycles in {count} samples is not between DC and Nyquist")
+    index = np.arange(count)
+    omega = 2.0 * math.pi * cycles / count
+
+    # solve the three-parameter fit, then step the frequency by its linearized term
+    for _ in range(iterations):
+        basis = np.column_stack([np.cos(omega * index), np.sin(omega * index), np.ones(count)])
+        (cosine, sine, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+        slope = index * (sine * np.cos(omega * index) - cosine * np.sin(omega * index))
+        (cosine, sine, offset, step), *_ = np.linalg.lstsq(np.column_stack([basis, slope]), values, rcond=None)
+        omega += step
+        if abs(step) < 1e-12 * omega:
+            break
+    else:
+        raise MeasurementError("the sine fit did not converge")
+    basis = np.column_stack([np.cos(omega * index), np.sin(omega * index), np.ones(count)])
+    (cosine, sine, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ np.array([cosine, sine, offset])
+    amplitude = math.hypot(cosine, sine)
+    if not amplitude > 1e-9 * max(1.0, float(np.max(np.abs(values)))):
+        raise MeasurementError("the fit found no sine in the record")
+    return {
+        "amplitude": amplitude,
+        "phase": math.atan2(cosine, sine),
+        "offset": float(offset),
+        "cycles": omega * count / (2.0 * math.pi),
+        "residual": residual,
+    }
+
+
+def fitted_sinad(codes, cycles, bits=10):
+    # SINAD of a record against its own four-parameter sine fit
+    values = check_codes(codes, bits)
+    fit = fit_sine(values, cycles)
+    noise = float(np.mean(fit["residual"] ** 2))
+    if noise <= 0.0:
+        raise MeasurementError("the record is a pure sine and nothing else")
+    return 10.0 * math.log10(fit["amplitude"] ** 2 / 2.0 / noise), fit
