@@ -84,7 +84,7 @@ def trim_sources(corner, code):
 
 def converter_deck(corner, title, levels, stop_time, trim_code=16, clock=None, supply=None,
                    reset=None, saves=(), options="", output="wave.txt", start_uic=False,
-                   power_window=None, clock_rise=CLOCK_RISE):
+                   power_window=None, clock_rise=CLOCK_RISE, inputs=None):
     change_times = [sample_time(index, clock_rise) + 50e-9 for index in range(len(levels))]
     if clock is None:
         clock = (f"vclk clk_source 0 pulse(0 {corner.vdd} {clock_rise:.12g} 1n 1n "
@@ -110,7 +110,7 @@ cvref vref 0 100n
 rclk clk_source clk 50
 {reset}
 rrst rst_source rst_n 100
-{input_sources(corner, levels, change_times)}
+{inputs or input_sources(corner, levels, change_times)}
 {trim_sources(corner, trim_code)}
 
 * converter and output loads
