@@ -9,7 +9,7 @@ CORNER ?= tt_1v80_27
 CROSSINGS := ss_1v71_m40,ff_1v71_85,ss_1v89_m40,ff_1v89_85_rc_high,ss_1v71_m40_rc_low
 SEED ?= 1
 
-.PHONY: all netlists logic flow routed-adc layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings plots model-fft model-fft-half-delay model-fft-short-delay model-fault test signoff check clean
+.PHONY: all netlists logic flow routed-adc layout check-corner adc-typ trim dac-sigma cputime tolerance-case shortclock-sweep clocks crossings plots model-fft sine-sinad model-fft-half-delay model-fft-short-delay model-fault test signoff check clean
 
 all: netlists logic layout
 
@@ -141,6 +141,12 @@ model-fft: all
 	  --out build/model-fft >build/model-fft.log 2>&1 || status=1; cat build/model-fft.log; \
 	for log in build/model-fft/spec/model_fft/*/command.log; do echo "== $$log"; grep -E $(MODEL_FIGURES) $$log; done; \
 	exit $$status
+
+# the 64 samples of the sine bench on transistors and in the model at typical and slow, four decks a
+# corner, two at a time
+SINE_JOBS ?= 2
+sine-sinad: all
+	$(PYTHON) benches/sine_sinad.py --out build/sine-sinad --corner tt_1v80_27,ss_1v71_m40 -j $(SINE_JOBS)
 
 # copy the project, apply a patch from tests/ and run model_fft there
 # A copy keeps the patch out of the design; the built layout and logic go along with it.
