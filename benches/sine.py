@@ -38,9 +38,14 @@ def chosen_samples():
     text = os.environ.get("SIGNOFF_SINE_DECK", "").strip()
     if not text:
         return CROSSINGS
-    if not text.isdigit() or int(text) >= SAMPLES // DECK_SAMPLES:
+    # signoff passes a swept value as a real number (1.0)
+    try:
+        deck = float(text)
+    except ValueError:
+        deck = -1.0
+    if deck not in range(SAMPLES // DECK_SAMPLES):
         raise measure.MeasurementError(f"sine_deck must be 0 to {SAMPLES // DECK_SAMPLES - 1}, got {text!r}")
-    first = int(text) * DECK_SAMPLES
+    first = int(deck) * DECK_SAMPLES
     return [(first - 1) % SAMPLES] + list(range(first, first + DECK_SAMPLES))
 
 
