@@ -123,6 +123,7 @@ You need ngspice, xschem, Yosys with read_slang, Magic, KLayout, Icarus Verilog,
 | `make clocks CORNER=...` | runs the loop clock and track-clock bench at one corner of benches/crossings.toml |
 | `make crossings` | runs the switch, DAC, comparator and clock benches at the five crossings of supply, temperature and passives |
 | `make model-fft` | runs the real-number model at tt_1v80_27 with its block runs and prints SNDR, SFDR, DNL and INL |
+| `make sine-sinad` | converts the 64 samples of the sine bench on transistors and in the model at tt_1v80_27 and ss_1v71_m40 and prints both codes and the SINAD of each |
 | `make model-fft-half-delay` | runs the model at ss_1v71_m40 on a copy whose loop clock gives the DAC half its delay |
 | `make model-fault` | runs the model's one-seed typical row on a copy with the planted DAC fault |
 | `make flow` | places and routes the conversion logic with the stock OpenROAD flow and times it at the slow and fast Liberty corners |
@@ -152,6 +153,7 @@ Start with `make adc-typ`, then run `make check`, which is also what CI runs (.c
 | dac_settle | DAC with its drivers and the comparator | CI, every corner | step settling, gain and reference energy |
 | switch_settle | sampling switches into the DAC | CI, every corner | settling, device stress, hold droop and well bias |
 | clocks | loop clock, track-clock generator and logic | `make clocks`, `make crossings` | loop step, clk to track and track phase against the plan's budgets |
+| sine | whole converter, then every analog block and the model | CI at tt_1v80_27, `make sine-sinad` | four samples of a 484.375 kHz sine at its zero crossings on transistors against the model, and register upsets |
 | model_fft | every analog block, then the real-number model | CI, 20 seeds at every corner, and the nominal circuit at tt_1v80_27 | DAC weights, comparator offset, noise and timing, the switch's tracking error, then SNDR and SFDR on a sine near 490 kHz and DNL, INL and missing codes on a ramp |
 | logic | conversion logic around the model, Icarus | CI, once | self-checking bench with clk falls and resets injected in every state, and the reset test |
 | flow | conversion logic, OpenROAD | CI, once | routing violations, setup and hold slack at the slow and fast Liberty corners, unconstrained endpoints |

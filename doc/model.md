@@ -12,15 +12,16 @@ vvp -n model.vvp +model_params=model/ht_model_typical.txt +mode=sine +codes=sine
 | Module | Pin | Direction | Function |
 |---|---|---|---|
 | ht_converter_model | vin | input real | V(vinp) - V(vinn) in volts |
+| | vin_slope | input real | slope of vin until its next update, in V/ns (0 when left out) |
 | | clk, rst_n | input | as on the macro |
 | | data[9:0], eoc | output | as on the macro |
-| ht_analog_model | vin, clk, rst_n | input | as above |
+| ht_analog_model | vin, vin_slope, clk, rst_n | input | as above |
 | | dp[8:0], dn[8:0], done | input | from ht_sar_logic |
 | | track, ready, outp, clk_comp | output | to ht_sar_logic and the loop |
 
 ## Behaviour
 
-While track is high the plates follow the input with the switch's lag, and they settle from the held value with the same time constant, so a short track phase leaves an error. track falls clk_to_track_ns after a clk falling edge, and the held value is the input there plus the switch's fitted error and kT/C noise. The first clk_comp rises loop_start_ns later.
+The input is piecewise linear: each update of vin holds with vin_slope until the next one. While track is high the plates follow it as a first-order lag with the switch's time constant, which is exact on every linear stretch, and they start each track phase from the held value, so a short track phase leaves an error. track falls clk_to_track_ns after a clk falling edge, and the held value is the input there less the switch's lag times the slope, plus the switch's fitted static error, the settling error left from earlier stretches and kT/C noise. The first clk_comp rises loop_start_ns later.
 
 Each decision compares the plates with the comparator's trip point, with Gaussian input noise, and raises outp (or leaves it low) and then ready after t0 + tau ln(1 V / |v|). The plates hold the sampled value plus each DAC step that the logic has made. The latest step counts as it stood after the loop's DAC delay, and every earlier one as settled. ready falls comparator_reset_ns after clk_comp falls, and clk_comp rises again loop_settle_ns after that, unless stop is high.
 
@@ -45,4 +46,4 @@ The model reads one figure a line, as `name value`, from the file named by +mode
 
 ## Testbench
 
-model/ht_model_tb.sv resets the model, runs clk at 1 MHz with its first rising edge at 300 ns and writes each code to the file named by +codes as eoc rises. +mode=sine drives a coherent sine (+samples, +cycles, +amplitude), +mode=ramp a slow ramp (+ramp_low, +ramp_high), and +mode=list one level a sample from the file named by +levels. It stops with an error when fewer codes than sampling edges come out.
+model/ht_model_tb.sv resets the model, runs clk at 1 MHz with its first rising edge at 300 ns and writes each code to the file named by +codes as eoc rises. +mode=sine drives a coherent sine (+samples, +cycles, +amplitude) as chords, every 100 ns and every 2 ns from 30 ns before each sampling edge to 6 ns after it, so that the input is within 6 µV of the sine wherever the model reads it. +mode=ramp a slow ramp (+ramp_low, +ramp_high), and +mode=list one level a sample from the file named by +levels. The ramp and the list step once a period, 400 ns before the sampling edge, with no slope. It stops with an error when fewer codes than sampling edges come out.
