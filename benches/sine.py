@@ -57,7 +57,7 @@ def shift_points(samples):
     # Time added to the deck's clock so that edge j meets sample samples[j] of the sine. Each jump is
     # taken modulo the sine's period and made over 1 ns.
     period = 1 / FREQUENCY
-    shift = (samples[0] - 0) * converter.PERIOD % period
+    shift = samples[0] * converter.PERIOD % period
     points = [(0.0, shift)]
     jumps = []
     for edge, index in enumerate(samples[1:], start=1):
