@@ -155,7 +155,8 @@ reading of the next work found two more cases (G1, G3).
        machine finishes in CI's 120 minutes. The trim bench spent a third of
        its decisions on a per-seed trim span that no row needs.
      - high
-     - Every whole-converter deck sets ``.options klu bypass=1``. At reltol
+     - Every whole-converter deck set ``.options klu bypass=1`` (bypass was
+       later taken out again, see H1). At reltol
        1e-5 the adc bench at tt_1v80_27 gave the same 32 codes (worst error
        0) and 35.38 uW in 2,548 CPU seconds, and the two conversions of code
        513 came out 513 and 513 in 169 CPU seconds against 270. The trim

@@ -113,7 +113,7 @@ You need ngspice, xschem, Yosys with read_slang, Magic, KLayout, Icarus Verilog,
 | Command | What it does |
 |---|---|
 | `make` | netlists every schematic into build/xschem, synthesizes the logic and writes its cell netlist |
-| `make adc-typ` | converts the 32 DC inputs at tt_1v80_27 and prints each input, code and error |
+| `make adc-typ` | converts the 32 DC inputs at tt_1v80_27 in eight decks of four, four at a time, and prints each deck's inputs, codes, errors and cycles as it ends |
 | `make trim CORNER=ss_1v71_m40 SEED=7` | trims one mismatch seed at one corner |
 | `make dac-sigma` | runs the DAC over 20 mismatch seeds and prints each bit's relative sigma |
 | `make cputime` | times the two-conversion run at tt_1v80_27 and ss_1v71_m40 |
@@ -138,14 +138,14 @@ Start with `make adc-typ`, then run `make check`, which is also what CI runs (.c
 
 | Bench | Kind | Runs in | What it shows |
 |---|---|---|---|
-| adc | whole converter, 4 decks | CI, every corner | 32 DC codes, power, comparator cycles, data settled before eoc |
-| metastable | whole converter | CI, every corner | an LSB decision within 16 µV of its trip point resolves, and the track phase after it |
-| startup | whole converter | CI, every corner | conversions after a supply ramp and reset release |
-| shortclock | whole converter | CI at tt_1v80_27, `make shortclock-sweep` | an early clk falling edge during a conversion |
+| adc | whole converter, one deck (eight decks of four in `make adc-typ`) | CI, every corner | 32 DC codes, power, comparator cycles, data settled before eoc, register upsets |
+| metastable | whole converter | CI, every corner | an LSB decision within 16 µV of its trip point resolves, the track phase after it, and register upsets |
+| startup | whole converter | CI, every corner | conversions after a supply ramp and reset release, and register upsets |
+| shortclock | whole converter | CI, every corner, `make shortclock-sweep` | an early clk falling edge during a conversion, and register upsets |
 | tolerance | whole converter | `make tolerance-case` | the simulator settings on a code that looser settings got wrong |
 | cputime | whole converter | `make cputime` | CPU time of two conversions |
-| trim | comparator with the DAC as load | CI, 20 seeds at every corner | the tester's trim search, offset before and after, drift of a 27 C trim |
-| trim_steps | comparator with the DAC as load | CI, every corner, `make crossings` | every trim step, the reach and the offset over common mode, without mismatch |
+| trim | comparator on the DAC's plate capacitance | CI, 20 seeds at every corner | the tester's trim search, offset before and after, drift of a 27 C trim |
+| trim_steps | comparator on the DAC's plate capacitance | CI, every corner, `make crossings` | every trim step, the reach and the offset over common mode, without mismatch |
 | cmp_timing | comparator | CI, every corner, `make crossings` | power, ready delay, input capacitance |
 | noise | comparator | CI, every corner | input-referred noise from .noise |
 | cmp_trip | comparator | CI, signoff/ht_comparator.toml | offset at trim code 16 on the drawn comparator |

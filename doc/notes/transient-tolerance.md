@@ -35,7 +35,7 @@ Every whole-converter deck then set reltol=1e-5 and capped the step at 2 ns, so 
 
 ## KLU and bypass
 
-The decks also set `.options klu bypass=1`. Bypass skips the model evaluation of devices whose terminals did not move, which suits the logic's kit cells that idle for most of a conversion. `make tolerance-case` repeats the two conversions of code 513 above with these options, at reltol 1e-5 and a 2 ns step cap: both came out 513, in 168.7 CPU seconds against 270 without them (tolerance bench at tt_1v80_27, schematic).
+The decks also set `.options klu bypass=1`, and bypass was later taken out of every deck that holds a latch or a flip-flop, because it cleared six SAR registers in mid-decision (design note on extra comparator cycles in one conversion at typical). Bypass skips the model evaluation of devices whose terminals did not move, which suits the logic's kit cells that idle for most of a conversion. `make tolerance-case` repeats the two conversions of code 513 above with these options, at reltol 1e-5 and a 2 ns step cap: both came out 513, in 168.7 CPU seconds against 270 without them (tolerance bench at tt_1v80_27, schematic).
 
 ## Looser setting on the extracted comparator
 
