@@ -317,8 +317,10 @@ logic and the datasheet and reran parts of the adc bench and the model.
      - rows adc_upsets, metastable_upsets, startup_upsets,
        shortclock_upsets and sine_upsets (limit 0) and cycles_max. The
        bypass deck of commit 701a229 printed 6 upsets and 16 cycles at
-       tt_1v80_27 (design note on extra comparator cycles); the unit tests
-       of the upset count in tests/test_measure.py.
+       tt_1v80_27, and the clean-clone CI run of commit 182a056 the same
+       codes, 11 cycles and no upset at every corner (design note on extra
+       comparator cycles); the unit tests of the upset count in
+       tests/test_measure.py.
    * - H2. data_to_eoc kept only the data edges up to eoc, so data that
        moved after eoc could not fail data_before_eoc.
      - medium
@@ -348,14 +350,25 @@ logic and the datasheet and reran parts of the adc bench and the model.
        lag. The switch deck drives track from the track-clock generator and
        loads the plates with the DAC and its drivers.
      - row model_sine_agreement (sine bench, four zero-crossing samples at
-       tt_1v80_27) and ``make sine-sinad`` (design note on the model
-       sampling on a fast sine).
+       tt_1v80_27, 0 LSB in the CI run of commit 182a056) and ``make
+       sine-sinad`` (64 samples, 1 LSB at most at tt_1v80_27 and
+       ss_1v71_m40, transistor SINAD 61.93 and 62.08 dB; design note on
+       the model sampling on a fast sine).
    * - H5. ``make adc-typ`` printed nothing for about 40 CPU minutes.
      - low
      - The target runs the 32 inputs in eight decks of four, four at a
        time, and prints each deck's codes as it ends. CI keeps one deck.
      - ``make adc-typ`` on commit e5ac945 (32 codes right, 11 cycles each,
        no upset).
+   * - CPU. Without bypass CI would cost about 340 CPU minutes, over the
+       260 that leave room for the drawn DAC.
+     - high
+     - The trim decks load the comparator with the plate capacitance, the
+       trim searches and trim_steps bisect near known values, the model's
+       seeds share their corner's block runs, and the metastable search
+       aims each run from the decision times.
+     - the clean-clone CI run of commit 182a056, 256.6 CPU minutes (design
+       note on CI CPU time).
    * - H6. The comparator's layout script carries a small channel router.
      - low
      - None now. It passes DRC and LVS, and the DAC's script will draw its

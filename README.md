@@ -59,11 +59,21 @@ After rst_n rises, track stays low until the first clk rising edge, so the boot 
 
 The trim search is python/hydrotrim/trim.py. You short vinp to vinn at the common mode, and set trim[4:0] one bit at a time from the MSB down. A bit is kept when the first decision of a conversion (data[9]) is 1 with that bit set, because a 1 means the comparator still sees a positive input and the code must rise. The offset is V(vinp) - V(vinn) at the comparator's trip point, and trim code 0 gives its most negative value. `make trim CORNER=ss_1v71_m40 SEED=7` runs the search on one mismatch seed and prints the offset before and after the trim and the chosen code.
 
+The search leaves a part whose offset lies within the trim reach less than one step (at most 1.29 mV) below zero, so the part misses the 1.5 mV of trim_offset only when its offset lies more than 1.5 mV beyond the reach. Normal tails of the offset before trim, with the sigma of the 20 seeds and the mismatch-free trip points of trim_steps in the CI run of commit 182a056 (extracted comparator), give the expected share of such parts (`trim.untrimmable_share`). These are estimates, not simulated yields:
+
+| Corner | Offset sigma (mV) | Reach down and up (mV) | Beyond the reach | Above 1.5 mV after trim |
+|---|---|---|---|---|
+| tt_1v80_27 | 4.45 | 16.78, 15.72 | 0.026 % | 0.007 % |
+| ss_1v71_m40 | 4.49 | 13.47, 12.61 | 0.37 % | 0.12 % |
+| ff_1v89_85 | 4.59 | 20.43, 19.14 | 0.002 % | 0.0004 % |
+
+Twenty seeds give the sigma to within about 16 %. The draws of the CI run of commit e5211d2, made with the whole DAC cell in the trim deck, gave 4.86 to 4.99 mV and 0.32 % above 1.5 mV at ss_1v71_m40 (design note on the trim reach at the slow corner).
+
 ## Results
 
-doc/datasheet.md gives the converter's figures for a user, and doc/datasheet_table.md every row of the specification with its minimum, typical and maximum over the corners and seeds. Both come from `signoff run` as .ci/run ran it on a clean clone of commit bb655f1 on 2026-12-25, whose benches simulate the comparator's extraction (capacitance only) with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. The model rows come from the real-number model with its figures from block runs at the same corner and seed. A second clean-clone run of commit e5211d2, which changes only signoff/pending and a design note, ended SIGNOFF OPEN with exit 0 and printed the same figures.
+doc/datasheet.md gives the converter's figures for a user, and doc/datasheet_table.md every row of the specification with its minimum, typical and maximum over the corners and seeds. Both come from `signoff run` as .ci/run ran it on a clean clone of commit 182a056 on 2026-12-26, whose benches simulate the comparator's extraction (capacitance only) with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. The model rows come from the real-number model with its figures from block runs at the same corner and seed. No deck that holds a latch or a flip-flop sets the simulator's bypass option, which once cleared six SAR registers in mid-decision (design note on extra comparator cycles in one conversion at typical).
 
-The run ended SIGNOFF OPEN for hydrotrim and SIGNOFF PASS for the comparator's own configuration. These rows are met at every corner: the DC error (1 LSB at most), power (43.8 µW at tt_1v80_27), the near-metastable LSB and the track phase after it (655 ns at least), start-up, the short clock, data before eoc, the trim offset after the search (1.22 mV at most over 60 seeds), every trim step (1.29 mV at most), the comparator's power, noise and ready delay, the switch and DAC rows, the model's SNDR (61.53 dB at least over 60 seeds), DNL (0.25 LSB at most) and missing codes (none), the model's agreement with the transistor codes (1 LSB at most), and the logic bench, reset test, slack (0.300 ns setup and 0.308 ns hold at least) and routing. signoff/pending lists what is not met: the offset sigma before trim (4.86 to 4.99 mV against 3.5 mV), the trim reach at ss_1v71_m40 (12.61 mV against 14 mV), one conversion of 16 comparator cycles at tt_1v80_27 (row cycles_max, cause still open), and, outside the rows, the DAC gain at one crossing, the CPU aim and the half-delay model run. Each has its design note.
+The run ended SIGNOFF OPEN for hydrotrim and SIGNOFF PASS for the comparator's own configuration. These rows are met at every corner: the DC error (1 LSB at most), power (43.4 µW at tt_1v80_27), exactly 11 comparator cycles in every conversion, no register upset in any whole-converter bench, the near-metastable LSB and the track phase after it (655 ns at least), start-up, the short clock, data before eoc (15.9 ns at least), the trim offset after the search (1.16 mV at most over 60 seeds), every trim step (1.29 mV at most), the comparator's power, noise and ready delay, the switch and DAC rows, the model's SNDR (61.54 dB at least over 60 seeds), DNL (0.25 LSB at most) and missing codes (none), the model's agreement with the transistor codes on the 32 DC inputs (1 LSB at most) and on four samples of a 484.375 kHz sine (0 LSB at tt_1v80_27), and the logic bench, reset test, slack (0.300 ns setup and 0.308 ns hold at least) and routing. signoff/pending lists what is not met: the offset sigma before trim (4.45 to 4.59 mV against 3.5 mV), the trim reach at ss_1v71_m40 (12.61 mV against 14 mV), and, outside the rows, the DAC gain at one crossing and the CPU aim. Each has its design note.
 
 The comparator layout passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS. It is 57.5 µm by 150.2 µm, and its extraction holds about 734 fF of wiring. The step of the trim spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (design notes on the trim weight on the extracted comparator and on the trim reach at the slow corner). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (design note on the comparator offset).
 
@@ -89,22 +99,23 @@ Every row that is not met stands in signoff/pending with its figure and reason, 
 
 ## CPU time
 
-Most transistors of the whole-converter transient are in the logic's kit cells. Every whole-converter deck runs at reltol 2e-5 with trtol 20, a 2 ns step cap, KLU and bypass, and a bench's decks run one after another (design notes on transient tolerance and on CI CPU time). The adc bench converts its 32 codes in one deck after one settling conversion. The clean-clone CI run of commit e5211d2 printed these CPU times (`cpu_s` of each command bench, one ngspice thread per run, up to eight benches at once on 8 cores):
+Most transistors of the whole-converter transient are in the logic's kit cells. Every whole-converter deck runs at reltol 2e-5 with trtol 20, a 2 ns step cap and KLU, without bypass, and a bench's decks run one after another (design notes on transient tolerance, on CI CPU time and on extra comparator cycles). The adc bench converts its 32 codes in one deck after one settling conversion. The clean-clone CI run of commit 182a056 printed these CPU times (`cpu_s` of each command bench, one ngspice thread per run, up to eight benches at once on 8 cores):
 
 | Bench | Runs per corner | tt_1v80_27 | ss_1v71_m40 | ff_1v89_85 | CPU min |
 |---|---|---|---|---|---|
-| adc | one deck, a settling conversion and 32 codes, then the model's block runs | 38.5 | 40.5 | 37.0 | 116.0 |
-| metastable | trip deck, then up to 10 runs of 1.82 µs | 14.0 | 11.4 | 14.0 | 39.4 |
-| startup | 5.8 µs | 4.6 | 5.2 | 4.3 | 14.1 |
-| shortclock | 3.8 µs, tt_1v80_27 only | 3.4 | | | 3.4 |
-| trim | 20 seeds of the trim search, offset and drift | 17.1 | 20.9 | 21.9 | 59.9 |
-| trim_steps | about 280 comparator decisions | 6.3 | 6.3 | 6.3 | 18.9 |
-| model_fft | 20 seeds of about 25 CPU seconds of block runs and 7 of Icarus, and the nominal circuit at tt_1v80_27 | 10.9 | 10.6 | 10.5 | 32.0 |
+| adc | one deck, a settling conversion and 32 codes, then the model's block runs | 48.5 | 52.5 | 45.8 | 146.8 |
+| metastable | trip deck, then 4 to 5 runs of one period aimed from the decision times | 7.2 | 7.6 | 8.4 | 23.2 |
+| startup | 5.8 µs | 5.1 | 5.4 | 4.5 | 15.0 |
+| shortclock | 3.8 µs | 5.3 | 5.6 | 4.5 | 15.4 |
+| sine | 5.4 µs, four zero-crossing samples and a settling conversion, then the model's block runs, tt_1v80_27 only | 9.2 | | | 9.2 |
+| trim | 20 seeds of the trim search, offset and drift, on the plate capacitance | 3.8 | 4.3 | 4.1 | 12.2 |
+| trim_steps | every code's trip point and two common modes, on the plate capacitance | 1.3 | 1.3 | 1.3 | 4.0 |
+| model_fft | corner figures once, then 20 seeds of about 7 CPU seconds of block runs and 6 of Icarus, and the nominal circuit at tt_1v80_27 | 6.2 | 5.5 | 5.4 | 17.1 |
 | flow | once, the stock flow and a timing session for each Liberty corner | 1.1 | | | 1.1 |
 | logic | once, two Icarus benches | 0.0 | | | 0.0 |
 | plain decks (cmp_timing, noise, dac_caps, dac_settle, switch_settle, cmp_trip) and the faults | | | | | not printed |
 
-.ci/run printed a total of 296.3 CPU minutes for every process that it started (284.6 of them printed by the benches above), and it ran for 43 minutes on 8 cores. The run of commit bb655f1, with the same benches and the same figures, printed 290.8 CPU minutes in 42 minutes (metastable 33.3 against 39.4). That is within the plan's bound of 300 CPU minutes, but close to it and up to 56.3 over its aim of 240, and a 2-core machine would need at least 148 minutes, over CI's 120. The item ci_cpu in signoff/pending says so. Earlier runs of the converter benches alone printed 248.5 and 257.4 CPU minutes in all, so the total moves by a few percent from run to run.
+.ci/run printed a total of 256.6 CPU minutes for every process that it started (244.0 of them printed by the benches above), and it ran for 56 minutes on 8 cores. That is within the 260 CPU minutes that leave room for the drawn DAC under the plan's bound of 300, but over its aim of 240, and a 2-core machine would need at least 128 minutes, over CI's 120. The item ci_cpu in signoff/pending says so. A trial run of commit cb0ac59 without the sine bench, the plate-capacitance trim decks and the last metastable search printed 312.2, on a machine shared with other runs. The cuts and their before and after figures are in the design note on CI CPU time.
 
 ## Using it
 
@@ -167,7 +178,7 @@ Start with `make adc-typ`, then run `make check`, which is also what CI runs (.c
 | eoc | two clock-to-Q delays after the LSB decision | raised by the valid cycle's ready | data[9:0] is then settled well before eoc rises. |
 | Terminating capacitor | the remainder of one LSB | none | The switch junctions, the comparator input and the wiring supply it. At ff_1v89_85 they are about 0.97 units more than the two units that they replace, and the half unit is 2.98 µm so that this stays under the one unit that the row dac_gain allows. |
 | DAC reset | bottom-plate inverters between vref and vss | for bits 8 to 4, the two halves that a step moved are joined for about 10 ns before the inverters return them | This halves the reset's charge from vref, which paid for the larger unit (design note on the DAC gain against the top-plate parasitic). |
-| Model's block runs | the DAC step with the comparator as its load, the comparator with the DAC | the DAC deck loads the plates with the comparator's input capacitance measured in the same run (about 30.5 fF at tt_1v80_27), and the comparator deck loads each input with 15.4 pF, as the noise and cmp_timing decks do | The extracted comparator on the DAC deck cost about 7 CPU seconds a seed and moved the weights by 15 µV against a 30 fF capacitor, and the whole DAC made each decision about three times dearer, in a bench that runs 60 times in CI. |
+| Model's block runs | the DAC step with the comparator as its load, the comparator with the DAC | the DAC deck loads the plates with the comparator's input capacitance measured in the same run (about 30.5 fF at tt_1v80_27), and the comparator deck, like the trim and trim_steps decks, loads each input with 15.4 pF, as the noise and cmp_timing decks do | The extracted comparator on the DAC deck cost about 7 CPU seconds a seed and moved the weights by 15 µV against a 30 fF capacitor, and the whole DAC made each decision about three times dearer, in benches that run 60 times in CI. trim_steps gave all 32 trip points unchanged on the capacitor (design note on CI CPU time). |
 | Logic timing | registers clocked at the shortest loop step of ff_1v89_85 | 10.719 ns from the clock bench, whose comparator stand-in decides in 1.93 ns | The extracted comparator decides in a median of 7.5 ns there, so the converter's loop step is longer and the timing is conservative (doc/logic.md). |
 
 ## Design notes

@@ -52,37 +52,39 @@ The search leaves at most one trim step of offset, and every step is at most 1.3
 
 ## Characteristics
 
-The figures below come from the clean-clone CI run of commit bb655f1 (`signoff run signoff/hydrotrim.toml`). Rows marked model come from the real-number model, whose bit weights, comparator offset, noise and timing and sampling error were simulated at the same corner and seed on the schematic blocks with the extracted comparator. Rows marked transistors come from ngspice runs of the schematic blocks, the synthesized logic as kit cells and the comparator's extracted layout. The full table of every row, with its limit, minimum, typical and maximum over the three corners (tt_1v80_27, ss_1v71_m40, ff_1v89_85) and the 20 mismatch seeds where a row has them, is doc/datasheet_table.md, which doc/plots/datasheet_table.py writes from the run's own tables.
+The figures below come from the clean-clone CI run of commit 182a056 (`signoff run signoff/hydrotrim.toml`). Rows marked model come from the real-number model, whose bit weights, comparator offset, noise and timing and sampling error were simulated at the same corner and seed on the schematic blocks with the extracted comparator. Rows marked transistors come from ngspice runs of the schematic blocks, the synthesized logic as kit cells and the comparator's extracted layout. The full table of every row, with its limit, minimum, typical and maximum over the three corners (tt_1v80_27, ss_1v71_m40, ff_1v89_85) and the 20 mismatch seeds where a row has them, is doc/datasheet_table.md, which doc/plots/datasheet_table.py writes from the run's own tables.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
 | Resolution | | 10 | | bits | |
 | Sample rate | | 1 | | MS/s | |
 | Input range, differential | -1.2 | | 1.2 | V | |
-| SNDR, sine near 490 kHz at -0.15 dBFS, 20 seeds | 61.53 | 61.71 | 61.84 | dB | model |
-| SFDR, same record, seed 1 at tt_1v80_27 | | 82.3 | | dB | model |
+| SNDR, sine near 490 kHz at -0.15 dBFS, 20 seeds | 61.54 | 61.71 | 61.81 | dB | model |
+| SFDR, same record, seed 1 at tt_1v80_27 | | 83.9 | | dB | model |
 | DNL, 20 seeds | | 0.19 | 0.25 | LSB | model |
 | Missing codes, 20 seeds | | 0 | 0 | | model |
 | DC error against the ideal code, 32 inputs | 0 | 0 | 1 | LSB | transistors |
 | Model against transistor codes, 32 inputs | 0 | 0 | 1 | LSB | model and transistors |
-| Power from vdd and vref at 1 MS/s | 42.8 | 43.8 | 54.8 | µW | transistors |
-| Offset after trim, 20 seeds | 0.03 | 0.50 | 1.22 | mV | transistors |
-| Offset before trim, sigma of 20 seeds | 4.86 | 4.86 | 4.99 | mV | transistors |
+| Model against transistor codes, four samples of a 484.375 kHz sine at its zero crossings, tt_1v80_27 | | 0 | | LSB | model and transistors |
+| Power from vdd and vref at 1 MS/s | 42.8 | 43.4 | 54.8 | µW | transistors |
+| Offset after trim, 20 seeds | 0.03 | 0.69 | 1.16 | mV | transistors |
+| Parts above 1.5 mV after trim, estimate from normal tails | 0.0004 | 0.007 | 0.12 | % | estimate from the rows below |
+| Offset before trim, sigma of 20 seeds | 4.45 | 4.45 | 4.59 | mV | transistors |
 | Largest trim step | 0.86 | 1.06 | 1.29 | mV | transistors |
 | Trim reach from code 16, smaller side | 12.6 | 15.7 | 19.1 | mV | transistors |
 | Comparator noise, estimate from .noise | 70 | 100 | 127 | µV rms | transistors |
 | Track phase after a near-metastable LSB | 655 | 767 | 829 | ns | transistors |
 | data settled before eoc rises | 15.9 | 21.9 | 32.5 | ns | transistors |
 
-Three limits of the specification are not met. The offset sigma before trim is about 4.9 mV against 3.5 mV, because a larger input pair would load the DAC top plates beyond what the DAC gain allows, and the trim reach at ss_1v71_m40 is 12.6 mV against 14 mV. The trim still leaves at most 1.22 mV over the 60 seeds, within the 1.5 mV limit. In one of the 32 conversions at tt_1v80_27 the comparator ran 16 cycles instead of 11, with the right code and eoc 343 ns after the sampling edge, and its cause is still open. signoff/pending lists each with its figures.
+Two limits of the specification are not met. The offset sigma before trim is 4.45 to 4.59 mV against 3.5 mV, because a larger input pair would load the DAC top plates beyond what the DAC gain allows, and the trim reach at ss_1v71_m40 is 12.6 mV against 14 mV. The trim still leaves at most 1.16 mV over the 60 seeds, within the 1.5 mV limit. From normal tails of the offset before trim, about 0.12 % of parts at ss_1v71_m40 would lie so far beyond the reach that the trim leaves them above 1.5 mV, 0.007 % at tt_1v80_27 and 0.0004 % at ff_1v89_85. These shares are estimates, not simulated yields, and the sigma of 20 seeds is known to within about 16 %. signoff/pending lists each unmet limit with its figures.
 
 ## Power
 
-The adc bench measures the average current of vdd and vref over 32 conversions at 1 MS/s (transistors, CI run of bb655f1):
+The adc bench measures the average current of vdd and vref over 32 conversions at 1 MS/s (transistors, CI run of 182a056):
 
 | Corner | vdd (µW) | vref (µW) | Total (µW) |
 |---|---|---|---|
-| tt_1v80_27 | 25.9 | 17.9 | 43.8 |
+| tt_1v80_27 | 25.5 | 17.8 | 43.4 |
 | ss_1v71_m40 | 21.8 | 21.0 | 42.8 |
 | ff_1v89_85 | 39.8 | 15.0 | 54.8 |
 
@@ -92,7 +94,7 @@ Of this, the comparator draws 12.1 µW at tt_1v80_27 (10.9 µW and 14.4 µW at t
 
 ![Output spectrum](ht_spectrum.png)
 
-The model's output spectrum for a -0.15 dBFS sine of 2007 cycles in 4096 samples, near 490 kHz, at tt_1v80_27 with mismatch seed 1 (model_fft bench, CI run of bb655f1).
+The model's output spectrum for a -0.15 dBFS sine of 2007 cycles in 4096 samples, near 490 kHz, at tt_1v80_27 with mismatch seed 1 (model_fft bench, CI run of 182a056).
 
 ![DNL and INL](ht_linearity.png)
 
@@ -100,11 +102,11 @@ DNL and INL of the same model run from a slow ramp of 16 samples a code. The DNL
 
 ![One conversion](ht_conversion.png)
 
-One conversion on transistors at tt_1v80_27 (adc bench, CI run of bb655f1): eleven comparator cycles after the clk falling edge, eoc and track rising together on the valid cycle, and the track phase that fills the rest of the period.
+One conversion on transistors at tt_1v80_27 (adc bench, CI run of 182a056): eleven comparator cycles after the clk falling edge, eoc and track rising together on the valid cycle, and the track phase that fills the rest of the period.
 
 ![Trim offset](ht_trim_offset.png)
 
-Comparator offset before trim at code 16 and after the tester's search, over the 20 mismatch seeds at each corner (trim bench, transistors with the extracted comparator, CI run of bb655f1).
+Comparator offset before trim at code 16 and after the tester's search, over the 20 mismatch seeds at each corner (trim bench, transistors with the extracted comparator, CI run of 182a056).
 
 ![Comparator layout](ht_comparator_layout.png)
 

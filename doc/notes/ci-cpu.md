@@ -158,3 +158,7 @@ The trim and trim_steps benches still loaded the comparator with the whole DAC c
 `signoff sim signoff/hydrotrim.toml trim_steps --corner ss_1v71_m40` at commit e843110 (with the DAC) and with the change, run side by side on the shared machine, gave all 32 trip points and both common-mode points identical (offset 0.6016 mV, largest step 0.8563 mV, reach 12.6094 mV, common-mode change 0.0078 mV), in 78.0 CPU seconds against 208.9.
 
 The trim bench at ss_1v71_m40 and tt_1v80_27, seeds 1 to 3 (`signoff sim signoff/hydrotrim.toml trim --corner ss_1v71_m40,tt_1v80_27 --samples 3 -j 2`, both versions side by side), took 11.2 to 17.5 CPU seconds a seed against 29.9 to 36.1. Its offsets of a given seed are not comparable, because the kit draws each device's mismatch in netlist order, and without the DAC's 354 transistors the comparator's devices take other draws. Seed 2 at ss_1v71_m40, for example, gave 4.875 mV before trim (code 10) against 3.125 mV (code 12). Each seed remains one draw of the comparator's mismatch, so the offset sigma and the trim rows over 20 seeds keep their meaning, but their figures come from a new set of draws.
+
+## Result without bypass
+
+The clean-clone CI run of commit 182a056, with bypass out of every deck that holds a latch or a flip-flop, the register-upset rows, the sine bench, the data-load fault and the cuts above, printed 256.6 CPU minutes in 56 minutes on 8 cores: adc 146.8, metastable 23.2, model_fft 17.1, shortclock 15.4 (now at every corner), startup 15.0, trim 12.2, sine 9.2, trim_steps 4.0 and flow 1.1, with 12.6 in the plain decks, the faults, the builds and the tests. A trial run of commit cb0ac59, before the plate-capacitance trim decks, the sine bench and the last metastable search, printed 312.2 on a machine shared with two other runs. The total is within the 260 CPU minutes that the plan keeps for CI before the drawn DAC, but over its aim of 240, so ci_cpu stays in signoff/pending. The adc bench is now more than half of CI, at about 87 CPU seconds per simulated microsecond.

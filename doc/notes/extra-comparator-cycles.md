@@ -17,3 +17,18 @@ The simulator option `bypass=1` cleared the registers. The adc deck at tt_1v80_2
 ## Fix
 
 No deck that holds a latch or a flip-flop sets bypass: the converter decks in python/hydrotrim/converter.py, the loop, switch and DAC decks in python/hydrotrim/blocks.py, and benches/clocks.sp all set `bypass=0`. Every whole-converter bench (adc, metastable, startup, shortclock and sine) now saves the registers and prints `register_upsets`, the number of dp, dn, done, data or eoc changes more than 5 ns after every edge that may move them (ready for a set, track or reset for a clear, done for data, ready, track, done or reset for eoc). Each has a row with a limit of 0 at every corner where the bench runs.
+
+## Before and after
+
+The adc bench with bypass ran as `signoff sim signoff/hydrotrim.toml adc metastable startup shortclock --corner tt_1v80_27,ss_1v71_m40,ff_1v89_85 -j 6` on commit 701a229. The runs without it are the clean-clone CI run of commit 182a056. Both simulate the schematic blocks with the extracted comparator and the logic's kit cells, and both ran on a machine shared with other work, so the CPU seconds are a guide only.
+
+| Corner | Codes | Cycles, most | Register upsets | Power (µW) | data before eoc (ns) | CPU s |
+|---|---|---|---|---|---|---|
+| tt_1v80_27, bypass | 32 right | 16 | 6 | 43.789 | 21.856 | 2,411 |
+| tt_1v80_27, no bypass | the same 32 | 11 | 0 | 43.355 | 21.852 | 2,911 |
+| ss_1v71_m40, bypass | 32 right | 11 | 0 | 42.781 | 32.520 | 2,586 |
+| ss_1v71_m40, no bypass | the same 32 | 11 | 0 | 42.780 | 32.522 | 3,150 |
+| ff_1v89_85, bypass | worst error 1 LSB | 11 | 0 | 54.807 | 15.867 | 2,330 |
+| ff_1v89_85, no bypass | the same 32 | 11 | 0 | 54.810 | 15.874 | 2,745 |
+
+The five extra comparator cycles at tt_1v80_27 cost 0.43 µW of the average. The startup and shortclock benches gave the same codes, eoc edges and track phases with and without bypass and no upset at any corner, for 1.1 to 1.5 times the CPU time. The metastable search changed between the two runs, so only its figures can be compared: every LSB decision resolved, and the track phases agree within 0.25 ns.

@@ -62,3 +62,13 @@ The sigmas are those of the trim bench over 20 seeds (offset_sigma in the clean-
 | ff_1v89_85 | 4.99 | +0.88 | 20.43, 19.14 | 1.29 | 0.0075 | 0.0020 |
 
 Taken symmetric with the smaller reach and no trip point at code 16, the slow corner gives 1.05 % beyond the reach and 0.42 % above 1.5 mV. The trip point of +0.60 mV at code 16 adds to the smaller reach up to code 31 and takes from the larger one down to code 0, so the failing tails there start at -14.71 mV and +14.37 mV of mismatch offset, both beyond 14.11 mV. At ss_1v71_m40 about one part in 310 would still be out of trim, and 20 seeds show none of them with a probability of about 94 %.
+
+The clean-clone CI run of commit 182a056 loads the trim deck with the plate capacitance in place of the whole DAC cell, which gives the comparator's devices other mismatch draws (design note on CI CPU time). Its 20 seeds gave smaller sigmas with the same trip points and reaches, and so smaller shares:
+
+| Corner | Sigma (mV) | Beyond reach (%) | Above 1.5 mV after trim (%) |
+|---|---|---|---|
+| tt_1v80_27 | 4.45 | 0.026 | 0.0067 |
+| ss_1v71_m40 | 4.49 | 0.37 | 0.12 |
+| ff_1v89_85 | 4.59 | 0.0020 | 0.0004 |
+
+The two sets of draws differ by about 10 % in sigma, within what 20 seeds can tell apart, and the share above 1.5 mV at ss_1v71_m40 moves by almost three times between them.
