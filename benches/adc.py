@@ -68,9 +68,9 @@ def row(corner, target, code, count):
 
 def main():
     corner = converter.Corner()
-    codes = read_codes()
+    inputs = read_codes()
     size, jobs = read_split()
-    decks = [codes[index:index + size] for index in range(0, len(codes), size)]
+    decks = [inputs[index:index + size] for index in range(0, len(inputs), size)]
     texts = {}
     # Lead each deck with one settling conversion of its first code
     for number, targets in enumerate(decks):
@@ -132,7 +132,7 @@ def main():
     blocks.write_figures(parameters, figures, sources, f"model figures at {corner.name}, trim code 16, "
                          "written by benches/adc.py")
     program = model.compile_model(corner.folder)
-    levels = [measure.code_centre(target, corner.vref) for target in read_codes()]
+    levels = [measure.code_centre(target, corner.vref) for target in inputs]
     model_codes = model.dc_codes(corner.folder, program, parameters, levels)
     print(f"{'input V':>10} {'code':>5} {'model':>5}")
     for level, code, model_code in zip(levels, codes, model_codes):

@@ -721,6 +721,36 @@ class CpuClock:
         return spent
 
 
+LOOP_FIGURES = ("ready_lead_ns", "comparator_reset_ns", "loop_fall_ns", "loop_settle_ns", "loop_start_ns",
+                "clk_to_track_ns", "track_set_ns", "clk_pulse_ns")
+SWITCH_FIGURES = ("offset_v", "gain", "square_per_v", "cube_per_v2", "lag_ns", "lag_square_ns_per_v2")
+
+
+def add_loop(figures, sources, loop, deck):
+    for name in LOOP_FIGURES:
+        figures[name] = loop[name]
+        sources[name] = f"{deck} (loop clock, track-clock generator, comparator)"
+
+
+def add_dac(figures, sources, corner, weights, plate_p, plate_n, loop, deck, note=""):
+    # DAC steps, and the kT/C of the plates that hold them
+    for (side, bit), (settled, partial) in sorted(weights.items()):
+        figures[f"dac_settled_{side}{bit}"] = settled
+        figures[f"dac_partial_{side}{bit}"] = partial
+        sources[f"dac_settled_{side}{bit}"] = f"{deck}, {loop['loop_step_ns']:.2f} ns after the step{note}"
+        sources[f"dac_partial_{side}{bit}"] = f"{deck}, {loop['dac_delay_ns']:.2f} ns after the bit input{note}"
+    kelvin = corner.temp + 273.15
+    figures["ktc_sigma_v"] = math.sqrt(BOLTZMANN * kelvin * (1 / plate_p + 1 / plate_n))
+    sources["ktc_sigma_v"] = f"kT/C of the DAC deck's {1e12 * plate_p:.3f} pF and {1e12 * plate_n:.3f} pF"
+
+
+def add_switch(figures, sources, switch, deck):
+    for name in SWITCH_FIGURES:
+        figures[f"switch_{name}"] = switch[name]
+        sources[f"switch_{name}"] = (f"{deck}, fit of {SWITCH_SAMPLES - 1} held samples of a sine "
+                                     f"(residual {1e6 * switch['fit_residual_v']:.1f} uV)")
+
+
 def block_figures(corner, seed, trim_code=None):
     # Run every block at this corner and seed and return the model's figures with their sources.
     figures, sources = {"seed": seed}, {"seed": "SIGNOFF_SEED, or 1 without samples"}
@@ -746,10 +776,7 @@ def block_figures(corner, seed, trim_code=None):
     sources["comparator_noise_v"] = "benches/noise.sp, .noise over the integration window"
 
     loop = loop_figures(corner, comparator["code"], comparator["trip"])
-    for name in ("ready_lead_ns", "comparator_reset_ns", "loop_fall_ns", "loop_settle_ns", "loop_start_ns",
-                 "clk_to_track_ns", "track_set_ns", "clk_pulse_ns"):
-        figures[name] = loop[name]
-        sources[name] = "loop deck (loop clock, track-clock generator, comparator)"
+    add_loop(figures, sources, loop, "loop deck")
     predicted = comparator["t0_ns"] + comparator["tau_ns"] * math.log(1.0 / loop["overdrive_v"])
     print(f"loop: step {loop['loop_step_ns']:.3f} ns, DAC delay {loop['dac_delay_ns']:.3f} ns after the "
           f"register's {loop['register_ns']:.3f} ns, decision at {1e3 * loop['overdrive_v']:g} mV "
@@ -759,22 +786,12 @@ def block_figures(corner, seed, trim_code=None):
                                                comparator["input_p"], comparator["input_n"])
     print(f"DAC: plates {1e12 * plate_p:.3f} pF and {1e12 * plate_n:.3f} pF ({clock.lap():.1f} CPU s)",
           flush=True)
-    for (side, bit), (settled, partial) in sorted(weights.items()):
-        figures[f"dac_settled_{side}{bit}"] = settled
-        figures[f"dac_partial_{side}{bit}"] = partial
-        sources[f"dac_settled_{side}{bit}"] = f"DAC deck, {loop['loop_step_ns']:.2f} ns after the step"
-        sources[f"dac_partial_{side}{bit}"] = f"DAC deck, {loop['dac_delay_ns']:.2f} ns after the bit input"
-    kelvin = corner.temp + 273.15
-    figures["ktc_sigma_v"] = math.sqrt(BOLTZMANN * kelvin * (1 / plate_p + 1 / plate_n))
-    sources["ktc_sigma_v"] = f"kT/C of the DAC deck's {1e12 * plate_p:.3f} pF and {1e12 * plate_n:.3f} pF"
+    add_dac(figures, sources, corner, weights, plate_p, plate_n, loop, "DAC deck")
 
     switch = switch_figures(corner)
     print(f"switch: largest held error {1e3 * switch['largest_error_v']:.3f} mV ({clock.lap():.1f} CPU s)",
           flush=True)
-    for name in ("offset_v", "gain", "square_per_v", "cube_per_v2", "lag_ns", "lag_square_ns_per_v2"):
-        figures[f"switch_{name}"] = switch[name]
-        sources[f"switch_{name}"] = (f"switch deck, fit of {SWITCH_SAMPLES - 1} held samples of a sine "
-                                     f"(residual {1e6 * switch['fit_residual_v']:.1f} uV)")
+    add_switch(figures, sources, switch, "switch deck")
     print(f"block_cpu_s = {clock.now() - clock.start:.1f}")
     return figures, sources
 
@@ -886,10 +903,7 @@ def seed_figures(corner, seed):
     sources["comparator_noise_v"] = "benches/noise.sp without mismatch, .noise over the integration window"
 
     loop = nominal["loop"]
-    for name in ("ready_lead_ns", "comparator_reset_ns", "loop_fall_ns", "loop_settle_ns", "loop_start_ns",
-                 "clk_to_track_ns", "track_set_ns", "clk_pulse_ns"):
-        figures[name] = loop[name]
-        sources[name] = "loop deck without mismatch (loop clock, track-clock generator, comparator)"
+    add_loop(figures, sources, loop, "loop deck without mismatch")
 
     # scale the nominal DAC steps by this seed's bit halves
     dac = nominal["dac"]
@@ -899,22 +913,10 @@ def seed_figures(corner, seed):
                              (dac["plate_p"], dac["plate_n"], dac["halves"]), (plate_p, plate_n, halves))
     print(f"DAC: plates {1e12 * plate_p:.3f} pF and {1e12 * plate_n:.3f} pF ({clock.lap():.1f} CPU s)",
           flush=True)
-    for (side, bit), (settled, partial) in sorted(weights.items()):
-        figures[f"dac_settled_{side}{bit}"] = settled
-        figures[f"dac_partial_{side}{bit}"] = partial
-        sources[f"dac_settled_{side}{bit}"] = (f"DAC deck without mismatch, {loop['loop_step_ns']:.2f} ns after "
-                                               "the step, scaled by this seed's bit halves")
-        sources[f"dac_partial_{side}{bit}"] = (f"DAC deck without mismatch, {loop['dac_delay_ns']:.2f} ns after "
-                                               "the bit input, scaled by this seed's bit halves")
-    kelvin = corner.temp + 273.15
-    figures["ktc_sigma_v"] = math.sqrt(BOLTZMANN * kelvin * (1 / plate_p + 1 / plate_n))
-    sources["ktc_sigma_v"] = f"kT/C of the DAC deck's {1e12 * plate_p:.3f} pF and {1e12 * plate_n:.3f} pF"
+    add_dac(figures, sources, corner, weights, plate_p, plate_n, loop, "DAC deck without mismatch",
+            ", scaled by this seed's bit halves")
 
-    switch = nominal["switch"]
-    for name in ("offset_v", "gain", "square_per_v", "cube_per_v2", "lag_ns", "lag_square_ns_per_v2"):
-        figures[f"switch_{name}"] = switch[name]
-        sources[f"switch_{name}"] = (f"switch deck without mismatch, fit of {SWITCH_SAMPLES - 1} held samples "
-                                     f"of a sine (residual {1e6 * switch['fit_residual_v']:.1f} uV)")
+    add_switch(figures, sources, nominal["switch"], "switch deck without mismatch")
     print(f"block_cpu_s = {clock.now() - clock.start:.1f}")
     return figures, sources
 
