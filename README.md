@@ -115,7 +115,7 @@ Most transistors of the whole-converter transient are in the logic's kit cells. 
 | logic | once, two Icarus benches | 0.0 | | | 0.0 |
 | plain decks (cmp_timing, noise, dac_caps, dac_settle, switch_settle, cmp_trip) and the faults | | | | | not printed |
 
-.ci/run printed a total of 256.6 CPU minutes for every process that it started (244.0 of them printed by the benches above), and it ran for 56 minutes on 8 cores. That is within the 260 CPU minutes that leave room for the drawn DAC under the plan's bound of 300, but over its aim of 240, and a 2-core machine would need at least 128 minutes, over CI's 120. The item ci_cpu in signoff/pending says so. A trial run of commit cb0ac59 without the sine bench, the plate-capacitance trim decks and the last metastable search printed 312.2, on a machine shared with other runs. The cuts and their before and after figures are in the design note on CI CPU time.
+.ci/run printed a total of 256.6 CPU minutes for every process that it started (244.0 of them printed by the benches above), and it ran for 56 minutes on 8 cores. That is within the 260 CPU minutes that leave room for the drawn DAC under the plan's bound of 300, but over its aim of 240, and a 2-core machine would need at least 128 minutes, over CI's 120. The item ci_cpu in signoff/pending says so. A second clean-clone run, of commit 307522b, which only moves the model's figure entries into shared functions, printed 269.3 (adc 155.5 against 146.8), so the total moves by about 5 % from run to run and can pass 260. A trial run of commit cb0ac59 without the sine bench, the plate-capacitance trim decks and the last metastable search printed 312.2, on a machine shared with other runs. The cuts and their before and after figures are in the design note on CI CPU time.
 
 ## Using it
 
