@@ -73,7 +73,7 @@ Twenty seeds give the sigma to within about 16 %. The draws of the CI run of com
 
 doc/datasheet.md gives the converter's figures for a user, and doc/datasheet_table.md every row of the specification with its minimum, typical and maximum over the corners and seeds. Both come from `signoff run` as .ci/run ran it on a clean clone of commit 182a056 on 2026-12-26, whose benches simulate the comparator's extraction (capacitance only) with the other blocks and the logic's kit cells as schematics and the top level's estimated wire loads. signoff prints such runs as "on the schematic", because the DAC in them has no layout. The model rows come from the real-number model with its figures from block runs at the same corner and seed. No deck that holds a latch or a flip-flop sets the simulator's bypass option, which once cleared six SAR registers in mid-decision (design note on extra comparator cycles in one conversion at typical).
 
-The run ended SIGNOFF OPEN for hydrotrim and SIGNOFF PASS for the comparator's own configuration. These rows are met at every corner: the DC error (1 LSB at most), power (43.4 µW at tt_1v80_27), exactly 11 comparator cycles in every conversion, no register upset in any whole-converter bench, the near-metastable LSB and the track phase after it (655 ns at least), start-up, the short clock, data before eoc (15.9 ns at least), the trim offset after the search (1.16 mV at most over 60 seeds), every trim step (1.29 mV at most), the comparator's power, noise and ready delay, the switch and DAC rows, the model's SNDR (61.54 dB at least over 60 seeds), DNL (0.25 LSB at most) and missing codes (none), the model's agreement with the transistor codes on the 32 DC inputs (1 LSB at most) and on four samples of a 484.375 kHz sine (0 LSB at tt_1v80_27), and the logic bench, reset test, slack (0.300 ns setup and 0.308 ns hold at least) and routing. signoff/pending lists what is not met: the offset sigma before trim (4.45 to 4.59 mV against 3.5 mV), the trim reach at ss_1v71_m40 (12.61 mV against 14 mV), and, outside the rows, the DAC gain at one crossing and the CPU aim. Each has its design note.
+The run ended SIGNOFF OPEN for hydrotrim and SIGNOFF PASS for the comparator's own configuration. These rows are met at every corner: the DC error (1 LSB at most), power (43.4 µW at tt_1v80_27, with the logic's kit cells simulated without junction or wiring capacitance), exactly 11 comparator cycles in every conversion, no register upset in any whole-converter bench, the near-metastable LSB and the track phase after it (655 ns at least), start-up, the short clock, data before eoc (15.9 ns at least), the trim offset after the search (1.16 mV at most over 60 seeds), every trim step (1.29 mV at most), the comparator's power, noise and ready delay, the switch and DAC rows, the model's SNDR (61.54 dB at least over 60 seeds), DNL (0.25 LSB at most) and missing codes (none), the model's agreement with the transistor codes on the 32 DC inputs (1 LSB at most) and on four samples of a 484.375 kHz sine (0 LSB at tt_1v80_27), and the logic bench, reset test, slack (0.300 ns setup and 0.308 ns hold at least) and routing. signoff/pending lists what is not met: the offset sigma before trim (4.45 to 4.59 mV against 3.5 mV), the trim reach at ss_1v71_m40 (12.61 mV against 14 mV), and, outside the rows, the DAC gain at one crossing and the CPU aim. Each has its design note.
 
 The comparator layout passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS. It is 57.5 µm by 150.2 µm, and its extraction holds about 734 fF of wiring. The step of the trim spreads 1.5 times over the corners, so the reach at ss_1v71_m40 stays under 14 mV while the largest step meets 1.35 mV (design notes on the trim weight on the extracted comparator and on the trim reach at the slow corner). The offset sigma stays near 5 mV, because the input pair can't grow further without loading the DAC top plates beyond the two units that they stand in for (design note on the comparator offset).
 

@@ -48,6 +48,8 @@ The comparator's offset before trim has a sigma near 5 mV, about 2 LSB. It is tr
 2. Start with trim[4:0] = 0. For each bit from trim[4] down to trim[0], set the bit and read data[9] after a conversion. Keep the bit if data[9] is 1, and clear it otherwise. A 1 means that the comparator still sees a positive input, so the offset must rise.
 3. Hold the resulting code on trim[4:0] in the application.
 
+The offset after trim holds at the supply and temperature at which the trim ran. A code trimmed at 27 C moves the offset by -1.44 mV to 1.81 mV at -40 C and by -1.44 mV to 1.44 mV at 85 C (trim bench, 20 seeds at each corner, CI run of 182a056).
+
 The search leaves at most one trim step of offset, and every step is at most 1.35 mV. The offset, V(vinp) - V(vinn) at the 511/512 transition, rises with the code (0 gives its most negative value). python/hydrotrim/trim.py holds the same search, and `make trim CORNER=ss_1v71_m40 SEED=7` runs it on one mismatch seed of the transistor-level comparator.
 
 ## Characteristics
@@ -66,8 +68,8 @@ The figures below come from the clean-clone CI run of commit 182a056 (`signoff r
 | DC error against the ideal code, 32 inputs | 0 | 0 | 1 | LSB | transistors |
 | Model against transistor codes, 32 inputs | 0 | 0 | 1 | LSB | model and transistors |
 | Model against transistor codes, four samples of a 484.375 kHz sine at its zero crossings, tt_1v80_27 | | 0 | | LSB | model and transistors |
-| Power from vdd and vref at 1 MS/s | 42.8 | 43.4 | 54.8 | µW | transistors |
-| Offset after trim, 20 seeds | 0.03 | 0.69 | 1.16 | mV | transistors |
+| Power from vdd and vref at 1 MS/s | 42.8 | 43.4 | 54.8 | µW | transistors, logic cells without junction or wiring capacitance |
+| Offset after trim at the trim's own corner, 20 seeds | 0.03 | 0.69 | 1.16 | mV | transistors |
 | Parts above 1.5 mV after trim, estimate from normal tails | 0.0004 | 0.007 | 0.12 | % | estimate from the rows below |
 | Offset before trim, sigma of 20 seeds | 4.45 | 4.45 | 4.59 | mV | transistors |
 | Largest trim step | 0.86 | 1.06 | 1.29 | mV | transistors |
@@ -87,6 +89,8 @@ The adc bench measures the average current of vdd and vref over 32 conversions a
 | tt_1v80_27 | 25.5 | 17.8 | 43.4 |
 | ss_1v71_m40 | 21.8 | 21.0 | 42.8 |
 | ff_1v89_85 | 39.8 | 15.0 | 54.8 |
+
+The logic's kit cells are simulated from the kit's netlists, which carry no junction areas and no wiring capacitance, so these figures understate the logic's share of the vdd power.
 
 Of this, the comparator draws 12.1 µW at tt_1v80_27 (10.9 µW and 14.4 µW at the slow and fast corners), and both sampling switches 0.65 µW. The DAC takes 19.6 pJ from vref per conversion and its reset at tt_1v80_27. The rest is the loop clock, the track-clock generator and the conversion logic. Power scales with the sample rate, because every block is dynamic and the loop stops while tracking.
 
