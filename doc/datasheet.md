@@ -48,7 +48,7 @@ The comparator's offset before trim has a sigma near 5 mV, about 2 LSB. It is tr
 2. Start with trim[4:0] = 0. For each bit from trim[4] down to trim[0], set the bit and read data[9] after a conversion. Keep the bit if data[9] is 1, and clear it otherwise. A 1 means that the comparator still sees a positive input, so the offset must rise.
 3. Hold the resulting code on trim[4:0] in the application.
 
-The offset after trim holds at the supply and temperature at which the trim ran. A code trimmed at 27 C moves the offset by -1.44 mV to 1.81 mV at -40 C and by -1.44 mV to 1.44 mV at 85 C (trim bench, 20 seeds at each corner, CI run of 182a056).
+The offset after trim holds at the supply and temperature at which the trim ran. A code trimmed at 27 C moves the offset by -1.44 mV to 1.81 mV at -40 C and by -1.44 mV to 1.44 mV at 85 C (trim bench, transistors with the extracted comparator, 20 seeds at each corner, CI run of 182a056).
 
 The search leaves at most one trim step of offset, and every step is at most 1.35 mV. The offset, V(vinp) - V(vinn) at the 511/512 transition, rises with the code (0 gives its most negative value). python/hydrotrim/trim.py holds the same search, and `make trim CORNER=ss_1v71_m40 SEED=7` runs it on one mismatch seed of the transistor-level comparator.
 
